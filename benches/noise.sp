@@ -1,0 +1,47 @@
+* noise bench, ENC at C_DET = 100 fF over the simulated 1/3 fC gain
+
+.param qin=333.33e-18 ileak=100e-12 full=0
+.csparam full={full}
+.csparam electrons={qin/1.602177e-19}
+
+* strip bias, every reference drawn from VDDA
+Vdd VDDA 0 {vdd}
+Vss VSS 0 0
+Icsa IREF_CSA 0 2u
+Ish IREF_SH 0 0.5u
+Ifb VDDA IREF_FB 3n
+Vcn VCN 0 0.8
+Vcp VCP 0 0.1
+
+* detector and discriminator load
+Cdet IN 0 100f
+Ileak 0 IN {ileak}
+Iq 0 IN pulse(0 {qin/1n} 20n 10p 10p 1n 1) ac 1
+Cout OUT 0 50f
+
+Xdut IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP channel
+
+.control
+set num_threads=1
+
+* take the charge gain from the pulse
+tran 0.2n 600n
+meas tran out_base avg v(OUT) from=10n to=19n
+let vshaped = v(OUT) - out_base
+meas tran out_peak max vshaped from=20n to=600n
+let volts_per_electron = out_peak/electrons
+set gain = "$&volts_per_electron"
+
+* integrate the output noise, 20 points a decade or 50 in the long form
+if full > 0
+  noise v(OUT) Iq dec 50 10 10G
+else
+  noise v(OUT) Iq dec 20 100 1G
+end
+setplot noise2
+let out_rms = onoise_total
+
+let enc_e = out_rms/$gain
+echo "enc_e = $&enc_e"
+.endc
+.end

@@ -1,0 +1,56 @@
+* supply bench, shaper excursion for a 10 mV, 1 ns step on VDDA
+
+.param qin=333.33e-18 dstep=0 full=0
+.csparam full={full}
+.csparam electrons={qin/1.602177e-19}
+
+* strip bias through its lines: 1 pF on each reference, 20 kOhm behind each cascode voltage
+Vdd VDDA 0 pwl(0 {vdd} 1u {vdd} 1.001u {vdd+dstep})
+Vss VSS 0 0
+Icsa IREF_CSA 0 2u
+Ish IREF_SH 0 0.5u
+Ifb VDDA IREF_FB 3n
+Cline_csa IREF_CSA 0 1p
+Cline_sh IREF_SH 0 1p
+Cline_fb IREF_FB 0 1p
+Vcn vcn_dac 0 0.8
+Vcp vcp_dac 0 0.1
+Rcn vcn_dac VCN 20k
+Rcp vcp_dac VCP 20k
+
+* detector and discriminator load
+Cdet IN 0 100f
+Ileak 0 IN 100p
+Iq 0 IN pulse(0 {qin/1n} 20n 10p 10p 1n 1)
+Cout OUT 0 50f
+
+Xdut IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP channel
+
+.control
+set num_threads=1
+
+* take the charge gain from the pulse
+tran 0.2n 600n
+meas tran out_base avg v(OUT) from=10n to=19n
+let vshaped = v(OUT) - out_base
+meas tran out_peak max vshaped from=20n to=600n
+let volts_per_electron = out_peak/electrons
+set gain = "$&volts_per_electron"
+
+* step VDDA with no charge, watch 3 us or 20 us in the long form
+alterparam qin=0
+alterparam dstep=0.01
+reset
+if full > 0
+  tran 0.5n 21u
+else
+  tran 0.5n 4u
+end
+meas tran step_base avg v(OUT) from=0.9u to=0.999u
+let vstep = abs(v(OUT) - step_base)
+meas tran step_max max vstep from=1u
+
+let excursion_e = step_max/$gain
+echo "excursion_e = $&excursion_e"
+.endc
+.end

@@ -1,0 +1,120 @@
+* empix channel, SKY130, hand-sized for 1.2 V
+*
+* Sizes in um. C_F, C_SH, C_DIFF and C_I are equal MIM unit cells, so the
+* stage gains are unit-count ratios at every corner. Every other instance
+* is drawn from the lines below by the layout script, so a size changed here
+* reaches the layout after `make layout`.
+
+.subckt channel IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP
+
+* csa core, 8 uA
+XMN1 n1c IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5
+XMN2 csa_out VCN n1c VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
+XMP3 csa_out VCP p3c VDDA sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5
+XMP4 p3c VBP vxc vxc sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5
+XMP5 vxc hgc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=4
+
+* csa header mirror, 1:4, with gate filter
+XMP6 IREF_CSA IREF_CSA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=4
+XRFC0 IREF_CSA rfc1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+XRFC1 rfc1 rfc2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+XRFC2 rfc2 rfc3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+XRFC3 rfc3 rfc4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+XRFC4 rfc4 rfc5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+XRFC5 rfc5 hgc VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+XCFC hgc VDDA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* csa feedback: C_F and R_FED (eight devices in series)
+XCF0 IN csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XMRF0 IN IREF_FB rf1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
+XMRF1 rf1 IREF_FB rf2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
+XMRF2 rf2 IREF_FB rf3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
+XMRF3 rf3 IREF_FB rf4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
+XMRF4 rf4 IREF_FB rf5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
+XMRF5 rf5 IREF_FB rf6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
+XMRF6 rf6 IREF_FB rf7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
+XMRF7 rf7 IREF_FB csa_out VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
+
+* replica core, 1/8 of the csa core, self-biased at the input level
+XMN1R n1r rc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XMN2R rc VCN n1r VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5
+XMP3R rc VCP p3r VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
+XMP4R p3r VBP vxr vxr sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
+XMP5R vxr hgc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=4
+
+* R_FED replica: eight diode-connected copies in parallel on the replica core
+XMRR0 IREF_FB IREF_FB rc VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
+XMRR1 IREF_FB IREF_FB rc VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
+XMRR2 IREF_FB IREF_FB rc VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
+XMRR3 IREF_FB IREF_FB rc VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
+XMRR4 IREF_FB IREF_FB rc VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
+XMRR5 IREF_FB IREF_FB rc VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
+XMRR6 IREF_FB IREF_FB rc VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
+XMRR7 IREF_FB IREF_FB rc VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
+
+* input pmos gate bias, sets the header drain about one V_SG below VDDA
+XMPB1 vb1 vb1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
+XMPB2 VBP VBP vb1 vb1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5
+XMNB VBP rc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5
+
+* shaper input and feedback: C_DIFF 18 units, C_SH 3 units, R_SH 16 strips
+XCD0 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCD1 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCD2 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCD3 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCD4 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCD5 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCD6 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCD7 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCD8 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCD9 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCD10 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCD11 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCD12 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCD13 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCD14 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCD15 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCD16 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCD17 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCSH0 x OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCSH1 x OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCSH2 x OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XRSH0 x rs1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+XRSH1 rs1 rs2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+XRSH2 rs2 rs3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+XRSH3 rs3 rs4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+XRSH4 rs4 rs5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+XRSH5 rs5 rs6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+XRSH6 rs6 rs7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+XRSH7 rs7 rs8 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+XRSH8 rs8 rs9 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+XRSH9 rs9 rs10 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+XRSH10 rs10 rs11 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+XRSH11 rs11 rs12 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+XRSH12 rs12 rs13 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+XRSH13 rs13 rs14 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+XRSH14 rs14 rs15 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+XRSH15 rs15 OUT VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+
+* shaper integrating pole: C_I 2 units on OUT
+XCI0 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCI1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+
+* shaper core, 2 uA
+XMN1S n1s x VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+XMN2S OUT VCN n1s VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
+XMP3S OUT VCP p3s VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
+XMP4S p3s VBP vxs vxs sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
+XMP5S vxs hgs VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=4
+
+* shaper header mirror, 1:4, with gate filter
+XMP8 IREF_SH IREF_SH VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4
+XRFS0 IREF_SH rfs1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+XRFS1 rfs1 rfs2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+XRFS2 rfs2 rfs3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+XRFS3 rfs3 rfs4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+XRFS4 rfs4 rfs5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+XRFS5 rfs5 hgs VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+XCFS hgs VDDA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+.ends channel

@@ -1,0 +1,1 @@
+"""empix: sizing, netlists and layouts of pixel readout channels."""
