@@ -1,9 +1,7 @@
 * empix channel, SKY130, hand-sized for 1.2 V
-*
-* Sizes in um. C_F, C_SH, C_DIFF and C_I are equal MIM unit cells, so the
-* stage gains are unit-count ratios at every corner. Every other instance
-* is drawn from the lines below by the layout script, so a size changed here
-* reaches the layout after `make layout`.
+
+* Sizes are in um. The layout script draws every instance from these lines,
+* so a size changed here reaches the layout with `make layout`.
 
 .subckt channel IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP
 
