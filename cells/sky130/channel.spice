@@ -8,8 +8,7 @@
 * csa core, 8 uA
 XMN1 n1c IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5
 XMN2 csa_out VCN n1c VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
-XMP3 csa_out VCP p3c VDDA sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5
-XMP4 p3c VBP vxc vxc sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5
+XMP4 csa_out VBP vxc vxc sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5
 XMP5 vxc hgc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=4
 
 * csa header mirror, 1:4, with gate filter
@@ -36,8 +35,7 @@ XMRF7 rf7 IREF_FB csa_out VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
 * replica core, 1/8 of the csa core, self-biased at the input level
 XMN1R n1r rc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
 XMN2R rc VCN n1r VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5
-XMP3R rc VCP p3r VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
-XMP4R p3r VBP vxr vxr sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
+XMP4R rc VBP vxr vxr sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
 XMP5R vxr hgc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=4
 
 * R_FED replica: eight diode-connected copies in parallel on the replica core
@@ -50,9 +48,9 @@ XMRR5 IREF_FB IREF_FB rc VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
 XMRR6 IREF_FB IREF_FB rc VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
 XMRR7 IREF_FB IREF_FB rc VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
 
-* input pmos gate bias, sets the header drain about one V_SG below VDDA
-XMPB1 vb1 vb1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
-XMPB2 VBP VBP vb1 vb1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5
+* input pmos gate bias, a long diode that keeps each header's drain a
+* fixed overdrive below VDDA whatever the threshold
+XMPB VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.8 l=4
 XMNB VBP rc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5
 
 * shaper input and feedback: C_DIFF 18 units, C_SH 3 units, R_SH 16 strips
@@ -101,8 +99,7 @@ XCI1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 * shaper core, 2 uA
 XMN1S n1s x VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
 XMN2S OUT VCN n1s VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
-XMP3S OUT VCP p3s VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
-XMP4S p3s VBP vxs vxs sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
+XMP4S OUT VBP vxs vxs sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
 XMP5S vxs hgs VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=4
 
 * shaper header mirror, 1:4, with gate filter
