@@ -1,9 +1,12 @@
 PYTHON ?= python3
 KIT ?= sky130
 
-.PHONY: all layout extract test signoff clean
+.PHONY: all deps layout extract test signoff clean
 
 all: layout
+
+deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -e ".[test]"
 
 layout:
 	$(PYTHON) -m empix.layout $(KIT)
@@ -11,10 +14,10 @@ layout:
 extract: layout
 	signoff extract signoff/frontend_$(KIT).toml channel
 
-test: extract
+test: deps extract
 	$(PYTHON) -m pytest -v tests
 
-signoff: layout
+signoff: deps layout
 	signoff run signoff/frontend_$(KIT).toml
 
 clean:

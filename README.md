@@ -1,0 +1,32 @@
+# empix
+
+empix sizes the analog readout channel of a pixel detector and carries it to a signed-off layout on open PDKs. The channel is a charge-sensitive amplifier followed by a CR-RC shaper, both built on cascoded inverter cores fed from the supply through a current-source header, so that the channel keeps working when the pixel counters move the shared digital supply.
+
+The first block is the SKY130 channel, hand-sized (`cells/sky130/channel.spice`) and drawn by Python that writes a Magic script (`empix/layout`). Its datasheet is `doc/channel_sky130.md`, and the review of its plan is `doc/design_review.rst`. The sizing tool (gm/ID tables, particle swarm sizing, netlist templates) and the SG13G2 channel follow.
+
+## Sign-off
+
+empix needs the `signoff` command on the PATH, together with ngspice, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. `signoff` judges the drawn cell (DRC, LVS, extraction), runs the benches in `benches/` on the extracted netlist at every corner of the locked specification in `signoff/frontend_sky130.limits.toml`, and plants the faults in `tests/faults/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, each with its reason.
+
+## Set-up
+
+Run the main job, which installs the Python package, draws the layout and runs the whole sign-off:
+
+    make signoff
+
+Run the tests, which draw and extract the layout and run the study benches:
+
+    make test
+
+`.ci/run` does both on a clean clone.
+
+## Layout of the repository
+
+| Path | Contents |
+| --- | --- |
+| `cells/sky130/` | Channel netlist, the source of every size |
+| `benches/` | Sign-off benches (charge, noise, supply); `--at full=1` selects their long forms |
+| `empix/` | The Python package: layout generator, kit descriptions, study runner |
+| `signoff/` | Sign-off configuration, the locked limits and the open items |
+| `tests/` | Tests, study decks (`tests/cases/`) and planted faults (`tests/faults/`) |
+| `doc/` | Datasheet and design review |
