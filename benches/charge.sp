@@ -8,7 +8,7 @@ Vdd VDDA 0 {vdd}
 Vss VSS 0 0
 Icsa IREF_CSA 0 2u
 Ish IREF_SH 0 0.5u
-Ifb VDDA IREF_FB 3n
+Ifb VDDA IREF_FB 1.5n
 Vcn VCN 0 0.8
 Vcp VCP 0 0.1
 

@@ -9,7 +9,7 @@ Vdd VDDA 0 pwl(0 {vdd} 1u {vdd} 1.001u {vdd+dstep})
 Vss VSS 0 0
 Icsa IREF_CSA 0 2u
 Ish IREF_SH 0 0.5u
-Ifb VDDA IREF_FB 3n
+Ifb VDDA IREF_FB 1.5n
 Cline_csa IREF_CSA 0 1p
 Cline_sh IREF_SH 0 1p
 Cline_fb IREF_FB 0 1p

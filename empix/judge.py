@@ -1,0 +1,155 @@
+"""Study judging"""
+
+import math
+from pathlib import Path
+
+from empix.study import StudyError
+
+ELECTRON = 1.602177e-19
+STUDY_PREFIX = "empix:study:"
+
+
+def within(value, low=None, high=None):
+    """True when a figure meets its limits, both ends included."""
+    if not math.isfinite(value):
+        raise StudyError(f"figure {value} is not a number")
+    if low is not None and value < low:
+        return False
+    if high is not None and value > high:
+        return False
+    return True
+
+
+def margin(value, low=None, high=None):
+    """Distance inside the nearer limit, negative outside."""
+    distances = []
+    if low is not None:
+        distances.append(value - low)
+    if high is not None:
+        distances.append(high - value)
+    if not distances:
+        raise StudyError("a limit needs a low or a high end")
+    return min(distances)
+
+
+def worst(figures, low=None, high=None):
+    """Key and value of the figure nearest to or furthest past its limits."""
+    if not figures:
+        raise StudyError("no figures to judge")
+    return min(figures.items(), key=lambda item: margin(item[1], low, high))
+
+
+def largest_magnitude(values):
+    """The value furthest from zero, keeping its sign."""
+    values = list(values)
+    if not values:
+        raise StudyError("no figures to judge")
+    return max(values, key=abs)
+
+
+def relative_error(value, reference):
+    if reference == 0:
+        raise StudyError("reference figure is zero")
+    return abs(value / reference - 1)
+
+
+def undershoot_share(peak, low):
+    """Largest excursion below baseline as a share of the peak."""
+    if peak <= 0:
+        raise StudyError(f"peak {peak} is not above the baseline")
+    return max(0.0, -low) / peak
+
+
+def read_waveform(path):
+    """Time and value columns as written by ngspice wrdata."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"waveform {path} is missing")
+
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            time, value = (float(word) for word in words)
+        except ValueError:
+            raise StudyError(f"{path} line {number} is not two numbers: '{line.strip()}'") from None
+        if rows and time < rows[-1][0]:
+            raise StudyError(f"{path} line {number}: time runs backwards")
+        rows.append((time, value))
+    if len(rows) < 2:
+        raise StudyError(f"waveform {path} holds no data")
+    return rows
+
+
+def peak_and_low(rows):
+    """Highest point, and the lowest point after it."""
+    peak_index = max(range(len(rows)), key=lambda index: rows[index][1])
+    tail = rows[peak_index:]
+    low = min(tail, key=lambda row: row[1])
+    return rows[peak_index], low
+
+
+def value_at(rows, time):
+    """Linear interpolation of a waveform."""
+    if not rows[0][0] <= time <= rows[-1][0]:
+        raise StudyError(f"time {time} lies outside the waveform")
+    for (time_a, value_a), (time_b, value_b) in zip(rows, rows[1:]):
+        if time_a <= time <= time_b:
+            if time_b == time_a:
+                return value_a
+            return value_a + (value_b - value_a) * (time - time_a) / (time_b - time_a)
+    raise StudyError(f"time {time} lies outside the waveform")
+
+
+def decay_time(rows, start, stop):
+    """Time constant of an exponential tail between two times."""
+    first = value_at(rows, start)
+    second = value_at(rows, stop)
+    if first == 0 or second == 0 or (first > 0) != (second > 0) or abs(second) >= abs(first):
+        raise StudyError(f"no decaying tail between {start} and {stop} s ({first}, {second})")
+    return (stop - start) / math.log(first / second)
+
+
+def read_pending(path):
+    """Rows of a pending file by key."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"pending list {path} is missing")
+
+    rows = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        words = text.split(None, 1)
+        if len(words) < 2:
+            raise StudyError(f"{path} line {number}: row '{text}' has no reason")
+        key, reason = words
+        if key in rows:
+            raise StudyError(f"{path} line {number}: {key} is listed twice")
+        rows[key] = reason.strip()
+    return rows
+
+
+def listed_row(pending, study, netlist):
+    """The pending row that covers a study on a netlist, if any."""
+    for key in (f"{STUDY_PREFIX}{study}", f"{STUDY_PREFIX}{study}:{netlist}"):
+        if key in pending:
+            return key
+    return None
+
+
+def verdict(pending, study, netlist, met, summary):
+    """Met, or a listed miss; anything else raises."""
+    key = listed_row(pending, study, netlist)
+    if met and key:
+        raise AssertionError(f"{study} on the {netlist} now meets its limits ({summary}), "
+                             f"so the row {key} must be removed from signoff/pending")
+    if met:
+        return "met"
+    if key:
+        return "listed miss"
+    raise AssertionError(f"{study} on the {netlist} misses ({summary}) "
+                         f"and no row {STUDY_PREFIX}{study} is in signoff/pending")

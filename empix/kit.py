@@ -1,0 +1,137 @@
+"""Kits and corners"""
+
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT_FOLDER = Path(__file__).parent / "kits"
+
+
+class KitError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typical"
+    cap: str = "typical"
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    library: Path
+    init: tuple
+    params: dict
+    files: tuple
+    process: dict
+    res: dict
+    cap: dict
+    devices: dict
+
+    def includes(self, corner):
+        """Model files for a corner, in load order."""
+        tables = (("process", self.process, corner.process),
+                  ("res", self.res, corner.res),
+                  ("cap", self.cap, corner.cap))
+        words = {}
+        for kind, table, key in tables:
+            if key not in table:
+                known = ", ".join(sorted(table))
+                raise KitError(f"kit {self.name} has no {kind} corner '{key}' "
+                               f"(corner {corner.name}; known: {known})")
+            words[kind] = table[key]
+
+        paths = []
+        for pattern in self.files:
+            path = self.library / pattern.format(**words)
+            if not path.is_file():
+                raise KitError(f"kit {self.name}: model file {path} is missing")
+            paths.append(path)
+        return paths
+
+    def header(self, corner, seed=1):
+        """Deck lines that set up the models, temperature and supply."""
+        lines = [f"* run at {corner.name}: {corner.process}, {corner.vdd:g} V, "
+                 f"{corner.temp:g} C, res {corner.res}, cap {corner.cap}"]
+        lines += [f".param {name}={value}" for name, value in self.params.items()]
+        lines += [f".include {path}" for path in self.includes(corner)]
+        lines += [f".option seed={seed}",
+                  f".temp {corner.temp:g}",
+                  f".param vdd={corner.vdd:g}"]
+        return lines
+
+
+def known_kits():
+    return sorted(path.stem for path in KIT_FOLDER.glob("*.toml"))
+
+
+def _expand(text):
+    # Leave no $NAME unresolved, because ngspice would then read a literal path.
+    expanded = os.path.expandvars(text)
+    if "$" in expanded:
+        raise KitError(f"'{text}' names an unset variable (set PDK_ROOT to the PDK install)")
+    return Path(expanded)
+
+
+def load_kit(name):
+    path = KIT_FOLDER / f"{name}.toml"
+    if not path.is_file():
+        raise KitError(f"unknown kit '{name}': there is no {path.name} in {KIT_FOLDER} "
+                       f"(known kits: {', '.join(known_kits()) or 'none'})")
+
+    try:
+        data = tomllib.loads(path.read_text())
+        kit = Kit(name=data["name"],
+                  library=_expand(data["library"]),
+                  init=tuple(data.get("init", ())),
+                  params=dict(data.get("params", {})),
+                  files=tuple(data["includes"]["files"]),
+                  process=dict(data["process"]),
+                  res=dict(data["res"]),
+                  cap=dict(data["cap"]),
+                  devices=dict(data.get("devices", {})))
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise KitError(f"kit file {path} cannot be read: {error!r}") from error
+
+    if not kit.library.is_dir():
+        raise KitError(f"kit {name}: model library {kit.library} is missing")
+    return kit
+
+
+def load_corners(limits_path):
+    """Corners of a limits file, by name, with the kit it names."""
+    path = Path(limits_path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise KitError(f"limits file {path} cannot be read: {error}") from error
+
+    corners = {}
+    for table in data.get("corner", []):
+        try:
+            corner = Corner(name=table["name"],
+                            process=table["process"],
+                            vdd=float(table["vdd"]),
+                            temp=float(table["temp"]),
+                            res=table.get("res", "typical"),
+                            cap=table.get("cap", "typical"))
+        except (KeyError, TypeError, ValueError) as error:
+            raise KitError(f"limits file {path}: corner {table} is incomplete: {error!r}") from error
+        corners[corner.name] = corner
+    if not corners:
+        raise KitError(f"limits file {path} lists no corners")
+    if "kit" not in data:
+        raise KitError(f"limits file {path} names no kit")
+    return data["kit"], corners
+
+
+def load_limits(limits_path):
+    """Rows of a limits file, by name."""
+    data = tomllib.loads(Path(limits_path).read_text())
+    return {row["name"]: row for row in data.get("spec", [])}

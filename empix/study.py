@@ -1,0 +1,195 @@
+"""Study runner"""
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from empix.kit import KitError, load_corners, load_kit
+
+ROOT = Path(__file__).resolve().parents[1]
+STUDY_FOLDER = ROOT / "build" / "study"
+TIMEOUT_SECONDS = 1200
+
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) =(.*)$")
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|interrupted|aborted|timestep too small|"
+                        r"no such (vector|variable)|^\s*meas\b.*\bfailed", re.I)
+PARAM_NAME = re.compile(r"(\w+)\s*=")
+
+
+class StudyError(Exception):
+    pass
+
+
+def _number(text):
+    return f"{text:g}" if isinstance(text, float) else str(text)
+
+
+def run_folder(deck, label, corner_name, params):
+    """Own folder of one run, named after its deck, netlist, corner and parameters."""
+    words = [label, corner_name]
+    words += [f"{name}{_number(value)}" for name, value in sorted(params.items())]
+    name = re.sub(r"[^A-Za-z0-9_.+-]", "_", "-".join(words))
+    return STUDY_FOLDER / Path(deck).stem / name
+
+
+def compose(deck, netlist, kit, corner, params):
+    """Deck text with the kit header, netlist and parameters in place."""
+    lines = Path(deck).read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise StudyError(f"deck {deck} must begin with a title line")
+
+    body = []
+    for line in lines[1:]:
+        word = line.split(maxsplit=1)[0].lower() if line.strip() else ""
+        if word in (".include", ".inc", ".lib"):
+            raise StudyError(f"deck {deck} includes its own files ({line.strip()}); "
+                             "the runner supplies models and netlist")
+        if word == ".end":
+            break
+        body.append(line)
+
+    # Refuse overrides the deck never declares, which would change nothing
+    declared = set()
+    for line in body:
+        if line.lower().startswith(".param"):
+            declared.update(PARAM_NAME.findall(line))
+    unknown = sorted(set(params) - declared)
+    if unknown:
+        raise StudyError(f"deck {deck} declares no parameter {', '.join(unknown)}")
+
+    text = [lines[0]]
+    text += kit.header(corner)
+    text.append(f".include {Path(netlist).resolve()}")
+    text += body
+
+    # Place overrides last, where they replace the deck's own defaults
+    text += [f".param {name}={_number(value)}" for name, value in params.items()]
+    text.append(".end")
+    return "\n".join(text) + "\n"
+
+
+def parse_figures(log, expected):
+    """Figures printed as 'name = number', strictly."""
+    figures = {}
+    problems = []
+    for number, line in enumerate(log.splitlines(), 1):
+        if ERROR_LINE.search(line):
+            problems.append(f"line {number}: {line.strip()}")
+            continue
+
+        match = FIGURE_LINE.match(line.strip())
+        if not match:
+            continue
+        name, text = match.groups()
+        text = text.strip()
+        if expected and name not in expected:
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            problems.append(f"line {number}: {name} has no number: '{text}'")
+            continue
+        if not math.isfinite(value):
+            problems.append(f"line {number}: {name} is not finite: '{text}'")
+        elif name in figures:
+            problems.append(f"line {number}: {name} printed twice")
+        else:
+            figures[name] = value
+
+    missing = [name for name in expected if name not in figures]
+    if missing:
+        problems.append(f"missing figures: {', '.join(missing)}")
+    if problems:
+        raise StudyError("; ".join(problems))
+    return {name: figures[name] for name in expected} if expected else figures
+
+
+def run_study(deck, netlist, kit, corner, params=None, expected=(), label=None,
+              folder=None, timeout=TIMEOUT_SECONDS):
+    """Run a deck in its own folder and return its expected figures."""
+    params = dict(params or {})
+    deck = Path(deck)
+    netlist = Path(netlist)
+    if not deck.is_file():
+        raise StudyError(f"deck {deck} is missing")
+    if not netlist.is_file():
+        hint = " (run `make extract` to build it)" if "extracted" in str(netlist) else ""
+        raise StudyError(f"netlist {netlist} is missing{hint}")
+
+    folder = Path(folder or run_folder(deck, label or netlist.parent.name, corner.name, params))
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Clear files of an earlier run, so that no old waveform or log is read as new
+    for path in folder.iterdir():
+        if path.is_file():
+            path.unlink()
+
+    # Write the deck and an init file of its own
+    init = list(kit.init) + ["set num_threads=1", "set rndseed=1"]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    (folder / "run.sp").write_text(compose(deck, netlist, kit, corner, params))
+
+    # Run ngspice in batch, with a guard against a hang
+    log_path = folder / "run.log"
+    try:
+        with open(log_path, "w") as log:
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                    timeout=timeout)
+    except FileNotFoundError as error:
+        raise StudyError("ngspice is not installed") from error
+    except subprocess.TimeoutExpired as error:
+        raise StudyError(f"{folder}: ngspice ran past {timeout} s") from error
+
+    log = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise StudyError(f"{folder}: ngspice exited with {result.returncode}")
+    try:
+        return parse_figures(log, expected)
+    except StudyError as error:
+        raise StudyError(f"{log_path}: {error}") from None
+
+
+def corner_of(limits_path, name):
+    """A named corner of a limits file, with the kit it names."""
+    kit_name, corners = load_corners(limits_path)
+    if name not in corners:
+        raise StudyError(f"corner '{name}' is not in {limits_path} "
+                         f"(known: {', '.join(corners)})")
+    return load_kit(kit_name), corners[name]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m empix.study",
+                                     description="Run a study deck on a channel netlist.")
+    parser.add_argument("deck")
+    parser.add_argument("--netlist", required=True)
+    parser.add_argument("--limits", required=True, help="limits file that holds the corners")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")
+    parser.add_argument("--figure", action="append", default=[], metavar="NAME")
+    options = parser.parse_args(argv)
+
+    try:
+        params = dict(item.split("=", 1) for item in options.param)
+    except ValueError:
+        parser.error("each --param takes NAME=VALUE")
+
+    try:
+        kit, corner = corner_of(options.limits, options.corner)
+        print(f"running {options.deck} at {corner.name} on {options.netlist}", flush=True)
+        figures = run_study(options.deck, options.netlist, kit, corner, params, options.figure)
+    except (StudyError, KitError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,45 @@
+* overload study, peak of a charge qin 20 us after a charge qbig
+
+.param qbig=100e-15 qin=333.33e-18 ileak=100e-12
+
+* supply and strip references
+Vdd VDDA 0 {vdd}
+Vss VSS 0 0
+Icsa IREF_CSA 0 2u
+Ish IREF_SH 0 0.5u
+Ifb VDDA IREF_FB 1.5n
+Vcn VCN 0 0.8
+Vcp VCP 0 0.1
+
+* detector, both charges and discriminator load
+Cdet IN 0 100f
+Ileak 0 IN {ileak}
+Ibig 0 IN pulse(0 {qbig/1n} 20n 10p 10p 1n 1)
+Iq 0 IN pulse(0 {qin/1n} 20.02u 10p 10p 1n 1)
+Cout OUT 0 50f
+
+Xdut IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP channel
+
+.control
+set num_threads=1
+tran 0.2n 20.62u
+
+* measure against the quiet baseline before the overload
+meas tran out_base avg v(OUT) from=10n to=19n
+let vshaped = v(OUT) - out_base
+meas tran first_peak max vshaped from=20n to=20u
+meas tran residual avg vshaped from=20.01u to=20.019u
+meas tran second_peak max vshaped from=20.02u to=20.62u
+meas tran second_at max_at vshaped from=20.02u to=20.62u
+
+* count peaking time from the middle of the second pulse
+let first_peak_mv = first_peak*1e3
+let residual_mv = residual*1e3
+let second_peak_mv = second_peak*1e3
+let second_peaking_ns = (second_at - 20.0205u)*1e9
+echo "first_peak_mv = $&first_peak_mv"
+echo "residual_mv = $&residual_mv"
+echo "second_peak_mv = $&second_peak_mv"
+echo "second_peaking_ns = $&second_peaking_ns"
+.endc
+.end

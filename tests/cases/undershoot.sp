@@ -1,0 +1,46 @@
+* undershoot study, lowest excursion below baseline within 20 us of a charge qin
+
+.param qin=333.33e-18 ileak=100e-12
+
+* supply and strip references
+Vdd VDDA 0 {vdd}
+Vss VSS 0 0
+Icsa IREF_CSA 0 2u
+Ish IREF_SH 0 0.5u
+Ifb VDDA IREF_FB 1.5n
+Vcn VCN 0 0.8
+Vcp VCP 0 0.1
+
+* detector, charge and discriminator load
+Cdet IN 0 100f
+Ileak 0 IN {ileak}
+Iq 0 IN pulse(0 {qin/1n} 20n 10p 10p 1n 1)
+Cout OUT 0 50f
+
+Xdut IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP channel
+
+.control
+set num_threads=1
+tran 0.2n 20u
+
+* measure the peak, then the lowest point after it
+meas tran out_base avg v(OUT) from=10n to=19n
+let vshaped = v(OUT) - out_base
+meas tran out_peak max vshaped from=20n to=600n
+meas tran out_peak_at max_at vshaped from=20n to=600n
+meas tran out_low min vshaped from=$&out_peak_at to=20u
+meas tran out_low_at min_at vshaped from=$&out_peak_at to=20u
+
+let peak_mv = out_peak*1e3
+let peaking_ns = (out_peak_at - 20.5n)*1e9
+let low_mv = out_low*1e3
+let low_us = out_low_at*1e6
+echo "peak_mv = $&peak_mv"
+echo "peaking_ns = $&peaking_ns"
+echo "low_mv = $&low_mv"
+echo "low_us = $&low_us"
+
+* write the shaped waveform for a second reading
+wrdata shaped.txt vshaped
+.endc
+.end

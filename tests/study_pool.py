@@ -1,0 +1,110 @@
+"""Shared runs of the channel studies"""
+
+import os
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+
+from empix.judge import read_pending
+from empix.kit import load_corners, load_kit, load_limits
+from empix.study import ROOT, run_folder, run_study
+
+LIMITS_FILE = ROOT / "signoff" / "frontend_sky130.limits.toml"
+PENDING_FILE = ROOT / "signoff" / "pending"
+CASES = ROOT / "tests" / "cases"
+NETLISTS = {
+    "schematic": ROOT / "cells" / "sky130" / "channel.spice",
+    "extracted": ROOT / "build" / "extracted" / "channel.spice",
+}
+
+KIT_NAME, CORNERS = load_corners(LIMITS_FILE)
+LIMITS = load_limits(LIMITS_FILE)
+
+
+@dataclass(frozen=True)
+class Run:
+    deck: str
+    netlist: str
+    corner: str = "tt"
+    params: tuple = ()
+    expected: tuple = ()
+    weight: int = field(default=1, compare=False)
+
+
+QIN = 333.33e-18
+LEAKAGE = 100e-12
+PULSE_FIGURES = ("peak_mv", "peaking_ns")
+
+
+def pulse(netlist, corner="tt", qin=QIN, ileak=LEAKAGE):
+    """A run of the pulse deck, shared by every study that needs it."""
+    return Run("pulse.sp", netlist, corner, (("ileak", ileak), ("qin", qin)), PULSE_FIGURES)
+
+
+def limits_of(row):
+    """Low and high ends of a row of the locked specification."""
+    spec = LIMITS[row]
+    return spec.get("min"), spec.get("max")
+
+
+def pending():
+    return read_pending(PENDING_FILE)
+
+
+def say(capsys, text):
+    with capsys.disabled():
+        print(f"\n    {text}", end="", flush=True)
+
+
+class Pool:
+    def __init__(self):
+        self.executor = ThreadPoolExecutor(max_workers=os.cpu_count() or 2)
+        self.futures = {}
+        self.lock = threading.Lock()
+        self.prepared = False
+        self.kit = None
+
+    def submit(self, run):
+        with self.lock:
+            if run not in self.futures:
+                self.futures[run] = self.executor.submit(self._run, run)
+            return self.futures[run]
+
+    def call(self, key, function):
+        """Run any other job in the pool, once for each key."""
+        with self.lock:
+            if key not in self.futures:
+                self.futures[key] = self.executor.submit(function)
+            return self.futures[key]
+
+    def folder(self, run):
+        return run_folder(run.deck, run.netlist, run.corner, dict(run.params))
+
+    def _run(self, run):
+        if self.kit is None:
+            self.kit = load_kit(KIT_NAME)
+        return run_study(CASES / run.deck, NETLISTS[run.netlist], self.kit,
+                         CORNERS[run.corner], dict(run.params), run.expected,
+                         label=run.netlist)
+
+    def prepare(self, session):
+        """Start every run that the selected tests will ask for, longest first."""
+        with self.lock:
+            if self.prepared:
+                return
+            self.prepared = True
+
+        runs = []
+        for item in session.items:
+            plan = getattr(item.module, "plan", None)
+            callspec = getattr(item, "callspec", None)
+            if plan and callspec and "netlist" in callspec.params:
+                runs += plan(callspec.params["netlist"])
+        for run in sorted(set(runs), key=lambda run: -run.weight):
+            self.submit(run)
+
+    def result(self, run):
+        return self.submit(run).result()
+
+
+pool = Pool()

@@ -1,0 +1,263 @@
+"""Parsing and judging units"""
+
+import math
+
+import pytest
+
+from empix.judge import (decay_time, largest_magnitude, peak_and_low, read_pending,
+                         read_waveform, relative_error, undershoot_share, verdict, within,
+                         worst)
+from empix.kit import load_kit
+from empix.study import StudyError, compose, parse_figures, run_study
+from study_pool import CASES, CORNERS, KIT_NAME, NETLISTS
+
+GOOD_LOG = """
+Circuit: * pulse study
+out_peak            =  9.084322e-02 at=  1.120240e-07
+peak_mv = 90.8432
+peaking_ns = 91.524
+Note: Simulation executed from .control section
+"""
+
+
+# Figure parsing
+
+def test_parse_reads_expected_figures():
+    print("parsing a clean log")
+    assert parse_figures(GOOD_LOG, ["peak_mv", "peaking_ns"]) == {"peak_mv": 90.8432, "peaking_ns": 91.524}
+
+
+@pytest.mark.parametrize("log, reason", [
+    (GOOD_LOG.replace("peaking_ns = 91.524\n", ""), "missing figures: peaking_ns"),
+    (GOOD_LOG.replace("91.524", "$&peaking_ns"), "has no number"),
+    (GOOD_LOG.replace("91.524", ""), "has no number"),
+    (GOOD_LOG.replace("91.524", "91.5 ns"), "has no number"),
+    (GOOD_LOG.replace("91.524", "nan"), "not finite"),
+    (GOOD_LOG + "peak_mv = 90.8432\n", "printed twice"),
+    (GOOD_LOG + "Error: &nosuch: no such variable.\n", "no such variable"),
+    (GOOD_LOG + " meas tran out_low min vshaped from=1u to=2u failed!\n", "failed"),
+    (GOOD_LOG + "doAnalyses: TRAN:  Timestep too small\n", "Timestep too small"),
+    (GOOD_LOG + "    Simulation interrupted due to error!\n", "interrupted"),
+    ("", "missing figures"),
+])
+def test_parse_refuses_bad_logs(log, reason):
+    print(f"parsing a log that must fail with '{reason}'")
+    with pytest.raises(StudyError, match=reason):
+        parse_figures(log, ["peak_mv", "peaking_ns"])
+
+
+def test_parse_accepts_recovered_convergence_warnings():
+    log = GOOD_LOG + "Warning: Dynamic gmin stepping failed\nNote: Transient op finished successfully\n"
+    assert parse_figures(log, ["peak_mv"]) == {"peak_mv": 90.8432}
+
+
+# Limits
+
+@pytest.mark.parametrize("value, met", [
+    (70.0, True), (130.0, True), (69.999, False), (130.001, False), (100.0, True),
+])
+def test_within_peak_row(value, met):
+    print(f"judging {value} mV against 70 to 130 mV")
+    assert within(value, 70, 130) is met
+
+
+def test_within_single_ends():
+    assert within(600.0, high=600) and not within(600.01, high=600)
+    assert within(0.03, high=0.03) and not within(0.0301, high=0.03)
+    assert within(50.0, low=50) and not within(49.99, low=50)
+
+
+def test_within_refuses_nan():
+    with pytest.raises(StudyError):
+        within(math.nan, 70, 130)
+
+
+@pytest.mark.parametrize("first, second", [(("tt", 91.0), ("ss_hot", 72.0)),
+                                           (("ss_hot", 72.0), ("tt", 91.0))])
+def test_worst_picks_nearest_low_end_in_both_orders(first, second):
+    print(f"worst of {first} and {second}")
+    assert worst(dict([first, second]), 70, 130) == ("ss_hot", 72.0)
+
+
+@pytest.mark.parametrize("first, second", [(("ff_cold", 128.0), ("tt", 91.0)),
+                                           (("tt", 91.0), ("ff_cold", 128.0))])
+def test_worst_picks_nearest_high_end_in_both_orders(first, second):
+    assert worst(dict([first, second]), 70, 130) == ("ff_cold", 128.0)
+
+
+def test_worst_prefers_a_figure_past_its_limit():
+    assert worst({"a": 69.0, "b": 129.5}, 70, 130) == ("a", 69.0)
+    assert worst({"a": 70.5, "b": 131.0}, 70, 130) == ("b", 131.0)
+
+
+def test_worst_refuses_no_figures():
+    with pytest.raises(StudyError):
+        worst({}, 70, 130)
+
+
+@pytest.mark.parametrize("values, largest", [([474.0, -6554.0], -6554.0), ([-6554.0, 474.0], -6554.0),
+                                             ([700.0, -20.0], 700.0), ([-20.0, 700.0], 700.0)])
+def test_largest_magnitude_keeps_sign_in_both_orders(values, largest):
+    print(f"largest excursion of {values}")
+    assert largest_magnitude(values) == largest
+
+
+def test_relative_error_both_senses():
+    assert relative_error(1.0499, 1.0) < 0.05 < relative_error(1.0501, 1.0)
+    assert relative_error(0.9501, 1.0) < 0.05 < relative_error(0.9499, 1.0)
+    with pytest.raises(StudyError):
+        relative_error(1.0, 0.0)
+
+
+def test_undershoot_share():
+    print("undershoot share just inside and just past 3 %")
+    assert undershoot_share(100.0, -2.99) <= 0.03 < undershoot_share(100.0, -3.01)
+    assert undershoot_share(100.0, 5.0) == 0.0
+    with pytest.raises(StudyError):
+        undershoot_share(0.0, -1.0)
+    with pytest.raises(StudyError):
+        undershoot_share(-90.0, -1.0)
+
+
+# Waveforms
+
+def write_waveform(path, rows):
+    path.write_text("".join(f" {time:.8e}  {value:.8e} \n" for time, value in rows))
+    return path
+
+
+def test_low_is_taken_after_the_peak(tmp_path):
+    print("lowest point before and after the peak")
+    early_dip = [(0.0, 0.0), (1.0, -0.5), (2.0, 1.0), (3.0, -0.1), (4.0, -0.05)]
+    late_dip = [(0.0, 0.0), (1.0, -0.05), (2.0, 1.0), (3.0, -0.5), (4.0, -0.1)]
+    assert peak_and_low(read_waveform(write_waveform(tmp_path / "a.txt", early_dip))) == ((2.0, 1.0), (3.0, -0.1))
+    assert peak_and_low(read_waveform(write_waveform(tmp_path / "b.txt", late_dip))) == ((2.0, 1.0), (3.0, -0.5))
+
+
+def test_decay_time_of_an_exponential(tmp_path):
+    rows = [(step * 1e-7, -math.exp(-step * 1e-7 / 2e-6)) for step in range(200)]
+    tau = decay_time(read_waveform(write_waveform(tmp_path / "tail.txt", rows)), 2e-6, 1.5e-5)
+    assert abs(tau / 2e-6 - 1) < 0.01
+    with pytest.raises(StudyError):
+        decay_time(rows, 1.5e-5, 2e-6)
+
+
+@pytest.mark.parametrize("text, reason", [
+    (" 0.0 1.0\n 1.0 two\n", "not two numbers"),
+    (" 0.0 1.0\n 1.0\n", "not two numbers"),
+    (" 1.0 1.0\n 0.5 2.0\n", "backwards"),
+    ("", "no data"),
+])
+def test_waveform_refuses_garbled_files(tmp_path, text, reason):
+    path = tmp_path / "shaped.txt"
+    path.write_text(text)
+    with pytest.raises(StudyError, match=reason):
+        read_waveform(path)
+
+
+def test_waveform_refuses_a_missing_file(tmp_path):
+    with pytest.raises(StudyError, match="missing"):
+        read_waveform(tmp_path / "shaped.txt")
+
+
+# Pending rows
+
+def test_pending_rows(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# header\n\nempix:*        the tool's own items\n"
+                    "empix:study:vss_step   6549 e- for 10 mV on VSS\n"
+                    "empix:study:leakage:extracted   peak low after extraction\n")
+    rows = read_pending(path)
+    print("listed miss, unlisted miss, stale row and met")
+    assert verdict(rows, "vss_step", "schematic", False, "6549 e-") == "listed miss"
+    assert verdict(rows, "vss_step", "extracted", False, "6549 e-") == "listed miss"
+    assert verdict(rows, "leakage", "extracted", False, "65 mV") == "listed miss"
+    assert verdict(rows, "leakage", "schematic", True, "91 mV") == "met"
+    with pytest.raises(AssertionError, match="no row"):
+        verdict(rows, "leakage", "schematic", False, "65 mV")
+    with pytest.raises(AssertionError, match="must be removed"):
+        verdict(rows, "vss_step", "schematic", True, "400 e-")
+    with pytest.raises(AssertionError, match="must be removed"):
+        verdict(rows, "leakage", "extracted", True, "91 mV")
+
+
+def test_the_namespace_row_lists_nothing(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("empix:*   the tool's own items\n")
+    with pytest.raises(AssertionError):
+        verdict(read_pending(path), "undershoot", "schematic", False, "4.9 %")
+
+
+@pytest.mark.parametrize("text, reason", [("empix:study:vss_step\n", "no reason"),
+                                          ("empix:study:a  one\nempix:study:a  two\n", "twice")])
+def test_pending_refuses_garbled_rows(tmp_path, text, reason):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    with pytest.raises(StudyError, match=reason):
+        read_pending(path)
+
+
+def test_pending_refuses_a_missing_file(tmp_path):
+    with pytest.raises(StudyError, match="missing"):
+        read_pending(tmp_path / "pending")
+
+
+# Deck composition and runs
+
+def test_compose_places_header_netlist_and_overrides():
+    kit = load_kit(KIT_NAME)
+    text = compose(CASES / "pulse.sp", NETLISTS["schematic"], kit, CORNERS["ss_hot"], {"ileak": 0})
+    lines = text.splitlines()
+    print("checking the composed deck's order")
+    assert lines[0].startswith("* pulse study")
+    assert ".param vdd=1.14" in lines and ".temp 85" in lines
+    assert any(line.endswith("rescap/res_high__cap_high.spice") for line in lines)
+    assert lines.index(f".include {NETLISTS['schematic']}") < lines.index(".param qin=333.33e-18 ileak=100e-12")
+    assert lines[-2:] == [".param ileak=0", ".end"]
+
+
+def test_compose_refuses_decks_without_title_or_with_includes(tmp_path):
+    kit = load_kit(KIT_NAME)
+    untitled = tmp_path / "untitled.sp"
+    untitled.write_text("Vdd top 0 1\n.end\n")
+    with pytest.raises(StudyError, match="title"):
+        compose(untitled, NETLISTS["schematic"], kit, CORNERS["tt"], {})
+    own_models = tmp_path / "own_models.sp"
+    own_models.write_text("* own models\n.lib /somewhere/models.lib tt\n.end\n")
+    with pytest.raises(StudyError, match="includes its own files"):
+        compose(own_models, NETLISTS["schematic"], kit, CORNERS["tt"], {})
+
+
+def test_compose_refuses_undeclared_parameters():
+    with pytest.raises(StudyError, match="declares no parameter qbig"):
+        compose(CASES / "pulse.sp", NETLISTS["schematic"], load_kit(KIT_NAME), CORNERS["tt"], {"qbig": 0})
+
+
+def test_run_takes_corner_supply_and_parameters(tmp_path):
+    kit = load_kit(KIT_NAME)
+    for corner, share in (("tt", 0.5), ("ss_hot", 0.25)):
+        figures = run_study(CASES / "divider.sp", NETLISTS["schematic"], kit, CORNERS[corner],
+                            {"share": share}, ["middle_v"], folder=tmp_path / corner)
+        print(f"divider at {corner}: {figures['middle_v']:.4f} V")
+        assert abs(figures["middle_v"] - CORNERS[corner].vdd * share) < 1e-6
+
+
+def test_run_fails_on_a_garbled_figure(tmp_path):
+    with pytest.raises(StudyError, match="no such variable|has no number"):
+        run_study(CASES / "garbled.sp", NETLISTS["schematic"], load_kit(KIT_NAME), CORNERS["tt"],
+                  {}, ["middle_v"], folder=tmp_path)
+
+
+def test_run_fails_on_a_missing_figure(tmp_path):
+    with pytest.raises(StudyError, match="missing figures: lower_v"):
+        run_study(CASES / "divider.sp", NETLISTS["schematic"], load_kit(KIT_NAME), CORNERS["tt"],
+                  {}, ["middle_v", "lower_v"], folder=tmp_path)
+
+
+def test_run_fails_on_a_missing_deck_or_netlist(tmp_path):
+    kit = load_kit(KIT_NAME)
+    with pytest.raises(StudyError, match="deck .* is missing"):
+        run_study(CASES / "nosuch.sp", NETLISTS["schematic"], kit, CORNERS["tt"], folder=tmp_path)
+    with pytest.raises(StudyError, match="make extract"):
+        run_study(CASES / "pulse.sp", tmp_path / "extracted" / "channel.spice", kit, CORNERS["tt"],
+                  folder=tmp_path)
