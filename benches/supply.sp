@@ -13,7 +13,7 @@ Ifb VDDA IREF_FB 1.5n
 Cline_csa IREF_CSA 0 1p
 Cline_sh IREF_SH 0 1p
 Cline_fb IREF_FB 0 1p
-Vcn vcn_dac 0 0.8
+Vcn vcn_dac 0 0.77
 Vcp vcp_dac 0 0.1
 Rcn vcn_dac VCN 20k
 Rcp vcp_dac VCP 20k

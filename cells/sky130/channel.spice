@@ -1,18 +1,58 @@
 * empix channel, SKY130, hand-sized for 1.2 V
 
 * Sizes are in um. The layout script draws every instance from these lines,
-* so a size changed here reaches the layout with `make layout`.
+* so a size changed here reaches the layout with `make layout`. Mirrors and
+* cores are built from equal unit devices, so their ratios hold at every corner.
 
 .subckt channel IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP
 
 * csa core, 8 uA
-XMN1 n1c IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5
-XMN2 csa_out VCN n1c VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
-XMP4 csa_out VBP vxc vxc sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5
-XMP5 vxc hgc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=4
+XMN1_0 n1c IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XMN1_1 n1c IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XMN1_2 n1c IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XMN1_3 n1c IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XMN1_4 n1c IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XMN1_5 n1c IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XMN1_6 n1c IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XMN1_7 n1c IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XMN2_0 csa_out VCN n1c VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5
+XMN2_1 csa_out VCN n1c VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5
+XMN2_2 csa_out VCN n1c VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5
+XMN2_3 csa_out VCN n1c VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5
+XMN2_4 csa_out VCN n1c VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5
+XMN2_5 csa_out VCN n1c VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5
+XMN2_6 csa_out VCN n1c VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5
+XMN2_7 csa_out VCN n1c VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5
+XMP4_0 csa_out VBP vxc vxc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
+XMP4_1 csa_out VBP vxc vxc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
+XMP4_2 csa_out VBP vxc vxc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
+XMP4_3 csa_out VBP vxc vxc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
+XMP4_4 csa_out VBP vxc vxc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
+XMP4_5 csa_out VBP vxc vxc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
+XMP4_6 csa_out VBP vxc vxc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
+XMP4_7 csa_out VBP vxc vxc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
+XMP5_0 vxc hgc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4
+XMP5_1 vxc hgc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4
+XMP5_2 vxc hgc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4
+XMP5_3 vxc hgc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4
+XMP5_4 vxc hgc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4
+XMP5_5 vxc hgc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4
+XMP5_6 vxc hgc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4
+XMP5_7 vxc hgc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4
+XMP5_8 vxc hgc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4
+XMP5_9 vxc hgc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4
+XMP5_10 vxc hgc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4
+XMP5_11 vxc hgc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4
+XMP5_12 vxc hgc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4
+XMP5_13 vxc hgc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4
+XMP5_14 vxc hgc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4
+XMP5_15 vxc hgc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4
 
 * csa header mirror, 1:4, with gate filter
-XMP6 IREF_CSA IREF_CSA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=4
+XMP6_0 IREF_CSA IREF_CSA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4
+XMP6_1 IREF_CSA IREF_CSA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4
+XMP6_2 IREF_CSA IREF_CSA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4
+XMP6_3 IREF_CSA IREF_CSA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4
 XRFC0 IREF_CSA rfc1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
 XRFC1 rfc1 rfc2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
 XRFC2 rfc2 rfc3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
@@ -21,7 +61,7 @@ XRFC4 rfc4 rfc5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
 XRFC5 rfc5 hgc VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
 XCFC hgc VDDA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* csa feedback: C_F and R_FED (eight devices in series)
+* csa feedback: C_F and R_FED, eight devices in series
 XCF0 IN csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XMRF0 IN IREF_FB rf1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
 XMRF1 rf1 IREF_FB rf2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
@@ -36,7 +76,8 @@ XMRF7 rf7 IREF_FB csa_out VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
 XMN1R n1r rc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
 XMN2R rc VCN n1r VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5
 XMP4R rc VBP vxr vxr sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
-XMP5R vxr hgc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=4
+XMP5R0 vxr hgc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4
+XMP5R1 vxr hgc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4
 
 * R_FED replica: eight diode-connected copies in parallel on the replica core
 XMRR0 IREF_FB IREF_FB rc VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
@@ -48,12 +89,15 @@ XMRR5 IREF_FB IREF_FB rc VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
 XMRR6 IREF_FB IREF_FB rc VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
 XMRR7 IREF_FB IREF_FB rc VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
 
-* input pmos gate bias, a long diode that keeps each header's drain a
-* fixed overdrive below VDDA whatever the threshold
+* input pmos gate bias: a long diode keeps each header's drain an overdrive,
+* not a threshold, below VDDA; its sink comes from the header mirror, so the
+* bias starts with IREF_CSA alone
+XMPS nbias hgc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4
+XMNBD nbias nbias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5
+XMNB VBP nbias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5
 XMPB VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.8 l=4
-XMNB VBP rc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5
 
-* shaper input and feedback: C_DIFF 18 units, C_SH 3 units, R_SH 16 strips
+* shaper input and feedback: C_DIFF 19 units, C_SH 3 units, R_SH 16 strips
 XCD0 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XCD1 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XCD2 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
@@ -72,6 +116,7 @@ XCD14 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XCD15 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XCD16 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XCD17 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCD18 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XCSH0 x OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XCSH1 x OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XCSH2 x OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
@@ -97,10 +142,16 @@ XCI0 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XCI1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
 * shaper core, 2 uA
-XMN1S n1s x VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
-XMN2S OUT VCN n1s VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
-XMP4S OUT VBP vxs vxs sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
-XMP5S vxs hgs VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=4
+XMN1S0 n1s x VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XMN1S1 n1s x VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+XMN2S0 OUT VCN n1s VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5
+XMN2S1 OUT VCN n1s VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5
+XMP4S0 OUT VBP vxs vxs sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
+XMP4S1 OUT VBP vxs vxs sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
+XMP5S0 vxs hgs VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4
+XMP5S1 vxs hgs VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4
+XMP5S2 vxs hgs VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4
+XMP5S3 vxs hgs VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4
 
 * shaper header mirror, 1:4, with gate filter
 XMP8 IREF_SH IREF_SH VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4

@@ -8,7 +8,7 @@ Vss VSS 0 0
 Icsa IREF_CSA 0 2u
 Ish IREF_SH 0 0.5u
 Ifb VDDA IREF_FB 1.5n
-Vcn VCN 0 0.8
+Vcn VCN 0 0.77
 Vcp VCP 0 0.1
 
 * detector, charge and discriminator load

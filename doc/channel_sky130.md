@@ -13,7 +13,7 @@ The channel is a charge-sensitive amplifier (CSA) followed by a CR-RC shaper, fo
 | IREF_CSA | bias, sunk by the strip | 2 uA | Drain of the CSA header's diode, mirrored 1:4 |
 | IREF_SH | bias, sunk by the strip | 0.5 uA | Drain of the shaper header's diode, mirrored 1:4 |
 | IREF_FB | bias, sourced by the strip | 1.5 nA | Drain and gate of the R_FED replica, which sets R_FED |
-| VCN | bias voltage | 0.8 V | NMOS cascode gates |
+| VCN | bias voltage | 0.77 V | NMOS cascode gates |
 | VCP | bias voltage | 0.1 V | Not connected in the biased core, kept so that both kits' channels share their ports |
 
 The benches draw every reference from VDDA, so the channel power is VDDA times I(VDDA). The net `csa_out` (CSA output) is labelled in the layout.
