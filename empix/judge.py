@@ -153,3 +153,41 @@ def verdict(pending, study, netlist, met, summary):
         return "listed miss"
     raise AssertionError(f"{study} on the {netlist} misses ({summary}) "
                          f"and no row {STUDY_PREFIX}{study} is in signoff/pending")
+
+
+def settling_time(rows, final, tolerance, until=None):
+    """Time after which a waveform stays within a tolerance of its final value, or None."""
+    if tolerance <= 0:
+        raise StudyError(f"tolerance {tolerance} is not positive")
+    if until is not None:
+        rows = [row for row in rows if row[0] <= until]
+    if len(rows) < 2:
+        raise StudyError("waveform holds too few points to judge settling")
+    if abs(rows[-1][1] - final) > tolerance:
+        return None
+
+    # Walk back to the last point outside the band
+    index = len(rows) - 1
+    while index > 0 and abs(rows[index - 1][1] - final) <= tolerance:
+        index -= 1
+    if index == 0:
+        return rows[0][0]
+
+    # Interpolate the entry into the band
+    (time_a, value_a), (time_b, value_b) = rows[index - 1], rows[index]
+    edge = final + math.copysign(tolerance, value_a - final)
+    if value_b == value_a:
+        return time_b
+    return time_a + (time_b - time_a) * (edge - value_a) / (value_b - value_a)
+
+
+def largest_passing(results):
+    """Largest magnitude up to which every smaller one passes, or None."""
+    if not results:
+        raise StudyError("no results to judge")
+    largest = None
+    for magnitude in sorted(results, key=abs):
+        if not results[magnitude]:
+            break
+        largest = magnitude
+    return largest

@@ -131,6 +131,22 @@ def load_corners(limits_path):
     return data["kit"], corners
 
 
+def load_study_corners(limits_path, extra_path=None):
+    """Corners of a limits file, joined by those of a study corners file for the same kit."""
+    kit_name, corners = load_corners(limits_path)
+    if extra_path is None:
+        return kit_name, corners
+
+    extra_kit, extra = load_corners(extra_path)
+    if extra_kit != kit_name:
+        raise KitError(f"corners file {extra_path} is for kit {extra_kit}, "
+                       f"but {limits_path} is for kit {kit_name}")
+    repeated = sorted(set(extra) & set(corners))
+    if repeated:
+        raise KitError(f"corners file {extra_path} names {', '.join(repeated)} again")
+    return kit_name, {**corners, **extra}
+
+
 def load_limits(limits_path):
     """Rows of a limits file, by name."""
     data = tomllib.loads(Path(limits_path).read_text())

@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from empix.kit import KitError, load_corners, load_kit
+from empix.kit import KitError, load_kit, load_study_corners
 
 ROOT = Path(__file__).resolve().parents[1]
 STUDY_FOLDER = ROOT / "build" / "study"
@@ -35,7 +35,7 @@ def run_folder(deck, label, corner_name, params):
     return STUDY_FOLDER / Path(deck).stem / name
 
 
-def compose(deck, netlist, kit, corner, params):
+def compose(deck, netlist, kit, corner, params, libraries=()):
     """Deck text with the kit header, netlist and parameters in place."""
     lines = Path(deck).read_text().splitlines()
     if not lines or not lines[0].startswith("*"):
@@ -62,6 +62,7 @@ def compose(deck, netlist, kit, corner, params):
 
     text = [lines[0]]
     text += kit.header(corner)
+    text += [f".include {Path(path).resolve()}" for path in libraries]
     text.append(f".include {Path(netlist).resolve()}")
     text += body
 
@@ -69,6 +70,39 @@ def compose(deck, netlist, kit, corner, params):
     text += [f".param {name}={_number(value)}" for name, value in params.items()]
     text.append(".end")
     return "\n".join(text) + "\n"
+
+
+def defined_subckts(text):
+    return {line.split()[1].lower() for line in text.splitlines()
+            if line.lower().startswith(".subckt") and len(line.split()) > 1}
+
+
+def swap_devices(text, swaps):
+    """Netlist text with every instance of a device renamed to its substitute."""
+    swaps = {device.lower(): substitute for device, substitute in swaps.items()}
+    if not swaps:
+        raise StudyError("a swap needs at least one device")
+
+    lines = []
+    counts = dict.fromkeys(swaps, 0)
+    instance = False
+    for line in text.splitlines():
+        stripped = line.lstrip()
+        if stripped and not stripped.startswith("+"):
+            instance = stripped[0] in "xX"
+        if instance:
+            words = line.split()
+            for index, word in enumerate(words):
+                if word.lower() in swaps:
+                    counts[word.lower()] += 1
+                    words[index] = swaps[word.lower()]
+            line = " ".join(words)
+        lines.append(line)
+
+    # A swap that matches nothing would leave the study on the original device
+    if not any(counts.values()):
+        raise StudyError(f"no instance of {', '.join(swaps)} to swap in the netlist")
+    return "\n".join(lines) + "\n", counts
 
 
 def parse_figures(log, expected):
@@ -108,8 +142,12 @@ def parse_figures(log, expected):
 
 
 def run_study(deck, netlist, kit, corner, params=None, expected=(), label=None,
-              folder=None, timeout=TIMEOUT_SECONDS):
-    """Run a deck in its own folder and return its expected figures."""
+              folder=None, timeout=TIMEOUT_SECONDS, swap=None):
+    """Run a deck in its own folder and return its expected figures.
+
+    A swap is a library file and a mapping from device names to the subcircuits
+    of that file that replace them in a copy of the netlist.
+    """
     params = dict(params or {})
     deck = Path(deck)
     netlist = Path(netlist)
@@ -127,10 +165,25 @@ def run_study(deck, netlist, kit, corner, params=None, expected=(), label=None,
         if path.is_file():
             path.unlink()
 
+    # Copy the netlist with its devices swapped
+    libraries = []
+    if swap:
+        library, devices = swap
+        library = Path(library)
+        if not library.is_file():
+            raise StudyError(f"swap library {library} is missing")
+        missing = set(name.lower() for name in devices.values()) - defined_subckts(library.read_text())
+        if missing:
+            raise StudyError(f"swap library {library} defines no {', '.join(sorted(missing))}")
+        text, _ = swap_devices(netlist.read_text(), devices)
+        netlist = folder / "netlist.spice"
+        netlist.write_text(text)
+        libraries.append(library)
+
     # Write the deck and an init file of its own
     init = list(kit.init) + ["set num_threads=1", "set rndseed=1"]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    (folder / "run.sp").write_text(compose(deck, netlist, kit, corner, params))
+    (folder / "run.sp").write_text(compose(deck, netlist, kit, corner, params, libraries))
 
     # Run ngspice in batch, with a guard against a hang
     log_path = folder / "run.log"
@@ -153,11 +206,12 @@ def run_study(deck, netlist, kit, corner, params=None, expected=(), label=None,
         raise StudyError(f"{log_path}: {error}") from None
 
 
-def corner_of(limits_path, name):
-    """A named corner of a limits file, with the kit it names."""
-    kit_name, corners = load_corners(limits_path)
+def corner_of(limits_path, name, extra_path=None):
+    """A named corner of a limits file or of a study corners file, with the kit it names."""
+    kit_name, corners = load_study_corners(limits_path, extra_path)
     if name not in corners:
-        raise StudyError(f"corner '{name}' is not in {limits_path} "
+        places = " or ".join(str(path) for path in (limits_path, extra_path) if path)
+        raise StudyError(f"corner '{name}' is not in {places} "
                          f"(known: {', '.join(corners)})")
     return load_kit(kit_name), corners[name]
 
@@ -168,20 +222,29 @@ def main(argv=None):
     parser.add_argument("deck")
     parser.add_argument("--netlist", required=True)
     parser.add_argument("--limits", required=True, help="limits file that holds the corners")
+    parser.add_argument("--corners", help="study corners file read besides the limits file")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")
     parser.add_argument("--figure", action="append", default=[], metavar="NAME")
+    parser.add_argument("--swap-library", help="file of subcircuits that replace devices")
+    parser.add_argument("--swap", action="append", default=[], metavar="DEVICE=SUBCIRCUIT")
     options = parser.parse_args(argv)
 
     try:
         params = dict(item.split("=", 1) for item in options.param)
+        devices = dict(item.split("=", 1) for item in options.swap)
     except ValueError:
-        parser.error("each --param takes NAME=VALUE")
+        parser.error("each --param takes NAME=VALUE and each --swap DEVICE=SUBCIRCUIT")
+    if bool(devices) != bool(options.swap_library):
+        parser.error("--swap and --swap-library go together")
+    swap = (options.swap_library, devices) if devices else None
 
     try:
-        kit, corner = corner_of(options.limits, options.corner)
+        kit, corner = corner_of(options.limits, options.corner, options.corners)
         print(f"running {options.deck} at {corner.name} on {options.netlist}", flush=True)
-        figures = run_study(options.deck, options.netlist, kit, corner, params, options.figure)
+        label = Path(options.netlist).parent.name + ("-swapped" if swap else "")
+        figures = run_study(options.deck, options.netlist, kit, corner, params, options.figure,
+                            label=label, swap=swap)
     except (StudyError, KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -5,19 +5,22 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
+from empix.headroom import figure_names, probe_deck, transistors
 from empix.judge import read_pending
-from empix.kit import load_corners, load_kit, load_limits
-from empix.study import ROOT, run_folder, run_study
+from empix.kit import load_corners, load_kit, load_limits, load_study_corners
+from empix.study import ROOT, STUDY_FOLDER, run_folder, run_study
 
 LIMITS_FILE = ROOT / "signoff" / "frontend_sky130.limits.toml"
 PENDING_FILE = ROOT / "signoff" / "pending"
 CASES = ROOT / "tests" / "cases"
+STUDY_CORNERS_FILE = CASES / "corners.toml"
 NETLISTS = {
     "schematic": ROOT / "cells" / "sky130" / "channel.spice",
     "extracted": ROOT / "build" / "extracted" / "channel.spice",
 }
 
 KIT_NAME, CORNERS = load_corners(LIMITS_FILE)
+_, STUDY_CORNERS = load_study_corners(LIMITS_FILE, STUDY_CORNERS_FILE)
 LIMITS = load_limits(LIMITS_FILE)
 
 
@@ -29,6 +32,17 @@ class Run:
     params: tuple = ()
     expected: tuple = ()
     weight: int = field(default=1, compare=False)
+    swap: tuple = ()
+    probes: bool = False
+
+    @property
+    def label(self):
+        return f"{self.netlist}-swapped" if self.swap else self.netlist
+
+
+def deck_path(name):
+    """A sign-off bench by its path, or a study deck by its name."""
+    return ROOT / name if name.startswith("benches/") else CASES / name
 
 
 QIN = 333.33e-18
@@ -39,6 +53,20 @@ PULSE_FIGURES = ("peak_mv", "peaking_ns")
 def pulse(netlist, corner="tt", qin=QIN, ileak=LEAKAGE):
     """A run of the pulse deck, shared by every study that needs it."""
     return Run("pulse.sp", netlist, corner, (("ileak", ileak), ("qin", qin)), PULSE_FIGURES)
+
+
+BENCH_FIGURES = {
+    "charge": ("peak_mv", "peaking_ns", "power_uw"),
+    "noise": ("enc_e",),
+    "supply": ("excursion_e",),
+}
+BENCH_WEIGHTS = {"charge": 2, "noise": 2, "supply": 6}
+
+
+def bench(name, netlist, corner="tt"):
+    """A run of a sign-off bench as it stands in benches/."""
+    return Run(f"benches/{name}.sp", netlist, corner, expected=BENCH_FIGURES[name],
+               weight=BENCH_WEIGHTS[name])
 
 
 def limits_of(row):
@@ -78,14 +106,31 @@ class Pool:
             return self.futures[key]
 
     def folder(self, run):
-        return run_folder(run.deck, run.netlist, run.corner, dict(run.params))
+        return run_folder(run.deck, run.label, run.corner, dict(run.params))
 
     def _run(self, run):
         if self.kit is None:
             self.kit = load_kit(KIT_NAME)
-        return run_study(CASES / run.deck, NETLISTS[run.netlist], self.kit,
-                         CORNERS[run.corner], dict(run.params), run.expected,
-                         label=run.netlist)
+        netlist = NETLISTS[run.netlist]
+        deck = deck_path(run.deck)
+        expected = run.expected
+
+        # Write a probe deck for the netlist's own transistors
+        if run.probes and netlist.is_file():
+            models = (self.kit.devices["nfet"], self.kit.devices["pfet"])
+            devices = transistors(netlist.read_text(), models, skip_gate="IREF_FB")
+            generated = STUDY_FOLDER / "probes" / f"{deck.stem}-{run.netlist}-{run.corner}.sp"
+            generated.parent.mkdir(parents=True, exist_ok=True)
+            generated.write_text(probe_deck(deck, devices))
+            deck = generated
+            expected = tuple(figure_names(devices).values())
+
+        swap = None
+        if run.swap:
+            library, devices = run.swap
+            swap = (CASES / library, dict(devices))
+        return run_study(deck, netlist, self.kit, STUDY_CORNERS[run.corner], dict(run.params),
+                         expected, folder=self.folder(run), swap=swap)
 
     def prepare(self, session):
         """Start every run that the selected tests will ask for, longest first."""

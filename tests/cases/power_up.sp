@@ -1,0 +1,72 @@
+* power-up study, supply, references and cascode voltages ramped from zero in 1 us
+
+.param qin=333.33e-18 ileak=100e-12 ramp=1u tpulse=5.5m
+.csparam tpulse={tpulse}
+
+* supply, references and cascode voltages, all ramped together
+Vdd VDDA 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+Vss VSS 0 0
+Icsa IREF_CSA 0 dc 2u pwl(0 0 {ramp} 2u)
+Ish IREF_SH 0 dc 0.5u pwl(0 0 {ramp} 0.5u)
+Ifb VDDA IREF_FB dc 1.5n pwl(0 0 {ramp} 1.5n)
+Vcn VCN 0 dc 0.77 pwl(0 0 {ramp} 0.77)
+Vcp VCP 0 dc 0.1 pwl(0 0 {ramp} 0.1)
+
+* reference lines as in the supply bench
+Cline_csa IREF_CSA 0 1p
+Cline_sh IREF_SH 0 1p
+Cline_fb IREF_FB 0 1p
+
+* detector, a charge after settling, and discriminator load
+Cdet IN 0 100f
+Ileak 0 IN dc {ileak} pwl(0 0 {ramp} {ileak})
+Iq 0 IN pulse(0 {qin/1n} {tpulse} 10p 10p 1n 1)
+Cout OUT 0 50f
+
+* Edges every 0.1 ns over the 600 ns around the charge hold the time step to that of the
+* charge bench, so that the peak is read as finely
+Vstep step 0 pulse(0 1 {tpulse-20n} 0.1n 0.1n 0.1n 0.4n 1500)
+Rstep step 0 1k
+
+Xdut IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP channel
+
+* Trapezoidal steps of 1 us ring in the capacitor currents, by about 90 nA in the supply
+* current, so the second-order Gear method is used instead
+.option method=gear
+
+.control
+set num_threads=1
+
+* take the final levels from the operating point at full supply
+op
+let supply_ua = -i(Vdd)*1e6
+let out_v = v(OUT)
+let csa_v = v(xdut.csa_out)
+let fb_v = v(IREF_FB)
+echo "supply_ua = $&supply_ua"
+echo "out_v = $&out_v"
+echo "csa_v = $&csa_v"
+echo "fb_v = $&fb_v"
+
+* ramp up from zero and watch the settling
+let tstop = tpulse + 600n
+tran 1u $&tstop
+wrdata supply.txt -i(Vdd)
+wrdata out.txt v(OUT)
+wrdata csa.txt v(xdut.csa_out)
+wrdata fb.txt v(IREF_FB)
+
+* read the charge as the charge bench does, from a baseline just before it
+let base_from = tpulse - 10n
+let base_to = tpulse - 1n
+let peak_to = tpulse + 580n
+meas tran out_base avg v(OUT) from=$&base_from to=$&base_to
+let vshaped = v(OUT) - out_base
+meas tran out_peak max vshaped from=$&tpulse to=$&peak_to
+meas tran out_peak_at max_at vshaped from=$&tpulse to=$&peak_to
+let peak_mv = out_peak*1e3
+let peaking_ns = (out_peak_at - tpulse - 0.5n)*1e9
+echo "peak_mv = $&peak_mv"
+echo "peaking_ns = $&peaking_ns"
+.endc
+.end

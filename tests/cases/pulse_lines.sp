@@ -1,0 +1,43 @@
+* pulse study with reference lines, the pulse deck with 1 pF on each reference line
+
+.param qin=333.33e-18 ileak=100e-12
+
+* supply and strip references
+Vdd VDDA 0 {vdd}
+Vss VSS 0 0
+Icsa IREF_CSA 0 2u
+Ish IREF_SH 0 0.5u
+Ifb VDDA IREF_FB 1.5n
+Vcn VCN 0 0.77
+Vcp VCP 0 0.1
+
+* reference lines as in the supply bench
+Cline_csa IREF_CSA 0 1p
+Cline_sh IREF_SH 0 1p
+Cline_fb IREF_FB 0 1p
+
+* detector, charge and discriminator load
+Cdet IN 0 100f
+Ileak 0 IN {ileak}
+Iq 0 IN pulse(0 {qin/1n} 20n 10p 10p 1n 1)
+Cout OUT 0 50f
+
+Xdut IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP channel
+
+.control
+set num_threads=1
+tran 0.2n 600n
+
+* measure the peak over the quiet baseline
+meas tran out_base avg v(OUT) from=10n to=19n
+let vshaped = v(OUT) - out_base
+meas tran out_peak max vshaped from=20n to=600n
+meas tran out_peak_at max_at vshaped from=20n to=600n
+
+* count peaking time from the middle of the charge pulse
+let peak_mv = out_peak*1e3
+let peaking_ns = (out_peak_at - 20.5n)*1e9
+echo "peak_mv = $&peak_mv"
+echo "peaking_ns = $&peaking_ns"
+.endc
+.end
