@@ -4,6 +4,16 @@
 * so a size changed here reaches the layout with `make layout`. Mirrors and
 * cores are built from equal unit devices, so their ratios hold at every corner.
 
+* Ports
+*   IN        detector electrode, DC coupled, 0 to 100 pA flowing in
+*   OUT       shaper output, rises for positive charge, 50 fF load
+*   VDDA      1.2 V supply shared with the pixel counters
+*   VSS       quiet ground, substrate and input reference
+*   IREF_CSA  2 uA sunk by the strip, CSA header diode
+*   IREF_SH   0.5 uA sunk by the strip, shaper header diode
+*   IREF_FB   1.5 nA sourced by the strip, R_FED replica
+*   VCN       0.77 V, NMOS cascode gates
+*   VCP       not connected in the biased core
 .subckt channel IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP
 
 * csa core, 8 uA
