@@ -18,8 +18,9 @@ rbody t1 t2 polybody r={rbody}
 rend2 t2 r1 polyhead r={rhead}
 
 * poly to substrate over field oxide, half at each end
-xc0 r0 sub sky130_fd_pr__model__parasitic__cap_p2ps w={weff} l={l+2.08} m=0.5
-xc1 r1 sub sky130_fd_pr__model__parasitic__cap_p2ps w={weff} l={l+2.08} m=0.5
+* (the model is pure area, so half the length gives half the capacitance)
+xc0 r0 sub sky130_fd_pr__model__parasitic__cap_p2ps w={weff} l={(l+2.08)/2}
+xc1 r1 sub sky130_fd_pr__model__parasitic__cap_p2ps w={weff} l={(l+2.08)/2}
 
 .model polybody r tc1={-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} tc2=2.7e-6 tnom=25
 .model polyhead r tc1=-4.3e-4 tc2=-1.3e-5 tnom=25
