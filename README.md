@@ -18,7 +18,7 @@ Run the tests, which draw and extract the layout and run the study benches:
 
     make test
 
-`.ci/run` does both on a clean clone.
+`.ci/run` does both on a clean clone. On a clean clone of commit b372998 it took 7 min 33 s on 8 cores (4 min 15 s of tests, then the sign-off with its five planted faults), and ended in SIGNOFF PASS.
 
 ## Layout of the repository
 

@@ -54,7 +54,7 @@ The plan's PMOS cascode on VCP is left out. With the gate biased, the input PMOS
 
 ## Sign-off figures
 
-These figures come from the extracted netlist in the sign-off run of commit 3205c55 (`signoff run signoff/frontend_sky130.toml`, as `.ci/run` runs it), which ended in SIGNOFF PASS. The mismatch columns are 30 fixed-seed samples at tt.
+These figures come from the extracted netlist in the sign-off run of `.ci/run` on a clean clone of commit b372998 (`signoff run signoff/frontend_sky130.toml`), which ended in SIGNOFF PASS. The run of commit 3205c55 gave the same figures. The mismatch columns are 30 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_hot | ff_cold | Mismatch (least to greatest) |
 | --- | --- | --- | --- | --- | --- |
@@ -71,7 +71,7 @@ ngspice 45 simulates the PDK's res_xhigh_po as a behavioural resistor without th
 
 ## Studies
 
-The tests run these studies on the schematic and on the extracted netlist. The figures below are from the extracted netlist at tt unless stated, in `make test` as `.ci/run` ran it on a clean clone of commit 3205c55.
+The tests run these studies on the schematic and on the extracted netlist. The figures below are from the extracted netlist at tt unless stated, in `make test` as `.ci/run` ran it on a clean clone of commit b372998.
 
 | Study | Figure | Limit |
 | --- | --- | --- |
