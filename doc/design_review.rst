@@ -106,7 +106,7 @@ Cases of the second review
    * - 3
      - The supply bench used ideal reference currents, so it passed even with a header filter that did nothing.
      - Serious
-     - The supply bench loads each IREF port with 1 pF and feeds VCN and VCP through 20 kOhm, and the header filters (1.43 MOhm, 206 fF) are sized against it.
+     - The supply bench loads each IREF port with 1 pF and feeds VCN and VCP through 20 kOhm, and the header filters (1.55 MOhm, 206 fF) are sized against it.
      - The supply_step row in ``signoff run``, and the filter_short fault, which ties the header gates to IREF_CSA and must fail that row.
 
 Findings of the review of the hand sizing
