@@ -15,7 +15,8 @@ Vcp VCP 0 0.1
 * detector and discriminator load
 Cdet IN 0 100f
 Ileak 0 IN {ileak}
-Iq 0 IN pulse(0 {qin/1n} 20n 10p 10p 1n 1)
+* the 990 ps top and two 10 ps edges carry exactly qin
+Iq 0 IN pulse(0 {qin/1n} 20n 10p 10p 990p 1)
 Cout OUT 0 50f
 
 Xdut IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP channel
@@ -39,7 +40,7 @@ let supply_power = -v(VDDA)*i(Vdd)
 meas tran quiet_power avg supply_power from=10n to=19n
 
 let peak_mv = out_peak*1e3
-let peaking_ns = (out_peak_at - 20.5n)*1e9
+let peaking_ns = (out_peak_at - 20.505n)*1e9
 let power_uw = quiet_power*1e6
 echo "peak_mv = $&peak_mv"
 echo "peaking_ns = $&peaking_ns"

@@ -21,7 +21,8 @@ Rcp vcp_dac VCP 20k
 * detector and discriminator load
 Cdet IN 0 100f
 Ileak 0 IN 100p
-Iq 0 IN pulse(0 {qin/1n} 20n 10p 10p 1n 1)
+* the 990 ps top and two 10 ps edges carry exactly qin
+Iq 0 IN pulse(0 {qin/1n} 20n 10p 10p 990p 1)
 Cout OUT 0 50f
 
 Xdut IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP channel

@@ -10,7 +10,7 @@ from study_pool import Run, pending, pool, say
 
 LIMIT = 0.03
 FIGURES = ("peak_mv", "peaking_ns", "low_mv", "low_us")
-PULSE_MIDDLE = 20.5e-9
+PULSE_MIDDLE = 20.505e-9
 
 
 def undershoot(netlist, ileak):

@@ -14,8 +14,8 @@ Vcp VCP 0 0.1
 * detector, both charges and discriminator load
 Cdet IN 0 100f
 Ileak 0 IN {ileak}
-Ibig 0 IN pulse(0 {qbig/1n} 20n 10p 10p 1n 1)
-Iq 0 IN pulse(0 {qin/1n} 20.02u 10p 10p 1n 1)
+Ibig 0 IN pulse(0 {qbig/1n} 20n 10p 10p 990p 1)
+Iq 0 IN pulse(0 {qin/1n} 20.02u 10p 10p 990p 1)
 Cout OUT 0 50f
 
 Xdut IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP channel
@@ -36,7 +36,7 @@ meas tran second_at max_at vshaped from=20.02u to=20.62u
 let first_peak_mv = first_peak*1e3
 let residual_mv = residual*1e3
 let second_peak_mv = second_peak*1e3
-let second_peaking_ns = (second_at - 20.0205u)*1e9
+let second_peaking_ns = (second_at - 20.020505u)*1e9
 echo "first_peak_mv = $&first_peak_mv"
 echo "residual_mv = $&residual_mv"
 echo "second_peak_mv = $&second_peak_mv"

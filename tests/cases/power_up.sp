@@ -20,7 +20,7 @@ Cline_fb IREF_FB 0 1p
 * detector, a charge after settling, and discriminator load
 Cdet IN 0 100f
 Ileak 0 IN dc {ileak} pwl(0 0 {ramp} {ileak})
-Iq 0 IN pulse(0 {qin/1n} {tpulse} 10p 10p 1n 1)
+Iq 0 IN pulse(0 {qin/1n} {tpulse} 10p 10p 990p 1)
 Cout OUT 0 50f
 
 * Edges every 0.1 ns over the 600 ns around the charge hold the time step to that of the
@@ -65,7 +65,7 @@ let vshaped = v(OUT) - out_base
 meas tran out_peak max vshaped from=$&tpulse to=$&peak_to
 meas tran out_peak_at max_at vshaped from=$&tpulse to=$&peak_to
 let peak_mv = out_peak*1e3
-let peaking_ns = (out_peak_at - tpulse - 0.5n)*1e9
+let peaking_ns = (out_peak_at - tpulse - 0.505n)*1e9
 echo "peak_mv = $&peak_mv"
 echo "peaking_ns = $&peaking_ns"
 .endc

@@ -14,7 +14,7 @@ Vcp VCP 0 0.1
 * detector, charge and discriminator load
 Cdet IN 0 100f
 Ileak 0 IN {ileak}
-Iq 0 IN pulse(0 {qin/1n} 20n 10p 10p 1n 1)
+Iq 0 IN pulse(0 {qin/1n} 20n 10p 10p 990p 1)
 Cout OUT 0 50f
 
 Xdut IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP channel
@@ -36,7 +36,7 @@ let vshaped = v(OUT) - out_base
 meas tran out_peak max vshaped from=20n to=600n
 meas tran out_peak_at max_at vshaped from=20n to=600n
 let peak_mv = out_peak*1e3
-let peaking_ns = (out_peak_at - 20.5n)*1e9
+let peaking_ns = (out_peak_at - 20.505n)*1e9
 echo "peak_mv = $&peak_mv"
 echo "peaking_ns = $&peaking_ns"
 .endc

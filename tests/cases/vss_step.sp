@@ -15,7 +15,7 @@ Vcp VCP 0 0.1
 * detector, charge and discriminator load, all on ground
 Cdet IN 0 100f
 Ileak 0 IN 100p
-Iq 0 IN pulse(0 {qin/1n} 20n 10p 10p 1n 1)
+Iq 0 IN pulse(0 {qin/1n} 20n 10p 10p 990p 1)
 Cout OUT 0 50f
 
 Xdut IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP channel
