@@ -15,7 +15,11 @@ Vcp VCP 0 0.1
 
 * detector and discriminator load
 Cdet IN 0 100f
-Ileak 0 IN {ileak}
+* The leakage comes from a reverse-biased junction, so that it carries its 2qI shot noise.
+* Its saturation current holds at every temperature, and ngspice's gmin adds under 1 pA.
+Vdet det 0 {vdd}
+Dleak IN det leakage
+.model leakage d is={ileak} xti=0 eg=0
 * the 990 ps top and two 10 ps edges carry exactly qin
 Iq 0 IN pulse(0 {qin/1n} 20n 10p 10p 990p 1) ac 1
 Cout OUT 0 50f
