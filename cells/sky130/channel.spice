@@ -107,7 +107,7 @@ XMNBD nbias nbias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5
 XMNB VBP nbias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5
 XMPB VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.8 l=4
 
-* shaper input and feedback: C_DIFF 19 units, C_SH 3 units, R_SH 16 strips
+* shaper input and feedback: C_DIFF 20 units, C_SH 3 units, R_SH 16 strips
 XCD0 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XCD1 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XCD2 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
@@ -127,6 +127,7 @@ XCD15 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XCD16 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XCD17 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XCD18 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCD19 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XCSH0 x OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XCSH1 x OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XCSH2 x OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
