@@ -104,15 +104,37 @@ def load_kit(name):
     return kit
 
 
-def load_corners(limits_path):
-    """Corners of a limits file, by name, with the kit it names."""
-    path = Path(limits_path)
+def _read_toml(path, kind):
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise KitError(f"limits file {path} cannot be read: {error}") from error
+        raise KitError(f"{kind} {path} cannot be read: {error}") from error
 
+
+def load_corners(config_path, root=None):
+    """Corners of a configuration or limits file and of the files it includes, by name, with the kit.
+
+    Included paths are relative to the project's root, as signoff reads them.
+    """
+    path = Path(config_path)
+    data = _read_toml(path, "limits file")
+    kit_name = data.get("kit")
+
+    # Gather the included files' corners first
     corners = {}
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        if root is None:
+            raise KitError(f"{path} includes {name}, and no project root was given to find it")
+        other_kit, other = load_corners(Path(root) / name, root)
+        if kit_name is not None and other_kit != kit_name:
+            raise KitError(f"{path} is for kit {kit_name}, but {name} is for kit {other_kit}")
+        kit_name = other_kit
+        repeated = sorted(set(other) & set(corners))
+        if repeated:
+            raise KitError(f"{path}: corners {', '.join(repeated)} are named in two included files")
+        corners.update(other)
+
     for table in data.get("corner", []):
         try:
             corner = Corner(name=table["name"],
@@ -123,17 +145,19 @@ def load_corners(limits_path):
                             cap=table.get("cap", "typical"))
         except (KeyError, TypeError, ValueError) as error:
             raise KitError(f"limits file {path}: corner {table} is incomplete: {error!r}") from error
+        if corner.name in corners:
+            raise KitError(f"{path} names corner {corner.name} again")
         corners[corner.name] = corner
     if not corners:
         raise KitError(f"limits file {path} lists no corners")
-    if "kit" not in data:
+    if kit_name is None:
         raise KitError(f"limits file {path} names no kit")
-    return data["kit"], corners
+    return kit_name, corners
 
 
-def load_study_corners(limits_path, extra_path=None):
-    """Corners of a limits file, joined by those of a study corners file for the same kit."""
-    kit_name, corners = load_corners(limits_path)
+def load_study_corners(limits_path, extra_path=None, root=None):
+    """Corners of a configuration, joined by those of a study corners file for the same kit."""
+    kit_name, corners = load_corners(limits_path, root)
     if extra_path is None:
         return kit_name, corners
 

@@ -208,7 +208,7 @@ def run_study(deck, netlist, kit, corner, params=None, expected=(), label=None,
 
 def corner_of(limits_path, name, extra_path=None):
     """A named corner of a limits file or of a study corners file, with the kit it names."""
-    kit_name, corners = load_study_corners(limits_path, extra_path)
+    kit_name, corners = load_study_corners(limits_path, extra_path, ROOT)
     if name not in corners:
         places = " or ".join(str(path) for path in (limits_path, extra_path) if path)
         raise StudyError(f"corner '{name}' is not in {places} "
@@ -221,7 +221,7 @@ def main(argv=None):
                                      description="Run a study deck on a channel netlist.")
     parser.add_argument("deck")
     parser.add_argument("--netlist", required=True)
-    parser.add_argument("--limits", required=True, help="limits file that holds the corners")
+    parser.add_argument("--limits", required=True, help="configuration or limits file that holds the corners")
     parser.add_argument("--corners", help="study corners file read besides the limits file")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")

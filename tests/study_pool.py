@@ -10,6 +10,7 @@ from empix.judge import read_pending
 from empix.kit import load_corners, load_kit, load_limits, load_study_corners
 from empix.study import ROOT, STUDY_FOLDER, run_folder, run_study
 
+CONFIG_FILE = ROOT / "signoff" / "frontend_sky130.toml"
 LIMITS_FILE = ROOT / "signoff" / "frontend_sky130.limits.toml"
 PENDING_FILE = ROOT / "signoff" / "pending"
 CASES = ROOT / "tests" / "cases"
@@ -19,8 +20,9 @@ NETLISTS = {
     "extracted": ROOT / "build" / "extracted" / "channel.spice",
 }
 
-KIT_NAME, CORNERS = load_corners(LIMITS_FILE)
-_, STUDY_CORNERS = load_study_corners(LIMITS_FILE, STUDY_CORNERS_FILE)
+KIT_NAME, CORNERS = load_corners(CONFIG_FILE, ROOT)
+_, STUDY_CORNERS = load_study_corners(CONFIG_FILE, STUDY_CORNERS_FILE, ROOT)
+CROSSINGS = tuple(name for name in STUDY_CORNERS if name not in CORNERS)
 LIMITS = load_limits(LIMITS_FILE)
 
 

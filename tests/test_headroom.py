@@ -5,11 +5,10 @@ import pytest
 from empix.headroom import PROBE_MARKER, figure_names, probe_deck, transistors
 from empix.judge import relative_error, verdict, worst
 from empix.study import StudyError
-from study_pool import CASES, CORNERS, Run, pending, pool, say
-from test_crossings import CROSSINGS
+from study_pool import CASES, STUDY_CORNERS, Run, pending, pool, say
 
 MODELS = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt")
-HEADROOM_CORNERS = tuple(CORNERS) + CROSSINGS
+HEADROOM_CORNERS = tuple(STUDY_CORNERS)
 
 
 def headroom(netlist, corner):
@@ -19,6 +18,11 @@ def headroom(netlist, corner):
 def check():
     return Run("headroom_check.sp", "schematic",
                expected=("n1c_v", "mn1_vdsat", "mp6_vgs", "mp6_vth", "mp6_vdsat"))
+
+
+def saturated(margin):
+    """A device at exactly V_DSAT has left saturation, so the margin must be positive."""
+    return margin > 0
 
 
 def plan(netlist):
@@ -40,7 +44,7 @@ def test_headroom(netlist, request, capsys):
                     f"least |V_DS| - V_DSAT {margin * 1e3:.1f} mV in {device.removeprefix('margin_')}")
 
     (corner, device), margin = worst(smallest, low=0)
-    met = all(value > 0 for value in smallest.values())
+    met = all(saturated(value) for value in smallest.values())
     summary = (f"least |V_DS| - V_DSAT {margin * 1e3:.1f} mV in {device.removeprefix('margin_')} "
                f"at {corner} (must be positive)")
     say(capsys, f"headroom {netlist}: {summary}: {verdict(pending(), 'headroom', netlist, met, summary)}")
@@ -122,3 +126,8 @@ def test_figure_names_must_stay_apart():
 def test_least_margin_in_both_orders(first, second):
     assert worst(dict([first, second]), low=0) == ("ss_cold_low", 0.012)
     assert worst({"a": 0.01, "b": -0.002}, low=0) == ("b", -0.002)
+
+
+def test_saturation_boundary():
+    print("a margin of exactly 0 fails, one just above passes")
+    assert not saturated(0.0) and not saturated(-1e-6) and saturated(1e-6)

@@ -11,7 +11,6 @@ from study_pool import (CASES, CORNERS, KIT_NAME, NETLISTS, STUDY_CORNERS, Run, 
 LIBRARY = "xhigh_po_noisy.spice"
 SWAP = (LIBRARY, (("sky130_fd_pr__res_xhigh_po", "xhigh_po_noisy"),
                   ("sky130_fd_pr__res_xhigh_po_0p35", "xhigh_po_noisy_0p35")))
-SIGNOFF_CORNERS = ("tt", "ss_hot", "ff_cold")
 FIGURES = ("peak_mv", "peaking_ns", "enc_e")
 STRIP_FIGURES = ("sub_ohm", "pdk_ohm", "noise_v2")
 BOLTZMANN = 1.380649e-23
@@ -43,8 +42,8 @@ def strip(corner):
 
 
 def plan(netlist):
-    runs = [enc(netlist, corner) for corner in SIGNOFF_CORNERS]
-    runs += [pulse(netlist, corner) for corner in SIGNOFF_CORNERS]
+    runs = [enc(netlist, corner) for corner in CORNERS]
+    runs += [pulse(netlist, corner) for corner in CORNERS]
     if netlist == "schematic":
         runs += [enc(netlist, "tt", swapped=False)]
         runs += [strip(corner) for corner in ("tt", "tt_cold", "tt_hot")]
@@ -58,7 +57,7 @@ def test_poly(netlist, request, capsys):
 
     # Collect every corner with the substitute in place
     figures = {}
-    for corner in SIGNOFF_CORNERS:
+    for corner in CORNERS:
         figures[corner] = pool.result(enc(netlist, corner))
         plain = pool.result(pulse(netlist, corner))
         say(capsys, f"poly {netlist} {corner}: peak {figures[corner]['peak_mv']:.2f} mV "

@@ -1,4 +1,4 @@
-# Study corners besides the sign-off corners of the locked limits file
+# Study corners besides the corners of the sign-off configuration
 # Supply range 1.14 V to 1.26 V, temperature range -40 C to 85 C.
 
 kit = "sky130"
