@@ -2,7 +2,7 @@
 
 import pytest
 
-from empix.judge import relative_error, verdict
+from empix.judge import relative_error, verdict, worst
 from study_pool import QIN, pool, pulse, pending, say
 
 TOLERANCE = 0.05
@@ -31,7 +31,15 @@ def test_linearity(netlist, request, capsys):
     for name, error in errors.items():
         say(capsys, f"linearity {netlist}: {name} off by {error:.2%} (at most {TOLERANCE:.0%})")
 
-    name, error = max(errors.items(), key=lambda item: item[1])
-    met = error <= TOLERANCE
+    name, error = worst(errors, high=TOLERANCE)
+    met = all(value <= TOLERANCE for value in errors.values())
     summary = f"{name} off by {error:.1%} against 1/3 fC (at most {TOLERANCE:.0%})"
     say(capsys, f"linearity {netlist}: {verdict(pending(), 'linearity', netlist, met, summary)}")
+
+
+@pytest.mark.parametrize("first, second", [(("gain", 0.004), ("peaking", 0.011)),
+                                           (("peaking", 0.011), ("gain", 0.004))])
+def test_largest_error_in_both_orders(first, second):
+    print(f"largest error of {first} and {second}")
+    assert worst(dict([first, second]), high=TOLERANCE) == ("peaking", 0.011)
+    assert worst({"gain": 0.0501, "peaking": 0.011}, high=TOLERANCE) == ("gain", 0.0501)

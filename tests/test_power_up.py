@@ -46,6 +46,11 @@ def settling(netlist, corner):
     return figures, times
 
 
+def settled_in_time(times, peak_error):
+    """Every signal settles within LIMIT and the late peak holds within PEAK_TOLERANCE."""
+    return all(time is not None and time <= LIMIT for time in times.values()) and peak_error <= PEAK_TOLERANCE
+
+
 def describe(time):
     return f"{time * 1e3:.3f} ms" if time is not None else f"not settled by {PULSE_AT * 1e3:g} ms"
 
@@ -75,8 +80,7 @@ def test_power_up(netlist, request, capsys):
             worst_time = math.inf if time is None else time
             if worst_time > slowest[2]:
                 slowest = (corner, name, worst_time)
-        met = met and all(time is not None and time <= LIMIT for time in times.values())
-        met = met and error <= PEAK_TOLERANCE
+        met = met and settled_in_time(times, error)
 
     corner, name, time = slowest
     shown = describe(None if math.isinf(time) else time)
@@ -98,6 +102,20 @@ def test_power_up_against_hand_figure(corner, request, capsys):
     say(capsys, f"power_up {corner}: slowest {slowest * 1e3:.3f} ms, C V / I {hand * 1e3:.3f} ms "
                 f"for {figures['fb_v']:.3f} V, ratio {ratio:.2f}")
     assert 0.8 <= ratio <= 1.6, f"settling {slowest * 1e3:.3f} ms is far from C V / I {hand * 1e3:.3f} ms"
+
+
+# Limits of the study
+
+@pytest.mark.parametrize("times, peak_error, met", [
+    ({"OUT": 5.0e-3, "csa_out": 1e-3}, 0.0, True),
+    ({"OUT": 5.001e-3, "csa_out": 1e-3}, 0.0, False),
+    ({"OUT": 1e-3, "csa_out": None}, 0.0, False),
+    ({"OUT": 1e-3}, 0.0099, True),
+    ({"OUT": 1e-3}, 0.0101, False),
+])
+def test_settling_and_peak_limits(times, peak_error, met):
+    print(f"settling {times}, late peak off by {peak_error:.2%}")
+    assert settled_in_time(times, peak_error) is met
 
 
 # Settling of a waveform

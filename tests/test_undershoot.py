@@ -5,38 +5,46 @@ import math
 import pytest
 
 from empix.judge import (decay_time, peak_and_low, read_waveform, relative_error,
-                         undershoot_share, verdict)
-from study_pool import Run, pending, pool, say
+                         undershoot_share, verdict, worst)
+from study_pool import CORNERS, Run, pending, pool, say
 
 LIMIT = 0.03
 FIGURES = ("peak_mv", "peaking_ns", "low_mv", "low_us")
 PULSE_MIDDLE = 20.505e-9
 
 
-def undershoot(netlist, ileak):
-    return Run("undershoot.sp", netlist, params=(("ileak", ileak),), expected=FIGURES, weight=30)
+def undershoot(netlist, ileak, corner="tt"):
+    return Run("undershoot.sp", netlist, corner, (("ileak", ileak),), FIGURES, weight=30)
 
 
 def plan(netlist):
-    return [undershoot(netlist, 0.0), undershoot(netlist, 100e-12)]
+    return [undershoot(netlist, ileak, corner) for corner in CORNERS for ileak in (0.0, 100e-12)]
+
+
+def shares(netlist, ileak, capsys):
+    """Undershoot share of the peak at every sign-off corner."""
+    found = {}
+    for corner in CORNERS:
+        figures = pool.result(undershoot(netlist, ileak, corner))
+        found[corner] = undershoot_share(figures["peak_mv"], figures["low_mv"])
+        say(capsys, f"undershoot {netlist} {corner} {ileak * 1e12:g} pA: {found[corner]:.2%} of "
+                    f"{figures['peak_mv']:.2f} mV at {figures['low_us']:.2f} us")
+    return found
 
 
 @pytest.mark.parametrize("netlist", ["schematic", "extracted"])
 def test_undershoot(netlist, request, capsys):
     pool.prepare(request.session)
-    quiet = pool.result(undershoot(netlist, 0.0))
-    leaky = pool.result(undershoot(netlist, 100e-12))
 
     # Report the leaky case, where the CSA feedback discharge sets the tail
-    leaky_share = undershoot_share(leaky["peak_mv"], leaky["low_mv"])
-    say(capsys, f"undershoot {netlist} 100 pA: {leaky_share:.2%} of {leaky['peak_mv']:.2f} mV "
-                f"at {leaky['low_us']:.2f} us, not gated")
+    corner, share = worst(shares(netlist, 100e-12, capsys), high=LIMIT)
+    say(capsys, f"undershoot {netlist} 100 pA: worst {share:.2%} at {corner}, not gated")
 
-    # Gate the case without leakage
-    share = undershoot_share(quiet["peak_mv"], quiet["low_mv"])
-    met = share <= LIMIT
-    summary = (f"{share:.1%} of the {quiet['peak_mv']:.1f} mV peak at {quiet['low_us']:.2f} us "
-               f"with 0 pA (at most {LIMIT:.0%})")
+    # Gate the case without leakage at its worst corner
+    quiet = shares(netlist, 0.0, capsys)
+    corner, share = worst(quiet, high=LIMIT)
+    met = all(value <= LIMIT for value in quiet.values())
+    summary = f"worst {share:.1%} of the peak at {corner} with 0 pA (at most {LIMIT:.0%})"
     say(capsys, f"undershoot {netlist} 0 pA: {summary}: "
                 f"{verdict(pending(), 'undershoot', netlist, met, summary)}")
 
