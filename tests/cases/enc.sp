@@ -1,4 +1,4 @@
-* enc study, shaper peak, peaking time and ENC for a charge qin at leakage ileak
+* enc study, shaper peak, peaking time and ENC for a charge qin, with the noise bench's leakage junction
 
 .param qin=333.33e-18 ileak=100e-12
 .csparam electrons={qin/1.602177e-19}
@@ -14,7 +14,9 @@ Vcp VCP 0 0.1
 
 * detector, charge and discriminator load
 Cdet IN 0 100f
-Ileak 0 IN {ileak}
+Vdet det 0 {vdd}
+Dleak IN det leakage
+.model leakage d is={ileak} xti=0 eg=0
 Iq 0 IN pulse(0 {qin/1n} 20n 10p 10p 990p 1) ac 1
 Cout OUT 0 50f
 
@@ -37,10 +39,12 @@ let peaking_ns = (out_peak_at - 20.505n)*1e9
 echo "peak_mv = $&peak_mv"
 echo "peaking_ns = $&peaking_ns"
 
-* integrate the output noise over the same band as the noise bench
-noise v(OUT) Iq dec 20 100 1G
+* integrate the output noise over the same band as the noise bench, with each device's share
+noise v(OUT) Iq dec 20 100 1G 1
 setplot noise2
 let enc_e = onoise_total/$gain
+let leak_e = onoise_total_dleak/$gain
 echo "enc_e = $&enc_e"
+echo "leak_e = $&leak_e"
 .endc
 .end
