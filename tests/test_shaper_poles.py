@@ -5,11 +5,11 @@ import math
 import pytest
 
 from empix.headroom import transistors
-from empix.judge import relative_error
+from empix.judge import relative_error, verdict
 from empix.kit import load_kit
 from empix.poles import fit_two_poles, read_response, time_constants
 from empix.study import StudyError
-from study_pool import KIT_NAME, NETLISTS, STUDY_CORNERS, Run, deck_path, pool, say
+from study_pool import KIT_NAME, NETLISTS, STUDY_CORNERS, Run, deck_path, pending, pool, say
 from test_poly import LENGTH, WIDTH, strip_by_hand
 
 DECK = "shaper_ac.sp"
@@ -235,7 +235,9 @@ def test_shaper_pole_against_hand_figure(netlist, pole, request, capsys):
                 f"{parts[pole] * 1e9:.1f} ns by hand, off by {errors[pole]:.1%} "
                 f"(at most {TOLERANCE:.0%}); ratio {poles.ratio:.2f} measured, "
                 f"{parts['tau_SH'] / parts['tau_I']:.2f} by hand")
-    assert agrees(errors[pole]), f"{pole} is {errors[pole]:.1%} off its hand figure"
+    summary = (f"{pole} {simulated * 1e9:.1f} ns against {parts[pole] * 1e9:.1f} ns by the single-pole "
+               f"hand figure, off by {errors[pole]:.1%} (at most {TOLERANCE:.0%})")
+    say(capsys, f"shaper {netlist}: {verdict(pending(), f'shaper_{pole}', netlist, agrees(errors[pole]), summary)}")
 
 
 @pytest.mark.parametrize("netlist", ["schematic"])

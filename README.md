@@ -2,7 +2,7 @@
 
 empix sizes the analog readout channel of a pixel detector and carries it to a signed-off layout on open PDKs. The channel is a charge-sensitive amplifier followed by a CR-RC shaper, both built on cascoded inverter cores fed from the supply through a current-source header, so that the channel keeps working when the pixel counters move the shared digital supply.
 
-The first block is the SKY130 channel, hand-sized (`cells/sky130/channel.spice`) and drawn by Python that writes a Magic script (`empix/layout`). Its datasheet is `doc/channel_sky130.md`, and the review of its plan is `doc/design_review.rst`. The sizing tool (gm/ID tables, particle swarm sizing, netlist templates) and the SG13G2 channel follow.
+The first block is the SKY130 channel, sized before the tool existed (`cells/sky130/channel.spice`) and drawn by Python that writes a Magic script (`empix/layout`). Its datasheet is `doc/channel_sky130.md`, and the review of its plan is `doc/design_review.rst`. The sizing tool (gm/ID tables, particle swarm sizing, netlist templates) and the SG13G2 channel follow.
 
 ## Sign-off
 
