@@ -107,6 +107,9 @@ def swap_devices(text, swaps):
 
 def parse_figures(log, expected):
     """Figures printed as 'name = number', strictly."""
+    if not expected:
+        raise StudyError("no figures are expected, so nothing of the run would be checked")
+
     figures = {}
     problems = []
     for number, line in enumerate(log.splitlines(), 1):
@@ -119,7 +122,7 @@ def parse_figures(log, expected):
             continue
         name, text = match.groups()
         text = text.strip()
-        if expected and name not in expected:
+        if name not in expected:
             continue
         try:
             value = float(text)
@@ -138,7 +141,7 @@ def parse_figures(log, expected):
         problems.append(f"missing figures: {', '.join(missing)}")
     if problems:
         raise StudyError("; ".join(problems))
-    return {name: figures[name] for name in expected} if expected else figures
+    return {name: figures[name] for name in expected}
 
 
 def run_study(deck, netlist, kit, corner, params=None, expected=(), label=None,
@@ -179,6 +182,10 @@ def run_study(deck, netlist, kit, corner, params=None, expected=(), label=None,
         netlist = folder / "netlist.spice"
         netlist.write_text(text)
         libraries.append(library)
+
+    # Refuse a run whose output nothing would check
+    if not expected:
+        raise StudyError(f"deck {deck}: no figures are expected, so nothing of the run would be checked")
 
     # Write the deck and an init file of its own
     init = list(kit.init) + ["set num_threads=1", "set rndseed=1"]
@@ -225,7 +232,8 @@ def main(argv=None):
     parser.add_argument("--corners", help="study corners file read besides the limits file")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")
-    parser.add_argument("--figure", action="append", default=[], metavar="NAME")
+    parser.add_argument("--figure", action="append", default=[], metavar="NAME", required=True,
+                        help="figure the deck must print, at least one")
     parser.add_argument("--swap-library", help="file of subcircuits that replace devices")
     parser.add_argument("--swap", action="append", default=[], metavar="DEVICE=SUBCIRCUIT")
     options = parser.parse_args(argv)

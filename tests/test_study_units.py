@@ -8,8 +8,8 @@ from empix.judge import (decay_time, largest_magnitude, peak_and_low, read_pendi
                          read_waveform, relative_error, undershoot_share, verdict, within,
                          worst)
 from empix.kit import load_kit
-from empix.study import StudyError, compose, parse_figures, run_study
-from study_pool import CASES, CORNERS, KIT_NAME, NETLISTS
+from empix.study import StudyError, compose, main, parse_figures, run_study
+from study_pool import CASES, CORNERS, KIT_NAME, LIMITS_FILE, NETLISTS
 
 GOOD_LOG = """
 Circuit: * pulse study
@@ -49,6 +49,12 @@ def test_parse_refuses_bad_logs(log, reason):
 def test_parse_accepts_recovered_convergence_warnings():
     log = GOOD_LOG + "Warning: Dynamic gmin stepping failed\nNote: Transient op finished successfully\n"
     assert parse_figures(log, ["peak_mv"]) == {"peak_mv": 90.8432}
+
+
+def test_parse_refuses_no_expected_figures():
+    print("parsing a clean log with no figures expected")
+    with pytest.raises(StudyError, match="no figures are expected"):
+        parse_figures(GOOD_LOG, [])
 
 
 # Limits
@@ -261,3 +267,20 @@ def test_run_fails_on_a_missing_deck_or_netlist(tmp_path):
     with pytest.raises(StudyError, match="make extract"):
         run_study(CASES / "pulse.sp", tmp_path / "extracted" / "channel.spice", kit, CORNERS["tt"],
                   folder=tmp_path)
+
+
+def test_run_fails_with_no_expected_figures(tmp_path):
+    print("a run of the divider with no figures expected")
+    with pytest.raises(StudyError, match="no figures are expected"):
+        run_study(CASES / "divider.sp", NETLISTS["schematic"], load_kit(KIT_NAME), CORNERS["tt"],
+                  {}, [], folder=tmp_path)
+    assert not (tmp_path / "run.log").exists()
+
+
+def test_command_line_needs_a_figure(capsys):
+    print("the command line without --figure")
+    with pytest.raises(SystemExit) as stop:
+        main([str(CASES / "divider.sp"), "--netlist", str(NETLISTS["schematic"]),
+              "--limits", str(LIMITS_FILE)])
+    assert stop.value.code == 2
+    assert "--figure" in capsys.readouterr().err
