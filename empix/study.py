@@ -5,6 +5,7 @@ import math
 import re
 import subprocess
 import sys
+from decimal import Decimal
 from pathlib import Path
 
 from empix.kit import KitError, load_kit, load_study_corners
@@ -17,6 +18,20 @@ FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) =(.*)$")
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|interrupted|aborted|timestep too small|"
                         r"no such (vector|variable)|^\s*meas\b.*\bfailed", re.I)
 PARAM_NAME = re.compile(r"(\w+)\s*=")
+
+# Run markers
+TRAN_END_MARK = "empix-tran-end"
+WINDOW_MARK = "empix-meas-window"
+WINDOW_WORDS = ("from", "to", "at", "td")
+MEAS_TRAN = re.compile(r"^\.?meas(ure)?\s+tran\b", re.I)
+CHAINED = re.compile(r";\s*(meas(ure)?|tran)\b", re.I)
+WINDOW_TOKEN = re.compile(r"\b(from|to|at|td)\s*=\s*(\S*)", re.I)
+SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?s?", re.I)
+SCALES = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6, "g": 9, "t": 12}
+
+# ngspice echoes a vector to 6 digits, so the end is echoed with its remainder and about
+# 12 digits survive. A window within this share of the end counts as ending on it.
+END_TOLERANCE = 1e-9
 
 
 class StudyError(Exception):
@@ -33,6 +48,119 @@ def run_folder(deck, label, corner_name, params):
     words += [f"{name}{_number(value)}" for name, value in sorted(params.items())]
     name = re.sub(r"[^A-Za-z0-9_.+-]", "_", "-".join(words))
     return STUDY_FOLDER / Path(deck).stem / name
+
+
+def spice_number(text):
+    """A number with an optional SPICE scale suffix, or None where it cannot be read."""
+    match = SPICE_NUMBER.fullmatch(text.strip())
+    if not match:
+        return None
+    mantissa, suffix = match.groups()
+
+    # Scale in decimal, so that 600n reads exactly as 600e-9 does
+    value = float(Decimal(mantissa).scaleb(SCALES[suffix.lower()] if suffix else 0))
+    return value if math.isfinite(value) else None
+
+
+def _logical_lines(lines):
+    groups = []
+    for line in lines:
+        if line.lstrip().startswith("+") and groups:
+            groups[-1].append(line)
+        else:
+            groups.append([line])
+    return groups
+
+
+def mark_windows(body, deck):
+    """Body lines with echoes of each tran's end and of each meas tran window."""
+    marked = []
+    inside = False
+    for group in _logical_lines(body):
+        text = " ".join([group[0].strip()] + [line.strip()[1:] for line in group[1:]])
+        words = text.split()
+        word = words[0].lower() if words else ""
+        if word == ".control":
+            inside = True
+        elif word == ".endc":
+            inside = False
+        if word.startswith("*") or not words:
+            marked += group
+            continue
+
+        # Refuse measurements the runner cannot see
+        if not inside and MEAS_TRAN.match(text):
+            raise StudyError(f"deck {deck} measures outside its .control block ({text}); "
+                             "the runner checks meas tran windows only inside it")
+        if inside and CHAINED.search(text):
+            raise StudyError(f"deck {deck} chains a tran or meas after ';' ({text}); "
+                             "give it a line of its own")
+
+        # Echo the window before the meas runs
+        if inside and MEAS_TRAN.match(text):
+            if len(words) < 3:
+                raise StudyError(f"deck {deck} has a meas tran without a result name ({text})")
+            window = " ".join(f"{name.lower()}={value}" for name, value in WINDOW_TOKEN.findall(text))
+            marked.append(f"echo {WINDOW_MARK} {words[2]} $curplot {window}")
+        marked += group
+
+        # Echo the end the tran reached, to about 12 digits
+        if inside and word == "tran":
+            marked += ["let empix_tran_end = vecmax(time)",
+                       "let empix_tran_rest = empix_tran_end - $&empix_tran_end",
+                       f"echo {TRAN_END_MARK} $curplot $&empix_tran_end $&empix_tran_rest",
+                       "unlet empix_tran_end empix_tran_rest"]
+    return marked
+
+
+def marker_words(line):
+    """Words of a marker line, or none for any other line."""
+    # Read a marker in quotes too, since echo keeps them when a vector spreads over words
+    words = line.strip().strip('"').split()
+    return words if words and words[0] in (TRAN_END_MARK, WINDOW_MARK) else []
+
+
+def window_problems(log):
+    """Problems of every meas tran window against the end of the tran it measures."""
+    ends = {}
+    problems = []
+    for number, line in enumerate(log.splitlines(), 1):
+        words = marker_words(line)
+        if not words:
+            continue
+
+        # Note the end of each tran plot
+        if words[0] == TRAN_END_MARK:
+            parts = [spice_number(word) for word in words[2:]]
+            if len(words) != 4 or None in parts:
+                problems.append(f"line {number}: the end of a tran cannot be read: '{line.strip()}'")
+            else:
+                ends[words[1]] = sum(parts)
+            continue
+
+        # Judge a window against the end of the plot it measures
+        name = words[1] if len(words) > 1 else "?"
+        plot = words[2] if len(words) > 2 else ""
+        if plot not in ends:
+            problems.append(f"line {number}: meas {name} runs on '{plot}', which no tran before it made")
+            continue
+        end = ends[plot]
+        window = {}
+        for token in words[3:]:
+            key, _, text = token.partition("=")
+            value = spice_number(text)
+            if key not in WINDOW_WORDS or value is None:
+                problems.append(f"line {number}: meas {name} has a window token that cannot be "
+                                f"read: '{token}'")
+                continue
+            window.setdefault(key, value)
+            if value > end * (1 + END_TOLERANCE):
+                problems.append(f"line {number}: meas {name} has {key}={value:g}, "
+                                f"past the end of {plot} at {end:g}")
+        if window.get("from", -math.inf) > window.get("to", math.inf):
+            problems.append(f"line {number}: meas {name} ends its window before it starts "
+                            f"(from={window['from']:g}, to={window['to']:g})")
+    return problems
 
 
 def compose(deck, netlist, kit, corner, params, libraries=()):
@@ -64,7 +192,7 @@ def compose(deck, netlist, kit, corner, params, libraries=()):
     text += kit.header(corner)
     text += [f".include {Path(path).resolve()}" for path in libraries]
     text.append(f".include {Path(netlist).resolve()}")
-    text += body
+    text += mark_windows(body, deck)
 
     # Place overrides last, where they replace the deck's own defaults
     text += [f".param {name}={_number(value)}" for name, value in params.items()]
@@ -106,13 +234,15 @@ def swap_devices(text, swaps):
 
 
 def parse_figures(log, expected):
-    """Figures printed as 'name = number', strictly."""
+    """Figures printed as 'name = number', strictly, from a run whose meas windows hold."""
     if not expected:
         raise StudyError("no figures are expected, so nothing of the run would be checked")
 
     figures = {}
-    problems = []
+    problems = window_problems(log)
     for number, line in enumerate(log.splitlines(), 1):
+        if marker_words(line):
+            continue
         if ERROR_LINE.search(line):
             problems.append(f"line {number}: {line.strip()}")
             continue

@@ -1,6 +1,7 @@
 """Parsing and judging units"""
 
 import math
+import re
 
 import pytest
 
@@ -8,7 +9,8 @@ from empix.judge import (decay_time, largest_magnitude, peak_and_low, read_pendi
                          read_waveform, relative_error, undershoot_share, verdict, within,
                          worst)
 from empix.kit import load_kit
-from empix.study import StudyError, compose, main, parse_figures, run_study
+from empix.study import (StudyError, compose, main, mark_windows, parse_figures, run_study,
+                         spice_number)
 from study_pool import CASES, CORNERS, KIT_NAME, LIMITS_FILE, NETLISTS
 
 GOOD_LOG = """
@@ -55,6 +57,114 @@ def test_parse_refuses_no_expected_figures():
     print("parsing a clean log with no figures expected")
     with pytest.raises(StudyError, match="no figures are expected"):
         parse_figures(GOOD_LOG, [])
+
+
+# Meas windows
+
+TRAN_END = "empix-tran-end tran1 6E-07 1.05879E-22\n"
+
+
+def window_log(window, plot="tran1", ends=TRAN_END):
+    return ends + f"empix-meas-window out_peak {plot} {window}\n" + GOOD_LOG
+
+
+@pytest.mark.parametrize("text, value", [
+    ("600n", 600e-9), ("0.999u", 0.999e-6), ("1meg", 1e6), ("1M", 1e-3), ("20us", 20e-6),
+    ("6E-07", 6e-07), ("-1.05879E-22", -1.05879e-22), ("1.5k", 1500.0), ("2", 2.0),
+    ("3f", 3e-15), ("4p", 4e-12), ("5g", 5e9), ("6t", 6e12), ("0", 0.0),
+])
+def test_spice_numbers(text, value):
+    print(f"reading {text}")
+    assert spice_number(text) == value
+
+
+@pytest.mark.parametrize("text", ["", "soon", "600nsec", "1mil", "$&out_peak_at", "1e", "inf", "nan",
+                                  "0 1 2"])
+def test_spice_numbers_refused(text):
+    print(f"reading '{text}', which must fail")
+    assert spice_number(text) is None
+
+
+@pytest.mark.parametrize("window", ["from=20n to=600n", "from=20n to=0.6u", "to=6E-07", "at=600n",
+                                    "td=599.9n", "from=600n", ""])
+def test_windows_up_to_the_end_pass(window):
+    print(f"window '{window}' on a run that ends at 600 ns")
+    assert parse_figures(window_log(window), ["peak_mv"]) == {"peak_mv": 90.8432}
+
+
+@pytest.mark.parametrize("window, reason", [
+    ("from=20n to=600.2n", "to=6.002e-07, past the end of tran1"),
+    ("from=700n to=800n", "from=7e-07, past the end of tran1"),
+    ("at=601n", "at=6.01e-07, past the end"),
+    ("td=700n", "td=7e-07, past the end"),
+    ("from=500n to=400n", "ends its window before it starts"),
+    ("from=20n to=600nsec", "cannot be read: 'to=600nsec'"),
+    ("from= to=600n", "cannot be read: 'from='"),
+    ("from=0 1 2 to=600n", "cannot be read: '1'"),
+    ("when=20n", "cannot be read: 'when=20n'"),
+])
+def test_windows_past_the_end_or_garbled_fail(window, reason):
+    print(f"window '{window}' on a run that ends at 600 ns must fail with '{reason}'")
+    with pytest.raises(StudyError, match=re.escape(reason)):
+        parse_figures(window_log(window), ["peak_mv"])
+
+
+def test_window_without_tran_fails():
+    print("a meas with no tran before it, and one on an operating point")
+    with pytest.raises(StudyError, match="no tran before it made"):
+        parse_figures(window_log("from=20n to=600n", ends=""), ["peak_mv"])
+    with pytest.raises(StudyError, match="runs on 'op1', which no tran before it made"):
+        parse_figures(window_log("from=20n to=600n", plot="op1"), ["peak_mv"])
+
+
+def test_window_is_judged_on_the_plot_it_measures():
+    ends = TRAN_END + "empix-tran-end tran2 3E-07 0\n"
+    print("a 400 ns window on the 600 ns first run and on the 300 ns rerun")
+    assert parse_figures(window_log("to=400n", plot="tran1", ends=ends), ["peak_mv"])
+    with pytest.raises(StudyError, match="past the end of tran2"):
+        parse_figures(window_log("to=400n", plot="tran2", ends=ends), ["peak_mv"])
+
+
+def test_garbled_markers_fail():
+    print("an unreadable tran end and a marker kept in quotes by echo")
+    with pytest.raises(StudyError, match="end of a tran cannot be read"):
+        parse_figures("empix-tran-end tran1\n" + GOOD_LOG, ["peak_mv"])
+    quoted = TRAN_END + '"empix-meas-window out_peak tran1 from=0 1 2 to=600n"\n' + GOOD_LOG
+    with pytest.raises(StudyError, match="cannot be read: '1'"):
+        parse_figures(quoted, ["peak_mv"])
+
+
+def test_markers_are_never_figures():
+    log = TRAN_END + "empix-meas-window peak_mv tran1 from=20n to=600n\n"
+    print("a marker named after an expected figure, with no figure printed")
+    with pytest.raises(StudyError, match="missing figures: peak_mv"):
+        parse_figures(log, ["peak_mv"])
+
+
+def test_marks_follow_each_tran_and_precede_each_meas():
+    body = [".control", "if full > 0", "  tran 0.5n 21u", "else", "  tran 0.5n $&tstop", "end",
+            "meas tran step_max max vstep from=$&out_peak_at", "+ to = 4u",
+            "meas ac gain max vdb(out)", "* meas tran in a comment from=1", ".endc"]
+    marked = mark_windows(body, "bench.sp")
+    print("\n".join(marked))
+    ends = [index for index, line in enumerate(marked) if "empix-tran-end" in line]
+    windows = [line for line in marked if "empix-meas-window" in line]
+    assert [marked[index - 3] for index in ends] == ["  tran 0.5n 21u", "  tran 0.5n $&tstop"]
+    assert windows == ["echo empix-meas-window step_max $curplot from=$&out_peak_at to=4u"]
+    assert marked.index(windows[0]) + 1 == marked.index("meas tran step_max max vstep from=$&out_peak_at")
+
+
+@pytest.mark.parametrize("body, reason", [
+    ([".meas tran out_peak max v(out) from=20n to=600n", ".control", "tran 1n 600n", ".endc"],
+     "measures outside its .control block"),
+    ([".control", "tran 1n 600n ; meas tran out_peak max v(out) from=20n to=600n", ".endc"],
+     "chains a tran or meas"),
+    ([".control", "tran 1n 600n", "meas tran", ".endc"], "without a result name"),
+])
+def test_marks_refuse_measurements_out_of_reach(body, reason):
+    print(f"a deck that must be refused with '{reason}'")
+    with pytest.raises(StudyError, match=reason):
+        mark_windows(body, "deck.sp")
 
 
 # Limits
@@ -284,3 +394,36 @@ def test_command_line_needs_a_figure(capsys):
               "--limits", str(LIMITS_FILE)])
     assert stop.value.code == 2
     assert "--figure" in capsys.readouterr().err
+
+
+# Meas windows in runs
+
+def run_window(deck, params, folder):
+    return run_study(CASES / deck, NETLISTS["schematic"], load_kit(KIT_NAME), CORNERS["tt"], params,
+                     ["middle_v"], folder=folder)
+
+
+@pytest.mark.parametrize("deck, params, share", [
+    ("window.sp", {"wto": "600n"}, 0.5),
+    ("window.sp", {"wfrom": "599n", "wto": "600n"}, 0.5),
+    ("window_rerun.sp", {"wto": "300n"}, 0.25),
+])
+def test_run_with_a_window_up_to_the_end(tmp_path, deck, params, share):
+    figures = run_window(deck, params, tmp_path)
+    print(f"{deck} {params}: middle_v {figures['middle_v']:.4f} V")
+    assert abs(figures["middle_v"] - CORNERS["tt"].vdd * share) < 1e-6
+
+
+@pytest.mark.parametrize("deck, params, reason", [
+    ("window.sp", {"wto": "601n"}, "to=6.01e-07, past the end of tran1 at 6e-07"),
+    ("window.sp", {"wfrom": "700n", "wto": "800n"}, "from=7e-07, past the end of tran1"),
+    ("window.sp", {"tstop": "300n"}, "to=6e-07, past the end of tran1 at 3e-07"),
+    ("window_rerun.sp", {"wto": "301n"}, "to=3.01e-07, past the end of tran2 at 3e-07"),
+    ("window_rerun.sp", {"wto": "400n"}, "to=4e-07, past the end of tran2"),
+    ("window_unit.sp", {}, "cannot be read: 'to=500nsec'"),
+    ("window_no_tran.sp", {}, "runs on 'op1', which no tran before it made"),
+])
+def test_run_with_a_window_past_the_end_or_garbled_fails(tmp_path, deck, params, reason):
+    print(f"{deck} {params} must fail with '{reason}'")
+    with pytest.raises(StudyError, match=re.escape(reason)):
+        run_window(deck, params, tmp_path)
