@@ -3,6 +3,7 @@
 import argparse
 import math
 import re
+import shutil
 import subprocess
 import sys
 from decimal import Decimal
@@ -323,14 +324,17 @@ def run_study(deck, netlist, kit, corner, params=None, expected=(), label=None,
     (folder / "run.sp").write_text(compose(deck, netlist, kit, corner, params, libraries))
 
     # Run ngspice in batch, with a guard against a hang
+    # Line-buffer its output, because a block-buffered stdout lets stderr messages land inside
+    # figure and marker lines of the shared log.
+    for tool in ("stdbuf", "ngspice"):
+        if shutil.which(tool) is None:
+            raise StudyError(f"{tool} is not installed")
     log_path = folder / "run.log"
     try:
         with open(log_path, "w") as log:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                    timeout=timeout)
-    except FileNotFoundError as error:
-        raise StudyError("ngspice is not installed") from error
+            result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder,
+                                    stdout=log, stderr=subprocess.STDOUT,
+                                    stdin=subprocess.DEVNULL, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise StudyError(f"{folder}: ngspice ran past {timeout} s") from error
 
