@@ -13,7 +13,16 @@ from empix.kit import KitError, load_kit, load_study_corners
 
 ROOT = Path(__file__).resolve().parents[1]
 STUDY_FOLDER = ROOT / "build" / "study"
-TIMEOUT_SECONDS = 1200
+
+# Hang guard
+# Runs are bounded by the iteration limits below. The longest healthy study run took 115 s
+# on a loaded machine, so this guard only catches a hung ngspice.
+HANG_GUARD_SECONDS = 3600
+
+# Iteration limits
+# gminsteps=1 and srcsteps=1 keep ngspice's adaptive stepping, because fixed ladders of 10 to
+# 1000 steps left the noise bench or the power-up study at ss_cold without an operating point.
+ITERATION_LIMITS = {"itl1": 100, "itl2": 50, "itl4": 10, "gminsteps": 1, "srcsteps": 1}
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) =(.*)$")
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|interrupted|aborted|timestep too small|"
@@ -191,6 +200,7 @@ def compose(deck, netlist, kit, corner, params, libraries=()):
 
     text = [lines[0]]
     text += kit.header(corner)
+    text.append(".option " + " ".join(f"{name}={value}" for name, value in ITERATION_LIMITS.items()))
     text += [f".include {Path(path).resolve()}" for path in libraries]
     text.append(f".include {Path(netlist).resolve()}")
     text += mark_windows(body, deck)
@@ -276,7 +286,7 @@ def parse_figures(log, expected):
 
 
 def run_study(deck, netlist, kit, corner, params=None, expected=(), label=None,
-              folder=None, timeout=TIMEOUT_SECONDS, swap=None):
+              folder=None, swap=None):
     """Run a deck in its own folder and return its expected figures.
 
     A swap is a library file and a mapping from device names to the subcircuits
@@ -334,9 +344,11 @@ def run_study(deck, netlist, kit, corner, params=None, expected=(), label=None,
         with open(log_path, "w") as log:
             result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder,
                                     stdout=log, stderr=subprocess.STDOUT,
-                                    stdin=subprocess.DEVNULL, timeout=timeout)
+                                    stdin=subprocess.DEVNULL, timeout=HANG_GUARD_SECONDS)
     except subprocess.TimeoutExpired as error:
-        raise StudyError(f"{folder}: ngspice ran past {timeout} s") from error
+        raise StudyError(f"{folder}: ngspice still ran after {HANG_GUARD_SECONDS} s, the hang guard "
+                         "far beyond any healthy run (not a run-time limit), so ngspice is taken "
+                         "as hung") from error
 
     log = log_path.read_text(errors="replace")
     if result.returncode != 0:

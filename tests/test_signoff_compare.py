@@ -14,6 +14,9 @@ OUT = STUDY_FOLDER / "signoff_charge"
 ROWS = {"peak": "peak_mv", "peaking": "peaking_ns"}
 TOLERANCE = 0.01
 
+# signoff sim ran the charge bench at three corners in 4 s, so this guard only catches a hung run.
+SIGNOFF_HANG_GUARD_SECONDS = 900
+
 
 def plan(netlist):
     return [pulse(netlist, corner) for corner in CORNERS]
@@ -25,11 +28,13 @@ def signoff_charge():
                "--schematic", "--samples", "0", "--out", str(OUT)]
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
-                                stdin=subprocess.DEVNULL, timeout=900)
+                                stdin=subprocess.DEVNULL, timeout=SIGNOFF_HANG_GUARD_SECONDS)
     except FileNotFoundError as error:
         raise AssertionError("signoff is not installed") from error
     except subprocess.TimeoutExpired as error:
-        raise AssertionError("signoff sim ran past 900 s") from error
+        raise AssertionError(f"signoff sim still ran after {SIGNOFF_HANG_GUARD_SECONDS} s, the hang "
+                             "guard far beyond any healthy run (not a run-time limit), so it is "
+                             "taken as hung") from error
     assert result.returncode == 0, f"signoff sim exited with {result.returncode}: {result.stderr[-2000:]}"
 
     values = OUT / "spec" / "values.csv"

@@ -2,6 +2,7 @@
 
 import math
 import re
+import subprocess
 
 import pytest
 
@@ -330,6 +331,7 @@ def test_compose_places_header_netlist_and_overrides():
     assert any(line.endswith("rescap/res_high__cap_high.spice") for line in lines)
     assert lines.index(f".include {NETLISTS['schematic']}") < lines.index(".param qin=333.33e-18 ileak=100e-12")
     assert lines[-2:] == [".param ileak=0", ".end"]
+    assert ".option itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1" in lines
 
 
 def test_compose_refuses_decks_without_title_or_with_includes(tmp_path):
@@ -427,3 +429,16 @@ def test_run_with_a_window_past_the_end_or_garbled_fails(tmp_path, deck, params,
     print(f"{deck} {params} must fail with '{reason}'")
     with pytest.raises(StudyError, match=re.escape(reason)):
         run_window(deck, params, tmp_path)
+
+
+# Hangs and operating points
+
+def test_hang_guard_says_what_it_is(tmp_path, monkeypatch):
+    def hang(command, **kwargs):
+        raise subprocess.TimeoutExpired(command, kwargs["timeout"])
+
+    monkeypatch.setattr(subprocess, "run", hang)
+    print("an ngspice run that outlives the hang guard")
+    with pytest.raises(StudyError, match="hang guard.*not a run-time limit"):
+        run_study(CASES / "divider.sp", NETLISTS["schematic"], load_kit(KIT_NAME), CORNERS["tt"],
+                  {}, ["middle_v"], folder=tmp_path)

@@ -7,6 +7,10 @@ from pathlib import Path
 # Magic's internal unit with magscale 1 2 in sky130A, in nm
 UNIT = 5
 
+# The whole layout build, both Magic runs with it, took 2.7 s, so this guard only catches a
+# hung Magic.
+HANG_GUARD_SECONDS = 600
+
 
 def units(value_nm):
     if value_nm % UNIT:
@@ -57,13 +61,18 @@ def guarded(body):
             "quit -noprompt\n")
 
 
-def run(script_path, workdir, log_path, timeout=600):
+def run(script_path, workdir, log_path):
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     rcfile = Path(pdk_root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script_path)]
-    with open(log_path, "w") as log:
-        result = subprocess.run(command, cwd=workdir, stdout=log, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL, timeout=timeout)
+    try:
+        with open(log_path, "w") as log:
+            result = subprocess.run(command, cwd=workdir, stdout=log, stderr=subprocess.STDOUT,
+                                    stdin=subprocess.DEVNULL, timeout=HANG_GUARD_SECONDS)
+    except subprocess.TimeoutExpired as error:
+        raise RuntimeError(f"magic still ran on {script_path} after {HANG_GUARD_SECONDS} s, the hang "
+                           "guard far beyond any healthy run (not a run-time limit), so Magic is "
+                           f"taken as hung; see {log_path}") from error
     text = Path(log_path).read_text()
     if result.returncode != 0 or "EMPIX-ERROR" in text or "EMPIX-DONE" not in text:
         tail = "\n".join(text.splitlines()[-20:])
