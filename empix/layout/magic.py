@@ -62,7 +62,9 @@ def guarded(body):
 
 
 def run(script_path, workdir, log_path):
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise RuntimeError("PDK_ROOT is unset or empty (set it to the PDK install that holds sky130A)")
     rcfile = Path(pdk_root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script_path)]
     try:
