@@ -1,0 +1,37 @@
+* operating point fallback check, the noise bench's circuit on a fixed gmin ladder that fails
+
+.param qin=333.33e-18 ileak=100e-12
+
+* strip bias, every reference drawn from VDDA
+Vdd VDDA 0 {vdd}
+Vss VSS 0 0
+Icsa IREF_CSA 0 2u
+Ish IREF_SH 0 0.5u
+Ifb VDDA IREF_FB 1.5n
+Vcn VCN 0 0.77
+Vcp VCP 0 0.1
+
+* detector and discriminator load, leakage from a reverse-biased junction
+Cdet IN 0 100f
+Vdet det 0 {vdd}
+Dleak IN det leakage
+.model leakage d is={ileak} xti=0 eg=0
+Iq 0 IN pulse(0 {qin/1n} 20n 10p 10p 990p 1)
+Cout OUT 0 50f
+
+Xdut IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP channel
+
+* A fixed ladder of 10 gmin steps and 10 source steps fails on this circuit, and ngspice then
+* takes its operating point from a transient instead
+.option gminsteps=10 srcsteps=10
+
+.control
+set num_threads=1
+tran 0.2n 600n
+meas tran out_base avg v(OUT) from=10n to=19n
+let vshaped = v(OUT) - out_base
+meas tran out_peak max vshaped from=20n to=600n
+let peak_mv = out_peak*1e3
+echo "peak_mv = $&peak_mv"
+.endc
+.end
