@@ -3,20 +3,45 @@
 import argparse
 import math
 import re
+import shutil
 import subprocess
 import sys
+from decimal import Decimal
 from pathlib import Path
 
 from empix.kit import KitError, load_kit, load_study_corners
 
 ROOT = Path(__file__).resolve().parents[1]
 STUDY_FOLDER = ROOT / "build" / "study"
-TIMEOUT_SECONDS = 1200
+
+# Hang guard
+# Runs are bounded by the iteration limits below. The longest healthy study run took 115 s
+# on a loaded machine, so this guard only catches a hung ngspice.
+HANG_GUARD_SECONDS = 3600
+
+# Iteration limits
+# gminsteps=1 and srcsteps=1 keep ngspice's adaptive stepping, because fixed ladders of 10 to
+# 1000 steps left the noise bench or the power-up study at ss_cold without an operating point.
+ITERATION_LIMITS = {"itl1": 100, "itl2": 50, "itl4": 10, "gminsteps": 1, "srcsteps": 1}
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) =(.*)$")
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|interrupted|aborted|timestep too small|"
                         r"no such (vector|variable)|^\s*meas\b.*\bfailed", re.I)
 PARAM_NAME = re.compile(r"(\w+)\s*=")
+
+# Run markers
+TRAN_END_MARK = "empix-tran-end"
+WINDOW_MARK = "empix-meas-window"
+WINDOW_WORDS = ("from", "to", "at", "td")
+MEAS_TRAN = re.compile(r"^\.?meas(ure)?\s+tran\b", re.I)
+CHAINED = re.compile(r";\s*(meas(ure)?|tran)\b", re.I)
+WINDOW_TOKEN = re.compile(r"\b(from|to|at|td)\s*=\s*(\S*)", re.I)
+SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?s?", re.I)
+SCALES = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6, "g": 9, "t": 12}
+
+# ngspice echoes a vector to 6 digits, so the end is echoed with its remainder and about
+# 12 digits survive. A window within this share of the end counts as ending on it.
+END_TOLERANCE = 1e-9
 
 
 class StudyError(Exception):
@@ -33,6 +58,119 @@ def run_folder(deck, label, corner_name, params):
     words += [f"{name}{_number(value)}" for name, value in sorted(params.items())]
     name = re.sub(r"[^A-Za-z0-9_.+-]", "_", "-".join(words))
     return STUDY_FOLDER / Path(deck).stem / name
+
+
+def spice_number(text):
+    """A number with an optional SPICE scale suffix, or None where it cannot be read."""
+    match = SPICE_NUMBER.fullmatch(text.strip())
+    if not match:
+        return None
+    mantissa, suffix = match.groups()
+
+    # Scale in decimal, so that 600n reads exactly as 600e-9 does
+    value = float(Decimal(mantissa).scaleb(SCALES[suffix.lower()] if suffix else 0))
+    return value if math.isfinite(value) else None
+
+
+def _logical_lines(lines):
+    groups = []
+    for line in lines:
+        if line.lstrip().startswith("+") and groups:
+            groups[-1].append(line)
+        else:
+            groups.append([line])
+    return groups
+
+
+def mark_windows(body, deck):
+    """Body lines with echoes of each tran's end and of each meas tran window."""
+    marked = []
+    inside = False
+    for group in _logical_lines(body):
+        text = " ".join([group[0].strip()] + [line.strip()[1:] for line in group[1:]])
+        words = text.split()
+        word = words[0].lower() if words else ""
+        if word == ".control":
+            inside = True
+        elif word == ".endc":
+            inside = False
+        if word.startswith("*") or not words:
+            marked += group
+            continue
+
+        # Refuse measurements the runner cannot see
+        if not inside and MEAS_TRAN.match(text):
+            raise StudyError(f"deck {deck} measures outside its .control block ({text}); "
+                             "the runner checks meas tran windows only inside it")
+        if inside and CHAINED.search(text):
+            raise StudyError(f"deck {deck} chains a tran or meas after ';' ({text}); "
+                             "give it a line of its own")
+
+        # Echo the window before the meas runs
+        if inside and MEAS_TRAN.match(text):
+            if len(words) < 3:
+                raise StudyError(f"deck {deck} has a meas tran without a result name ({text})")
+            window = " ".join(f"{name.lower()}={value}" for name, value in WINDOW_TOKEN.findall(text))
+            marked.append(f"echo {WINDOW_MARK} {words[2]} $curplot {window}")
+        marked += group
+
+        # Echo the end the tran reached, to about 12 digits
+        if inside and word == "tran":
+            marked += ["let empix_tran_end = vecmax(time)",
+                       "let empix_tran_rest = empix_tran_end - $&empix_tran_end",
+                       f"echo {TRAN_END_MARK} $curplot $&empix_tran_end $&empix_tran_rest",
+                       "unlet empix_tran_end empix_tran_rest"]
+    return marked
+
+
+def marker_words(line):
+    """Words of a marker line, or none for any other line."""
+    # Read a marker in quotes too, since echo keeps them when a vector spreads over words
+    words = line.strip().strip('"').split()
+    return words if words and words[0] in (TRAN_END_MARK, WINDOW_MARK) else []
+
+
+def window_problems(log):
+    """Problems of every meas tran window against the end of the tran it measures."""
+    ends = {}
+    problems = []
+    for number, line in enumerate(log.splitlines(), 1):
+        words = marker_words(line)
+        if not words:
+            continue
+
+        # Note the end of each tran plot
+        if words[0] == TRAN_END_MARK:
+            parts = [spice_number(word) for word in words[2:]]
+            if len(words) != 4 or None in parts:
+                problems.append(f"line {number}: the end of a tran cannot be read: '{line.strip()}'")
+            else:
+                ends[words[1]] = sum(parts)
+            continue
+
+        # Judge a window against the end of the plot it measures
+        name = words[1] if len(words) > 1 else "?"
+        plot = words[2] if len(words) > 2 else ""
+        if plot not in ends:
+            problems.append(f"line {number}: meas {name} runs on '{plot}', which no tran before it made")
+            continue
+        end = ends[plot]
+        window = {}
+        for token in words[3:]:
+            key, _, text = token.partition("=")
+            value = spice_number(text)
+            if key not in WINDOW_WORDS or value is None:
+                problems.append(f"line {number}: meas {name} has a window token that cannot be "
+                                f"read: '{token}'")
+                continue
+            window.setdefault(key, value)
+            if value > end * (1 + END_TOLERANCE):
+                problems.append(f"line {number}: meas {name} has {key}={value:g}, "
+                                f"past the end of {plot} at {end:g}")
+        if window.get("from", -math.inf) > window.get("to", math.inf):
+            problems.append(f"line {number}: meas {name} ends its window before it starts "
+                            f"(from={window['from']:g}, to={window['to']:g})")
+    return problems
 
 
 def compose(deck, netlist, kit, corner, params, libraries=()):
@@ -62,9 +200,10 @@ def compose(deck, netlist, kit, corner, params, libraries=()):
 
     text = [lines[0]]
     text += kit.header(corner)
+    text.append(".option " + " ".join(f"{name}={value}" for name, value in ITERATION_LIMITS.items()))
     text += [f".include {Path(path).resolve()}" for path in libraries]
     text.append(f".include {Path(netlist).resolve()}")
-    text += body
+    text += mark_windows(body, deck)
 
     # Place overrides last, where they replace the deck's own defaults
     text += [f".param {name}={_number(value)}" for name, value in params.items()]
@@ -106,10 +245,15 @@ def swap_devices(text, swaps):
 
 
 def parse_figures(log, expected):
-    """Figures printed as 'name = number', strictly."""
+    """Figures printed as 'name = number', strictly, from a run whose meas windows hold."""
+    if not expected:
+        raise StudyError("no figures are expected, so nothing of the run would be checked")
+
     figures = {}
-    problems = []
+    problems = window_problems(log)
     for number, line in enumerate(log.splitlines(), 1):
+        if marker_words(line):
+            continue
         if ERROR_LINE.search(line):
             problems.append(f"line {number}: {line.strip()}")
             continue
@@ -119,7 +263,7 @@ def parse_figures(log, expected):
             continue
         name, text = match.groups()
         text = text.strip()
-        if expected and name not in expected:
+        if name not in expected:
             continue
         try:
             value = float(text)
@@ -138,11 +282,11 @@ def parse_figures(log, expected):
         problems.append(f"missing figures: {', '.join(missing)}")
     if problems:
         raise StudyError("; ".join(problems))
-    return {name: figures[name] for name in expected} if expected else figures
+    return {name: figures[name] for name in expected}
 
 
 def run_study(deck, netlist, kit, corner, params=None, expected=(), label=None,
-              folder=None, timeout=TIMEOUT_SECONDS, swap=None):
+              folder=None, swap=None):
     """Run a deck in its own folder and return its expected figures.
 
     A swap is a library file and a mapping from device names to the subcircuits
@@ -180,22 +324,31 @@ def run_study(deck, netlist, kit, corner, params=None, expected=(), label=None,
         netlist.write_text(text)
         libraries.append(library)
 
+    # Refuse a run whose output nothing would check
+    if not expected:
+        raise StudyError(f"deck {deck}: no figures are expected, so nothing of the run would be checked")
+
     # Write the deck and an init file of its own
     init = list(kit.init) + ["set num_threads=1", "set rndseed=1"]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     (folder / "run.sp").write_text(compose(deck, netlist, kit, corner, params, libraries))
 
     # Run ngspice in batch, with a guard against a hang
+    # Line-buffer its output, because a block-buffered stdout lets stderr messages land inside
+    # figure and marker lines of the shared log.
+    for tool in ("stdbuf", "ngspice"):
+        if shutil.which(tool) is None:
+            raise StudyError(f"{tool} is not installed")
     log_path = folder / "run.log"
     try:
         with open(log_path, "w") as log:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                    timeout=timeout)
-    except FileNotFoundError as error:
-        raise StudyError("ngspice is not installed") from error
+            result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder,
+                                    stdout=log, stderr=subprocess.STDOUT,
+                                    stdin=subprocess.DEVNULL, timeout=HANG_GUARD_SECONDS)
     except subprocess.TimeoutExpired as error:
-        raise StudyError(f"{folder}: ngspice ran past {timeout} s") from error
+        raise StudyError(f"{folder}: ngspice still ran after {HANG_GUARD_SECONDS} s, the hang guard "
+                         "far beyond any healthy run (not a run-time limit), so ngspice is taken "
+                         "as hung") from error
 
     log = log_path.read_text(errors="replace")
     if result.returncode != 0:
@@ -225,7 +378,8 @@ def main(argv=None):
     parser.add_argument("--corners", help="study corners file read besides the limits file")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")
-    parser.add_argument("--figure", action="append", default=[], metavar="NAME")
+    parser.add_argument("--figure", action="append", default=[], metavar="NAME", required=True,
+                        help="figure the deck must print, at least one")
     parser.add_argument("--swap-library", help="file of subcircuits that replace devices")
     parser.add_argument("--swap", action="append", default=[], metavar="DEVICE=SUBCIRCUIT")
     options = parser.parse_args(argv)
