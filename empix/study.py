@@ -25,8 +25,11 @@ HANG_GUARD_SECONDS = 3600
 ITERATION_LIMITS = {"itl1": 100, "itl2": 50, "itl4": 10, "gminsteps": 1, "srcsteps": 1}
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) =(.*)$")
+
+# A transient operating point, ngspice's last resort after gmin and source stepping, can settle
+# in another DC state of the channel, so such a run is refused.
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|interrupted|aborted|timestep too small|"
-                        r"no such (vector|variable)|^\s*meas\b.*\bfailed", re.I)
+                        r"no such (vector|variable)|^\s*meas\b.*\bfailed|transient op started", re.I)
 PARAM_NAME = re.compile(r"(\w+)\s*=")
 
 # Run markers

@@ -50,8 +50,15 @@ def test_parse_refuses_bad_logs(log, reason):
 
 
 def test_parse_accepts_recovered_convergence_warnings():
-    log = GOOD_LOG + "Warning: Dynamic gmin stepping failed\nNote: Transient op finished successfully\n"
+    log = GOOD_LOG + "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n"
     assert parse_figures(log, ["peak_mv"]) == {"peak_mv": 90.8432}
+
+
+def test_parse_refuses_a_transient_operating_point():
+    print("an operating point that only the transient fallback found")
+    log = GOOD_LOG + "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    with pytest.raises(StudyError, match="Transient op started"):
+        parse_figures(log, ["peak_mv"])
 
 
 def test_parse_refuses_no_expected_figures():
