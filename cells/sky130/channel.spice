@@ -1,4 +1,4 @@
-* empix channel, SKY130, hand-sized for 1.2 V
+* empix channel, SKY130, sized before the tool existed, for 1.2 V
 
 * Sizes are in um. The layout script draws every instance from these lines,
 * so a size changed here reaches the layout with `make layout`. Mirrors and
