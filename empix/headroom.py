@@ -9,7 +9,8 @@ PROBE_MARKER = "* transistor probes"
 FIGURE_PREFIX = "margin_"
 
 
-def _logical_lines(text):
+def logical_lines(text):
+    """Netlist lines with continuations joined, comments and blank lines left out."""
     lines = []
     for line in text.splitlines():
         stripped = line.strip()
@@ -30,7 +31,7 @@ def transistors(text, models, cell="channel", skip_gate=None):
     models = {model.lower() for model in models}
     found = []
     inside = False
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":

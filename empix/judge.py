@@ -60,11 +60,11 @@ def undershoot_share(peak, low):
     return max(0.0, -low) / peak
 
 
-def read_waveform(path):
-    """Time and value columns as written by ngspice wrdata."""
+def read_columns(path, count, columns, kind):
+    """Line numbers and finite values of each line of an ngspice wrdata file, strictly."""
     path = Path(path)
     if not path.is_file():
-        raise StudyError(f"waveform {path} is missing")
+        raise StudyError(f"{kind} {path} is missing")
 
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
@@ -72,9 +72,21 @@ def read_waveform(path):
         if not words:
             continue
         try:
-            time, value = (float(word) for word in words)
+            values = tuple(float(word) for word in words)
         except ValueError:
-            raise StudyError(f"{path} line {number} is not two numbers: '{line.strip()}'") from None
+            values = ()
+        if len(values) != count:
+            raise StudyError(f"{path} line {number} is not {columns}: '{line.strip()}'")
+        if not all(math.isfinite(value) for value in values):
+            raise StudyError(f"{path} line {number} holds a value that is not finite")
+        rows.append((number, values))
+    return rows
+
+
+def read_waveform(path):
+    """Time and value columns as written by ngspice wrdata."""
+    rows = []
+    for number, (time, value) in read_columns(path, 2, "two numbers", "waveform"):
         if rows and time < rows[-1][0]:
             raise StudyError(f"{path} line {number}: time runs backwards")
         rows.append((time, value))

@@ -2,8 +2,8 @@
 
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
+from empix.judge import read_columns
 from empix.study import StudyError
 
 MIN_POINTS = 6
@@ -26,22 +26,9 @@ class Poles:
 
 def read_response(path):
     """Frequency and complex value of each line of an ngspice wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"response {path} is missing")
-
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            frequency, real, imaginary = (float(word) for word in words)
-        except ValueError:
-            raise StudyError(f"{path} line {number} is not frequency, real and imaginary: "
-                             f"'{line.strip()}'") from None
-        if not all(math.isfinite(value) for value in (frequency, real, imaginary)):
-            raise StudyError(f"{path} line {number} holds a value that is not finite")
+    for number, (frequency, real, imaginary) in read_columns(path, 3, "frequency, real and imaginary",
+                                                             "response"):
         if frequency <= 0:
             raise StudyError(f"{path} line {number}: frequency {frequency} is not positive")
         if rows and frequency <= rows[-1][0]:

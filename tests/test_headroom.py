@@ -3,7 +3,7 @@
 import pytest
 
 from empix.headroom import PROBE_MARKER, figure_names, probe_deck, transistors
-from empix.judge import relative_error, verdict, worst
+from empix.judge import verdict, worst
 from empix.study import StudyError
 from study_pool import CASES, STUDY_CORNERS, Run, pending, pool, say
 

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from empix.headroom import transistors
+from empix.headroom import logical_lines, transistors
 from empix.judge import relative_error, verdict
 from empix.kit import load_kit
 from empix.poles import fit_two_poles, read_response, time_constants
@@ -59,17 +59,9 @@ def measured(netlist):
 
 def instances(text, cell="channel"):
     """Instances of a cell as (name, nodes, model, parameters)."""
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:]
-        elif stripped and not stripped.startswith("*"):
-            lines.append(stripped)
-
     found = []
     inside = False
-    for line in lines:
+    for line in logical_lines(text):
         words = line.split()
         head = words[0].lower()
         if head in (".subckt", ".ends"):
