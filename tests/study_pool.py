@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from empix.headroom import figure_names, probe_deck, transistors
 from empix.judge import read_pending
 from empix.kit import load_corners, load_kit, load_limits, load_study_corners
-from empix.study import ROOT, STUDY_FOLDER, run_folder, run_study
+from empix.study import ROOT, STUDY_FOLDER, StudyError, run_folder, run_study
 
 CONFIG_FILE = ROOT / "signoff" / "frontend_sky130.toml"
 LIMITS_FILE = ROOT / "signoff" / "frontend_sky130.limits.toml"
@@ -57,6 +57,14 @@ def pulse(netlist, corner="tt", qin=QIN, ileak=LEAKAGE):
     return Run("pulse.sp", netlist, corner, (("ileak", ileak), ("qin", qin)), PULSE_FIGURES)
 
 
+ENC_FIGURES = ("peak_mv", "peaking_ns", "enc_e", "leak_e")
+
+
+def enc(netlist, corner="tt", swap=()):
+    """A run of the enc deck, shared by the poly and leakage noise studies."""
+    return Run("enc.sp", netlist, corner, expected=ENC_FIGURES, weight=3, swap=swap)
+
+
 BENCH_FIGURES = {
     "charge": ("peak_mv", "peaking_ns", "power_uw"),
     "noise": ("enc_e",),
@@ -90,6 +98,7 @@ class Pool:
     def __init__(self):
         self.executor = ThreadPoolExecutor(max_workers=os.cpu_count() or 2)
         self.futures = {}
+        self.folders = {}
         self.lock = threading.Lock()
         self.prepared = False
         self.kit = None
@@ -97,6 +106,10 @@ class Pool:
     def submit(self, run):
         with self.lock:
             if run not in self.futures:
+                # Refuse a second run in a folder, which would clear the first one's files
+                folder = self.folder(run)
+                if self.folders.setdefault(folder, run) != run:
+                    raise StudyError(f"runs {self.folders[folder]} and {run} share the folder {folder}")
                 self.futures[run] = self.executor.submit(self._run, run)
             return self.futures[run]
 

@@ -5,19 +5,14 @@ import math
 import pytest
 
 from empix.judge import ELECTRON, relative_error
-from study_pool import Run, bench, pool, say
+from study_pool import bench, enc, pool, say
 
 ILEAK = 100e-12
 SHAPE_FACTOR = 0.92
-FIGURES = ("peak_mv", "peaking_ns", "enc_e", "leak_e")
 
 # The real shape weights the parallel noise a little differently from 0.92, and the window
 # must still catch a factor of 2 in noise power (1.41 in ENC)
 RATIO_WINDOW = (0.8, 1.25)
-
-
-def enc(netlist):
-    return Run("enc.sp", netlist, expected=FIGURES, weight=3)
 
 
 def plan(netlist):

@@ -5,13 +5,12 @@ import pytest
 from empix.judge import relative_error, verdict, within, worst
 from empix.kit import load_kit
 from empix.study import StudyError, run_study, swap_devices
-from study_pool import (CASES, CORNERS, KIT_NAME, NETLISTS, STUDY_CORNERS, Run, limits_of,
+from study_pool import (CASES, CORNERS, KIT_NAME, NETLISTS, STUDY_CORNERS, Run, enc, limits_of,
                         pending, pool, pulse, say)
 
 LIBRARY = "xhigh_po_noisy.spice"
 SWAP = (LIBRARY, (("sky130_fd_pr__res_xhigh_po", "xhigh_po_noisy"),
                   ("sky130_fd_pr__res_xhigh_po_0p35", "xhigh_po_noisy_0p35")))
-FIGURES = ("peak_mv", "peaking_ns", "enc_e")
 STRIP_FIGURES = ("sub_ohm", "pdk_ohm", "noise_v2")
 BOLTZMANN = 1.380649e-23
 
@@ -33,8 +32,8 @@ def strip_by_hand(temp):
             + 2 * head * (1 + HEAD_TC[0] * step + HEAD_TC[1] * step ** 2))
 
 
-def enc(netlist, corner, swapped=True):
-    return Run("enc.sp", netlist, corner, expected=FIGURES, weight=3, swap=SWAP if swapped else ())
+def substituted(netlist, corner):
+    return enc(netlist, corner, swap=SWAP)
 
 
 def strip(corner):
@@ -42,10 +41,10 @@ def strip(corner):
 
 
 def plan(netlist):
-    runs = [enc(netlist, corner) for corner in CORNERS]
+    runs = [substituted(netlist, corner) for corner in CORNERS]
     runs += [pulse(netlist, corner) for corner in CORNERS]
     if netlist == "schematic":
-        runs += [enc(netlist, "tt", swapped=False)]
+        runs += [enc(netlist, "tt")]
         runs += [strip(corner) for corner in ("tt", "tt_cold", "tt_hot")]
     return runs
 
@@ -58,7 +57,7 @@ def test_poly(netlist, request, capsys):
     # Collect every corner with the substitute in place
     figures = {}
     for corner in CORNERS:
-        figures[corner] = pool.result(enc(netlist, corner))
+        figures[corner] = pool.result(substituted(netlist, corner))
         plain = pool.result(pulse(netlist, corner))
         say(capsys, f"poly {netlist} {corner}: peak {figures[corner]['peak_mv']:.2f} mV "
                     f"(PDK model {plain['peak_mv']:.2f}), peaking {figures[corner]['peaking_ns']:.1f} ns "
@@ -79,8 +78,8 @@ def test_poly(netlist, request, capsys):
 @pytest.mark.parametrize("netlist", ["schematic"])
 def test_substitute_against_pdk_model(netlist, request, capsys):
     pool.prepare(request.session)
-    swapped = pool.result(enc(netlist, "tt"))
-    plain = pool.result(enc(netlist, "tt", swapped=False))
+    swapped = pool.result(substituted(netlist, "tt"))
+    plain = pool.result(enc(netlist, "tt"))
 
     # At tt the two must give the same pulse, and the substitute only adds noise
     error = relative_error(swapped["peak_mv"], plain["peak_mv"])

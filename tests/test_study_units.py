@@ -12,7 +12,7 @@ from empix.judge import (decay_time, largest_magnitude, peak_and_low, read_pendi
 from empix.kit import load_kit
 from empix.study import (StudyError, compose, main, mark_windows, parse_figures, run_study,
                          spice_number)
-from study_pool import CASES, CORNERS, KIT_NAME, LIMITS_FILE, NETLISTS
+from study_pool import CASES, CORNERS, KIT_NAME, LIMITS_FILE, NETLISTS, Pool, Run
 
 GOOD_LOG = """
 Circuit: * pulse study
@@ -457,3 +457,15 @@ def test_run_fails_when_the_operating_point_comes_from_a_transient(tmp_path):
         figures = run_study(CASES / "op_fallback.sp", NETLISTS["schematic"], load_kit(KIT_NAME),
                             CORNERS["tt"], {}, ["peak_mv"], folder=tmp_path)
         print(f"the runner returned a peak of {figures['peak_mv']:.3g} mV")
+
+
+# Run folders of the shared pool
+
+def test_pool_refuses_two_runs_in_one_folder(monkeypatch):
+    print("two runs of one deck, netlist and corner that expect different figures")
+    trial = Pool()
+    monkeypatch.setattr(trial.executor, "submit", lambda *arguments: None)
+    trial.submit(Run("pulse.sp", "schematic", expected=("peak_mv",)))
+    trial.submit(Run("pulse.sp", "schematic", expected=("peak_mv",)))
+    with pytest.raises(StudyError, match="share the folder"):
+        trial.submit(Run("pulse.sp", "schematic", expected=("peak_mv", "peaking_ns")))
