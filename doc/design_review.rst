@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before any of it was built, and a second set of cases was filed against it later. This table holds every finding, how the SKY130 channel answers it, and the test or run that covers it. A finding whose cover belongs to a part not built yet is marked open, and the part is on ``signoff/pending``.
+The channel plan was reviewed before any of it was built, a second review of the plan added cases, and the built SKY130 channel was reviewed again after its first sign-off. This table holds every finding, how the SKY130 channel answers it, and the test or run that covers it. A finding whose cover belongs to a part not built yet is marked open, and the part is on ``signoff/pending``.
 
 Findings of the plan review
 ---------------------------
@@ -24,7 +24,7 @@ Findings of the plan review
      - The MIM corners move C_F by about +20 % and -20 %, so the peak moves by 0.80 to 1.27.
      - Serious
      - C_F, C_SH, C_DIFF and C_I are equal 2.6 um MIM units, and the typical peak is centred for the corners.
-     - The peak row at ss_hot and ff_cold after extraction in ``signoff run``, and ``tests/test_poly.py`` with the poly's temperature coefficient. Open: the tool test of the kit's passive corners waits for the tool.
+     - The peak row at ss_hot, ff_cold and the two crossed passive corners after extraction in ``signoff run``, and ``tests/test_poly.py`` with the poly's temperature coefficient at the same five corners. Open: the tool test of the kit's passive corners waits for the tool.
    * - 3
      - The input is referred to VSS, so 10 mV on VSS injects about 6200 e- through C_DET.
      - Serious
@@ -39,7 +39,7 @@ Findings of the plan review
      - Weak-inversion feedback saturates with leakage.
      - Serious
      - R_FED is oriented so that leakage raises its V_GS, tau_F is far above t_p, and the leakage range is 0 to 100 pA.
-     - ``tests/test_leakage.py`` at 0 and 100 pA at three corners, ``tests/test_overload.py``, and ``tests/test_reverse_leakage.py`` for current drawn out of IN.
+     - The charge bench at 100 pA in ``signoff run``, ``tests/test_leakage.py`` at 0 pA at the five sign-off corners, ``tests/test_overload.py``, and ``tests/test_reverse_leakage.py`` for current drawn out of IN.
    * - 6
      - A current-source header removes the PMOS g_m in band.
      - Serious
@@ -49,7 +49,7 @@ Findings of the plan review
      - The R_FED noise budget assumed tau_F equal to t_p.
      - Moderate
      - R_FED is several hundred MOhm, so its term is small.
-     - The enc row in ``signoff run``. Open: the tool's ENC term table waits for the tool.
+     - The enc row in ``signoff run``, and ``tests/test_noise.py`` for the leakage's 2qI term against 0.92 t_p 2 q I. Open: the tool's ENC term table waits for the tool.
    * - 8
      - R_SH is nonlinear over the shaper swing, and the polarity was not stated.
      - Serious
@@ -101,16 +101,16 @@ Cases of the second review
    * - 2
      - R_SH around a core of finite bandwidth gives complex poles, so the pulse rings while every row passes.
      - Serious
-     - C_DIFF/C_SH is 18/3 units and C_I sets tau_I near tau_SH/5, so the poles are real and the peak is centred.
-     - ``tests/test_undershoot.py``: undershoot at 0 pA under 3 % of the peak.
+     - C_DIFF/C_SH is 20/3 units, and C_I (2 units) with the 50 fF load sets the integrating pole. An .ac of the shaper at tt on the schematic fits real poles of 152.5 ns and 32.5 ns, a ratio of 4.7.
+     - ``tests/test_undershoot.py``: undershoot at 0 pA under 3 % of the peak at the five sign-off corners. ``tests/test_shaper_poles.py``: the two poles against hand figures.
    * - 3
      - The supply bench used ideal reference currents, so it passed even with a header filter that did nothing.
      - Serious
      - The supply bench loads each IREF port with 1 pF and feeds VCN and VCP through 20 kOhm, and the header filters (1.55 MOhm, 206 fF) are sized against it.
      - The supply_step row in ``signoff run``, and the filter_short fault, which ties the header gates to IREF_CSA and must fail that row.
 
-Findings of the review of the hand sizing
------------------------------------------
+Findings of the review of the first sizing
+------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +125,7 @@ Findings of the review of the hand sizing
      - Three PMOS above the CSA output left the header and the cascode out of saturation at ff, 85 C and fs at 1.14 V, because VBP followed the threshold and VCP was fixed.
      - Serious
      - The VCP cascode is left out, and one long diode sets VBP so that the header drain sits an overdrive below VDDA.
-     - ``tests/test_headroom.py`` at twelve corners, and ``tests/test_crossings.py``.
+     - ``tests/test_headroom.py`` at fourteen corners, and the crossings run with ``signoff sim`` outside CI (see the datasheet).
    * - 2
      - The VBP sink and the replica core held each other off at power-up.
      - Moderate
@@ -139,7 +139,7 @@ Findings of the review of the hand sizing
    * - 4
      - ngspice gives the PDK's res_xhigh_po neither thermal noise nor its temperature coefficient.
      - Moderate
-     - C_DIFF grew to 19 units to keep margin at ss_hot with the coefficient counted.
+     - C_DIFF grew to 19 units to keep margin at ss_hot with the coefficient counted, and later to 20 (finding 14).
      - ``tests/test_poly.py`` with a plain-resistor substitute, against 4kTR and the PDK's tc1 and tc2 by hand.
    * - 5
      - A narrow mirror diode's threshold differed from the header's, so the shaper ran at 1.68 uA.
@@ -161,3 +161,83 @@ Findings of the review of the hand sizing
      - Minor
      - The filter_short fault plants exactly that case.
      - The faults check of ``signoff run``.
+
+Findings of the review of the built SKY130 channel
+--------------------------------------------------
+
+The review ran the signed-off channel's benches at more corners and with the poly substitute, and read every test. Findings 14 to 17 carry the numbers of the project's review list. The others came from the same review, and finding 26 was found while mending finding 17.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - #
+     - Finding
+     - Severity
+     - Fix in the SKY130 channel
+     - Test or run
+   * - 14
+     - Crossed passives missed the peak row: at ss, 85 C, 1.14 V with resistance low and capacitance high the extracted channel gave 71.5 mV with the kit's poly model and 68.7 mV with the poly substitute (limit 70 mV).
+     - Serious
+     - C_DIFF is 20 units, about 5 % more gain, and both crossed corners (ss_hot_rlow_chigh and ff_cold_rhigh_clow) are corners of ``signoff/frontend_sky130.toml``. Extracted, the peak now spans 74.5 to 116.9 mV with the kit's model and 71.4 to 121.7 mV with the substitute.
+     - The peak rows at five corners in ``signoff run``, ``tests/test_poly.py`` at the same five corners, and the crossings run with ``signoff sim`` outside CI.
+   * - 15
+     - The test charge was 1 % high, because a 1 ns flat top with 10 ps edges carries I times 1.01 ns.
+     - Moderate
+     - Every bench and study deck uses a 990 ps flat top, and peaking times count from the pulse's middle at 20.505 ns.
+     - ``tests/test_charge.py`` integrates every current pulse of every deck against its charge parameter, within 0.1 %.
+   * - 16
+     - The ideal 100 pA leakage source is noiseless, so the ENC left out the 2qI term.
+     - Moderate
+     - The noise bench draws its leakage from a reverse-biased junction whose saturation current is the leakage, held at every temperature. ngspice's gmin adds under 1 pA.
+     - ``tests/test_noise.py``: the junction's share, 10.75 e- of 49.0 e- at tt on the schematic, against 10.26 e- from 0.92 t_p 2 q I.
+   * - 17
+     - Studies claimed more than they gated, or judged the specification's rows themselves. The overload ratio was printed but not gated, the crossings and the 100 pA leakage study repeated the sign-off benches, and the runner returned unchecked output for a study with no expected figures or a measure window past the end of its run.
+     - Moderate
+     - The second peak after 100 fC is gated within 2 % of the isolated pulse. The crossings run once with ``signoff sim`` outside CI, and the leakage study keeps 0 pA. The runner refuses a study with no expected figures and every ``meas tran`` window that reaches past its run.
+     - ``tests/test_overload.py`` with cases just inside and past 2 %, and the window and figure cases of ``tests/test_study_units.py``.
+   * - 18
+     - Undershoot at 100 pA was quoted at one corner (6.9 %), while ff_cold gave 8.7 % on the schematic.
+     - Minor
+     - The undershoot is taken at every sign-off corner and the worst is quoted.
+     - ``tests/test_undershoot.py``: worst 9.5 % at ff_cold_rhigh_clow extracted, 10.8 % on the schematic. Open: ``empix:channel:pole_zero``.
+   * - 19
+     - The datasheet stated a reverse-leakage limit (15 and 17.5 pA) that no test gated, and called the headroom study's transistors every transistor while it leaves out the R_FED string.
+     - Minor
+     - The datasheet states the gated 10 pA and reports the sweep apart, and names the eight R_FED devices that the headroom study leaves out because they work in their linear region.
+     - ``tests/test_reverse_leakage.py`` and ``tests/test_headroom.py``.
+   * - 20
+     - The review table gave C_DIFF/C_SH as 18/3 and tau_I near tau_SH/5, and no test measured tau_I.
+     - Minor
+     - The table gives 20/3 and the measured poles.
+     - ``tests/test_shaper_poles.py``: the coupled hand figure agrees within 10.3 %. The single-pole hand figure of tau_I is 44 % off and listed as ``empix:study:shaper_tau_I``.
+   * - 21
+     - Edge cases were missing at the power-up limits, where the linearity study takes its largest error, and at a saturation margin of exactly zero.
+     - Minor
+     - One function judges each, and a margin of exactly zero fails.
+     - Cases just past 5 ms and 1 % in ``tests/test_power_up.py``, both orders in ``tests/test_linearity.py``, and zero in ``tests/test_headroom.py``.
+   * - 22
+     - Wall-clock time-outs could fail a healthy run on a loaded machine.
+     - Minor
+     - Every study run writes ngspice's iteration limits. The remaining time-outs are hang guards (3600 s for ngspice, 600 s for Magic, 900 s for ``signoff sim``) far beyond the longest healthy runs measured (115 s, 2.7 s and 4 s), and their messages say so.
+     - The hang guard case of ``tests/test_study_units.py``.
+   * - 23
+     - The Magic runner and ``.ci/run`` fell back to a fixed PDK path when PDK_ROOT was unset.
+     - Minor
+     - Both refuse with one line, as the kit loader does.
+     - ``tests/test_layout_magic.py`` and ``tests/test_kit.py``.
+   * - 24
+     - Files said that the channel was sized and written by hand, the open items cited a table without its title, and the datasheet named a description key that does not exist.
+     - Minor
+     - The wording says what the files are, the table is cited by title and section, and the core form is named in words.
+     - None, a wording fix.
+   * - 25
+     - The channel was extracted with coupling capacitance only.
+     - Minor
+     - An extraction with ``parasitics = "rc"`` moved no figure by 1 % or more (ENC rose by 0.5 to 0.7 %), but its specification group took 853 s against 155 s with capacitance only, beyond the sign-off run's 10 minute budget, so the channel keeps capacitance-only extraction.
+     - ``signoff run`` of the working tree at commit 1345da0 with ``parasitics = "rc"``, compared with ``signoff sim`` of the same commit and the specification group of the sign-off run of commit 772a946.
+   * - 26
+     - A study whose operating point came from ngspice's transient fallback returned figures, a 2.5 mV peak in a deck whose gmin ladder was made to fail.
+     - Moderate
+     - The runner refuses such a run.
+     - The operating point case of ``tests/test_study_units.py``.

@@ -6,7 +6,7 @@ The first block is the SKY130 channel, sized before the tool existed (`cells/sky
 
 ## Sign-off
 
-empix needs the `signoff` command on the PATH, together with ngspice, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. `signoff` judges the drawn cell (DRC, LVS, extraction), runs the benches in `benches/` on the extracted netlist at every corner of the locked specification in `signoff/frontend_sky130.limits.toml`, and plants the faults in `tests/faults/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, each with its reason.
+empix needs the `signoff` command on the PATH, together with ngspice, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. `signoff` judges the drawn cell (DRC, LVS, extraction), runs the benches in `benches/` on the extracted netlist at every corner of the locked specification in `signoff/frontend_sky130.limits.toml` and at the two crossed passive corners of `signoff/frontend_sky130.toml`, and plants the faults in `tests/faults/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, each with its reason.
 
 ## Set-up
 
@@ -18,7 +18,7 @@ Run the tests, which draw and extract the layout and run the study benches:
 
     make test
 
-`.ci/run` does both on a clean clone. On a clean clone of commit b372998 it took 7 min 33 s on 8 cores (4 min 15 s of tests, then the sign-off with its five planted faults), and ended in SIGNOFF PASS.
+`.ci/run` does both on a clean clone. On a clean clone of commit 772a946 it took 13 min 30 s on 8 cores (9 min 5 s of tests, then the sign-off at five corners with its five planted faults), and ended in SIGNOFF PASS.
 
 ## Layout of the repository
 
@@ -27,6 +27,6 @@ Run the tests, which draw and extract the layout and run the study benches:
 | `cells/sky130/` | Channel netlist, the source of every size |
 | `benches/` | Sign-off benches (charge, noise, supply); `--at full=1` selects their long forms |
 | `empix/` | The Python package: layout generator, kit descriptions, study runner |
-| `signoff/` | Sign-off configuration, the locked limits and the open items |
+| `signoff/` | Sign-off configuration, the crossings configuration for runs outside CI, the locked limits and the open items |
 | `tests/` | Tests, study decks (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `doc/` | Datasheet and design review |
