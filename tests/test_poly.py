@@ -36,12 +36,17 @@ def substituted(netlist, corner):
     return enc(netlist, corner, swap=SWAP)
 
 
+def substituted_supply(netlist, corner):
+    return Run("benches/supply.sp", netlist, corner, expected=("excursion_e",), weight=6, swap=SWAP)
+
+
 def strip(corner):
     return Run("strip.sp", "schematic", corner, expected=STRIP_FIGURES, swap=SWAP)
 
 
 def plan(netlist):
     runs = [substituted(netlist, corner) for corner in CORNERS]
+    runs += [substituted_supply(netlist, corner) for corner in CORNERS]
     runs += [pulse(netlist, corner) for corner in CORNERS]
     if netlist == "schematic":
         runs += [enc(netlist, "tt")]
@@ -52,16 +57,19 @@ def plan(netlist):
 @pytest.mark.parametrize("netlist", ["schematic", "extracted"])
 def test_poly(netlist, request, capsys):
     pool.prepare(request.session)
-    rows = {"peak": ("peak_mv", "mV"), "peaking": ("peaking_ns", "ns"), "enc": ("enc_e", "e-")}
+    rows = {"peak": ("peak_mv", "mV"), "peaking": ("peaking_ns", "ns"), "enc": ("enc_e", "e-"),
+            "supply_step": ("excursion_e", "e-")}
 
     # Collect every corner with the substitute in place
     figures = {}
     for corner in CORNERS:
-        figures[corner] = pool.result(substituted(netlist, corner))
+        figures[corner] = {**pool.result(substituted(netlist, corner)),
+                           **pool.result(substituted_supply(netlist, corner))}
         plain = pool.result(pulse(netlist, corner))
         say(capsys, f"poly {netlist} {corner}: peak {figures[corner]['peak_mv']:.2f} mV "
                     f"(PDK model {plain['peak_mv']:.2f}), peaking {figures[corner]['peaking_ns']:.1f} ns "
-                    f"(PDK model {plain['peaking_ns']:.1f}), ENC {figures[corner]['enc_e']:.1f} e-")
+                    f"(PDK model {plain['peaking_ns']:.1f}), ENC {figures[corner]['enc_e']:.1f} e-, "
+                    f"supply step {figures[corner]['excursion_e']:.0f} e-")
 
     # Judge each row at its worst corner
     met = True
