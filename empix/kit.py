@@ -117,7 +117,7 @@ def load_corners(config_path, root=None):
     Included paths are relative to the project's root, as signoff reads them.
     """
     path = Path(config_path)
-    data = _read_toml(path, "limits file")
+    data = _read_toml(path, "corners file")
     kit_name = data.get("kit")
 
     # Gather the included files' corners first
@@ -144,14 +144,14 @@ def load_corners(config_path, root=None):
                             res=table.get("res", "typical"),
                             cap=table.get("cap", "typical"))
         except (KeyError, TypeError, ValueError) as error:
-            raise KitError(f"limits file {path}: corner {table} is incomplete: {error!r}") from error
+            raise KitError(f"corners file {path}: corner {table} is incomplete: {error!r}") from error
         if corner.name in corners:
             raise KitError(f"{path} names corner {corner.name} again")
         corners[corner.name] = corner
     if not corners:
-        raise KitError(f"limits file {path} lists no corners")
+        raise KitError(f"corners file {path} lists no corners")
     if kit_name is None:
-        raise KitError(f"limits file {path} names no kit")
+        raise KitError(f"corners file {path} names no kit")
     return kit_name, corners
 
 

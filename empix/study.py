@@ -15,13 +15,16 @@ ROOT = Path(__file__).resolve().parents[1]
 STUDY_FOLDER = ROOT / "build" / "study"
 
 # Hang guard
-# Runs are bounded by the iteration limits below. The longest healthy study run took 115 s
-# on a loaded machine, so this guard only catches a hung ngspice.
+# ngspice bounds each solve by the iteration limits below, and a transient ends at its stop
+# time or fails with a time step too small. The longest healthy study run took 115 s on a
+# loaded machine, so this guard only catches a hung ngspice.
 HANG_GUARD_SECONDS = 3600
 
 # Iteration limits
-# gminsteps=1 and srcsteps=1 keep ngspice's adaptive stepping, because fixed ladders of 10 to
-# 1000 steps left the noise bench or the power-up study at ss_cold without an operating point.
+# These are ngspice's own defaults, written out so that every run states them. ngspice 45 has
+# no limit on the number of transient time points. gminsteps=1 and srcsteps=1 keep its adaptive
+# stepping, because fixed ladders of 10 to 1000 steps left the noise bench or the power-up
+# study at ss_cold without an operating point.
 ITERATION_LIMITS = {"itl1": 100, "itl2": 50, "itl4": 10, "gminsteps": 1, "srcsteps": 1}
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) =(.*)$")

@@ -22,7 +22,7 @@ NETLISTS = {
 
 KIT_NAME, CORNERS = load_corners(CONFIG_FILE, ROOT)
 _, STUDY_CORNERS = load_study_corners(CONFIG_FILE, STUDY_CORNERS_FILE, ROOT)
-CROSSINGS = tuple(name for name in STUDY_CORNERS if name not in CORNERS)
+STUDY_ONLY_CORNERS = tuple(name for name in STUDY_CORNERS if name not in CORNERS)
 LIMITS = load_limits(LIMITS_FILE)
 
 

@@ -4,6 +4,7 @@ import re
 
 import pytest
 
+from empix.headroom import logical_lines
 from empix.kit import load_kit
 from empix.study import ROOT, STUDY_FOLDER, StudyError, run_study
 from study_pool import CASES, CORNERS, KIT_NAME, NETLISTS, pool, say
@@ -16,13 +17,14 @@ CHARGE = re.compile(r"^\{\s*(\w+)\s*/")
 
 def charge_sources(deck):
     """Current pulses of a deck as (name, charge parameter, pulse arguments)."""
-    deck = deck if deck.is_file() else None
-    if deck is None:
-        raise StudyError("deck is missing")
+    if not deck.is_file():
+        raise StudyError(f"deck {deck} is missing")
     found = []
-    for line in deck.read_text().splitlines():
-        match = SOURCE.match(line.strip())
+    for line in logical_lines(deck.read_text()):
+        match = SOURCE.match(line)
         if not match:
+            if line[0] in "iI" and "pulse" in line.lower():
+                raise StudyError(f"{deck.name}: a current pulse cannot be read ('{line}')")
             continue
         name, arguments = match.groups()
         words = arguments.split()
@@ -120,5 +122,10 @@ def test_garbled_sources_are_refused(tmp_path):
         charge_sources(deck)
     with pytest.raises(StudyError, match="missing"):
         charge_sources(tmp_path / "none.sp")
+    deck.write_text("* split\nIq 0 IN\n+ pulse(0 {qin/1n} 20n 10p 10p 990p 1)\n.end\n")
+    assert charge_sources(deck)[0][:2] == ("Iq", "qin")
+    deck.write_text("* odd\nIq 0 IN sin(0 1u 1meg) pulse 1\n.end\n")
+    with pytest.raises(StudyError, match="cannot be read"):
+        charge_sources(deck)
     with pytest.raises(StudyError, match="not positive"):
         exact(1.0, 0.0)

@@ -3,7 +3,7 @@
 import pytest
 
 from empix.kit import Corner, KitError, load_corners, load_kit, load_study_corners
-from study_pool import (CONFIG_FILE, CORNERS, CROSSINGS, KIT_NAME, LIMITS_FILE, ROOT, STUDY_CORNERS,
+from study_pool import (CONFIG_FILE, CORNERS, STUDY_ONLY_CORNERS, KIT_NAME, LIMITS_FILE, ROOT, STUDY_CORNERS,
                         STUDY_CORNERS_FILE)
 
 
@@ -99,9 +99,9 @@ def test_missing_limits_are_refused(tmp_path):
 # Study corners
 
 def test_study_corners_keep_the_signoff_corners():
-    print(f"{len(STUDY_CORNERS)} study corners, crossings {', '.join(CROSSINGS)}")
+    print(f"{len(STUDY_CORNERS)} study corners, besides the sign-off corners {', '.join(STUDY_ONLY_CORNERS)}")
     assert set(CORNERS) < set(STUDY_CORNERS)
-    for name in CROSSINGS:
+    for name in STUDY_ONLY_CORNERS:
         corner = STUDY_CORNERS[name]
         assert 1.14 <= corner.vdd <= 1.26 and -40 <= corner.temp <= 85, f"{name} lies outside the ranges"
     assert STUDY_CORNERS["ff_cold_high_passives"].res == "high"

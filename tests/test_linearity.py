@@ -2,7 +2,7 @@
 
 import pytest
 
-from empix.judge import relative_error, verdict, worst
+from empix.judge import relative_error, verdict, within, worst
 from study_pool import QIN, pool, pulse, pending, say
 
 TOLERANCE = 0.05
@@ -32,7 +32,7 @@ def test_linearity(netlist, request, capsys):
         say(capsys, f"linearity {netlist}: {name} off by {error:.2%} (at most {TOLERANCE:.0%})")
 
     name, error = worst(errors, high=TOLERANCE)
-    met = all(value <= TOLERANCE for value in errors.values())
+    met = all(within(value, high=TOLERANCE) for value in errors.values())
     summary = f"{name} off by {error:.1%} against 1/3 fC (at most {TOLERANCE:.0%})"
     say(capsys, f"linearity {netlist}: {verdict(pending(), 'linearity', netlist, met, summary)}")
 

@@ -19,6 +19,10 @@ def plan(netlist):
     return [enc(netlist), bench("noise", netlist)]
 
 
+def near_hand_figure(ratio):
+    return RATIO_WINDOW[0] <= ratio <= RATIO_WINDOW[1]
+
+
 def shot_noise_by_hand(peaking):
     """ENC of the detector leakage's 2qI noise for a CR-RC peaking time, in electrons."""
     return math.sqrt(SHAPE_FACTOR * peaking * 2 * ELECTRON * ILEAK) / ELECTRON
@@ -36,7 +40,7 @@ def test_leakage_shot_noise_against_hand_figure(netlist, request, capsys):
     say(capsys, f"leakage noise {netlist} tt: {figures['leak_e']:.2f} e- of {figures['enc_e']:.2f} e- "
                 f"({rest:.2f} e- without it), {hand:.2f} e- by hand for t_p {figures['peaking_ns']:.1f} ns, "
                 f"ratio {ratio:.2f}")
-    assert RATIO_WINDOW[0] <= ratio <= RATIO_WINDOW[1], \
+    assert near_hand_figure(ratio), \
         f"leakage noise {figures['leak_e']:.2f} e- is far from the hand figure {hand:.2f} e-"
 
 
@@ -54,6 +58,12 @@ def test_noise_bench_carries_the_leakage_noise(netlist, request, capsys):
 
 
 def test_hand_figure_scales_with_peaking_time():
-    print("hand figure at 100 ns, and a factor of 2 in noise power outside the window")
+    print("hand figure at 100 ns")
     assert shot_noise_by_hand(100e-9) == pytest.approx(10.7, abs=0.1)
-    assert math.sqrt(2) > RATIO_WINDOW[1] and 1 / math.sqrt(2) < RATIO_WINDOW[0]
+
+
+@pytest.mark.parametrize("ratio, near", [(0.79, False), (0.81, True), (1.24, True), (1.26, False),
+                                         (math.sqrt(2), False), (1 / math.sqrt(2), False)])
+def test_ratio_window(ratio, near):
+    print(f"ratio {ratio:.3f} to the hand figure, a factor of 2 in noise power outside the window")
+    assert near_hand_figure(ratio) is near

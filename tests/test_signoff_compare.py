@@ -14,7 +14,8 @@ OUT = STUDY_FOLDER / "signoff_charge"
 ROWS = {"peak": "peak_mv", "peaking": "peaking_ns"}
 TOLERANCE = 0.01
 
-# signoff sim ran the charge bench at three corners in 4 s, so this guard only catches a hung run.
+# signoff sim ran the charge bench at the five sign-off corners in 7 s, so this guard only
+# catches a hung run.
 SIGNOFF_HANG_GUARD_SECONDS = 900
 
 

@@ -453,7 +453,7 @@ def test_hang_guard_says_what_it_is(tmp_path, monkeypatch):
 
 def test_run_fails_when_the_operating_point_comes_from_a_transient(tmp_path):
     print("the noise bench's circuit on a failing gmin ladder, whose peak must not be returned")
-    with pytest.raises(StudyError):
+    with pytest.raises(StudyError, match="Transient op started"):
         figures = run_study(CASES / "op_fallback.sp", NETLISTS["schematic"], load_kit(KIT_NAME),
                             CORNERS["tt"], {}, ["peak_mv"], folder=tmp_path)
         print(f"the runner returned a peak of {figures['peak_mv']:.3g} mV")

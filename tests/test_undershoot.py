@@ -5,7 +5,7 @@ import math
 import pytest
 
 from empix.judge import (decay_time, peak_and_low, read_waveform, relative_error,
-                         undershoot_share, verdict, worst)
+                         undershoot_share, verdict, within, worst)
 from study_pool import CORNERS, Run, pending, pool, say
 
 LIMIT = 0.03
@@ -43,7 +43,7 @@ def test_undershoot(netlist, request, capsys):
     # Gate the case without leakage at its worst corner
     quiet = shares(netlist, 0.0, capsys)
     corner, share = worst(quiet, high=LIMIT)
-    met = all(value <= LIMIT for value in quiet.values())
+    met = all(within(value, high=LIMIT) for value in quiet.values())
     summary = f"worst {share:.1%} of the peak at {corner} with 0 pA (at most {LIMIT:.0%})"
     say(capsys, f"undershoot {netlist} 0 pA: {summary}: "
                 f"{verdict(pending(), 'undershoot', netlist, met, summary)}")
