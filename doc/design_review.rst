@@ -19,7 +19,7 @@ Findings of the plan review
      - The chain was CR-CR: C_DIFF into C_SH with R_SH is a high-pass stage and nothing integrated, so the pulse peaked under 50 ns with an undershoot.
      - Serious
      - tau_F is several microseconds, R_SH with C_SH is the differentiator, and C_I on OUT sets the shaper core's closed-loop bandwidth as the integrating pole.
-     - The peaking row at tt, ss_hot and ff_cold in ``signoff run``. Open: the tool's chain response against a behavioural deck waits for the tool (``empix:tool:prediction``).
+     - The peaking row at the five sign-off corners in ``signoff run``. Open: the tool's chain response against a behavioural deck waits for the tool (``empix:tool:prediction``).
    * - 2
      - The MIM corners move C_F by about +20 % and -20 %, so the peak moves by 0.80 to 1.27.
      - Serious
@@ -154,7 +154,7 @@ Findings of the review of the first sizing
    * - 7
      - Current drawn out of IN saturates R_FED.
      - Minor
-     - The limit (15 pA out of IN) is stated in the datasheet.
+     - The datasheet states the gated limit, 10 pA out of IN.
      - ``tests/test_reverse_leakage.py``.
    * - 8
      - The header-short fault fails the supply row only because the channel stops working, so it said nothing about the filter.
@@ -165,7 +165,7 @@ Findings of the review of the first sizing
 Findings of the review of the built SKY130 channel
 --------------------------------------------------
 
-The review ran the signed-off channel's benches at more corners and with the poly substitute, and read every test. Findings 14 to 17 carry the numbers of the project's review list. The others came from the same review, and finding 26 was found while mending finding 17.
+The review ran the signed-off channel's benches at more corners and with the poly substitute, and read every test. Findings 14 to 17 keep the numbers that the review gave them. The others came from the same review, and finding 26 was found while mending finding 17.
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +180,7 @@ The review ran the signed-off channel's benches at more corners and with the pol
      - Crossed passives missed the peak row: at ss, 85 C, 1.14 V with resistance low and capacitance high the extracted channel gave 71.5 mV with the kit's poly model and 68.7 mV with the poly substitute (limit 70 mV).
      - Serious
      - C_DIFF is 20 units, about 5 % more gain, and both crossed corners (ss_hot_rlow_chigh and ff_cold_rhigh_clow) are corners of ``signoff/frontend_sky130.toml``. Extracted, the peak now spans 74.5 to 116.9 mV with the kit's model and 71.4 to 121.7 mV with the substitute.
-     - The peak rows at five corners in ``signoff run``, ``tests/test_poly.py`` at the same five corners, and the crossings run with ``signoff sim`` outside CI.
+     - Every row at five corners in ``signoff run``, ``tests/test_poly.py`` with the peak, peaking time, ENC and supply step rows at the same five corners, and the crossings run with ``signoff sim`` outside CI.
    * - 15
      - The test charge was 1 % high, because a 1 ns flat top with 10 ps edges carries I times 1.01 ns.
      - Moderate
@@ -219,7 +219,7 @@ The review ran the signed-off channel's benches at more corners and with the pol
    * - 22
      - Wall-clock time-outs could fail a healthy run on a loaded machine.
      - Minor
-     - Every study run writes ngspice's iteration limits. The remaining time-outs are hang guards (3600 s for ngspice, 600 s for Magic, 900 s for ``signoff sim``) far beyond the longest healthy runs measured (115 s, 2.7 s and 4 s), and their messages say so.
+     - ngspice 45 has no count limit on transient time points, and fixed gmin or source ladders left some decks without an operating point, so every study run writes out ngspice's own iteration limits and keeps its adaptive stepping. The remaining time-outs are hang guards (3600 s for ngspice, 600 s for Magic, 900 s for ``signoff sim``) far beyond the longest healthy runs measured (115 s, 2.7 s, and 7 s for five corners), and their messages say so.
      - The hang guard case of ``tests/test_study_units.py``.
    * - 23
      - The Magic runner and ``.ci/run`` fell back to a fixed PDK path when PDK_ROOT was unset.

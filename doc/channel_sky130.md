@@ -48,7 +48,7 @@ The shaper's stage gain is C_DIFF/C_SH. R_SH (4.1 MOhm at 27 C) with C_SH (45 fF
 
 R_SH is a poly string instead of five linear-region MOS devices on one replica gate. MOS devices in series with a common gate act as one long device, so the string neither divides the drop nor stays linear over a 130 mV swing. The poly string is linear, and its R times C_SH moves with the res and cap corners and partly against them with temperature. IREF_FB therefore sets R_FED only.
 
-C_DIFF/C_SH is 20 over 3 units instead of 11, because real poles give a shape factor near 0.8 rather than 1/e. One unit of C_SH would need three times the poly. The twentieth unit centres the peak between the two crossed passive corners, where the poly's temperature coefficient pushes it furthest (71.4 mV and 121.7 mV extracted, in the poly study below).
+C_DIFF/C_SH is 20 over 3 units instead of 11, because real poles give a shape factor near 0.8 rather than 1/e. One unit of C_SH would need three times the poly. The twentieth unit lifts the gain by about 5 %, so that the peak stays inside its row at both crossed passive corners with the poly's temperature coefficient counted. The margin is not even: the poly study below gives 71.4 mV and 121.7 mV there on the extracted netlist, 2 % above the low limit and 6 % below the high one.
 
 The plan's PMOS cascode on VCP is left out. With the gate biased, the input PMOS is already a common-gate stage over the header, and three PMOS above an output at the input's DC level (0.43 V to 0.59 V) do not fit under 1.14 V at every corner with a fixed VCP.
 
@@ -69,13 +69,11 @@ The stretch rows are met as well: ENC at most 70 e- (55.0 at ss_hot_rlow_chigh) 
 
 The layout is clean in the kit's KLayout DRC and Magic's full rules, and LVS matches. The noise bench draws its 100 pA leakage from a reverse-biased junction, so the ENC includes the leakage's shot noise (ngspice's gmin across the junction adds under 1 pA to the leakage).
 
-The channel is extracted with coupling capacitance only. An extraction with `parasitics = "rc"` (a `signoff run` of the working tree at commit 1345da0) moved no figure by 1 % or more: ENC rose by 0.5 % to 0.7 %, the supply step by 0.35 %, the peaking time by up to 0.2 % and the peak fell by 0.08 %. Its specification group took 853 s against 155 s with capacitance only, beyond the sign-off run's 10 minute budget, so the channel keeps capacitance-only extraction.
-
 ngspice 45 simulates the PDK's res_xhigh_po as a behavioural resistor without thermal noise and without its temperature coefficient, so the sign-off figures leave out both. The poly study below puts them back.
 
 ## Crossings
 
-The three benches ran once outside CI at every crossing of the ranges, on the extracted netlist of commit 0b19946 (the channel of the sign-off run), with
+The three benches ran once outside CI at every crossing of the ranges, on the extracted netlist of the channel of the sign-off run. The run was made in the working tree of commit 0b19946 with `signoff/crossings_sky130.toml` as it was then committed in da67979, with
 
     signoff sim signoff/crossings_sky130.toml charge noise supply --samples 0 \
         --corner tt,ss_hot,ff_cold,ss_hot_rlow_chigh,ff_cold_rhigh_clow,ss_low_passives,ff_high_passives,sf,fs \
@@ -91,7 +89,11 @@ The three benches ran once outside CI at every crossing of the ranges, on the ex
 | ENC at C_DET = 100 fF | at most 120 e- | 56.0 e- | ss_low_passives, 85 C, 1.14 V |
 | Supply step, 10 mV in 1 ns | at most 600 e- | 250 e- | ss_low_passives, -40 C, 1.14 V |
 
-The lowest peak of the crossings is the one that finding 14 of the design review found under 70 mV before C_DIFF grew, and both crossed passive corners are now sign-off corners.
+The lowest peak of the crossings is at the corner where finding 14 of the design review found 71.5 mV with the kit's model and 68.7 mV with the poly substitute before C_DIFF grew, and both crossed passive corners are now sign-off corners.
+
+## Extraction with wire resistance
+
+The channel is extracted with coupling capacitance only. An extraction with `parasitics = "rc"`, in a `signoff run` of the working tree of commit 1345da0 compared with `signoff sim` of the same commit, moved no figure by 1 % or more. ENC rose by 0.5 % to 0.7 %, the supply step by 0.34 % to 0.37 % and the peaking time by up to 0.23 %, and the peak fell by 0.08 %. Its specification group took 853 s, on a machine that other runs shared, against 155 s with capacitance only in the sign-off run of 772a946. That is beyond the sign-off run's 10 minute budget, so the channel keeps capacitance-only extraction.
 
 ## Studies
 
@@ -113,19 +115,19 @@ The tests run these studies on the schematic and on the extracted netlist, in `m
 | Leakage shot noise in the ENC, tt, schematic | 10.75 e- of 49.0 e- (10.26 e- by hand from 0.92 t_p 2 q I) | ratio 0.8 to 1.25 |
 | Charge of every test pulse | every pulse of every deck carries its stated charge | 0.1 % |
 
-The saturation margin covers every transistor but the eight R_FED devices, which work in their linear region by design. The reverse-leakage sweep steps by 2.5 pA, and its last passing step was 17.5 pA at tt and ss_hot and 15 pA at ff_cold on both netlists. Only the 10 pA step is gated.
+The saturation margin covers every transistor but the eight R_FED devices, which work in their linear region by design. The reverse-leakage sweep runs 10, 12.5, 15, 17.5, 20, 25, 30 and 100 pA, and its last passing step was 17.5 pA at tt and ss_hot and 15 pA at ff_cold on both netlists. Only the 10 pA step is gated.
 
-The poly study (`tests/test_poly.py`) substitutes for each res_xhigh_po a plain resistor with the PDK's sheet resistance, end resistance, tc1 and tc2 and its thermal noise. On the extracted netlist it gives these figures at the five sign-off corners.
+The poly study (`tests/test_poly.py`) substitutes for each res_xhigh_po a plain resistor with the PDK's sheet resistance, end resistance, tc1 and tc2 and its thermal noise. On the extracted netlist it gives these figures at the five sign-off corners. The supply step comes from a run of the supply bench with the substitute, made after the CI run named above (`pytest tests/test_poly.py` on commit 432780d), and the other figures from that run match the CI run's. Power is left out, because no DC current flows through the resistors.
 
-| Corner | Peak (mV) | Peaking time (ns) | ENC (e-) |
-| --- | --- | --- | --- |
-| tt | 93.5 | 110.9 | 50.7 |
-| ss_hot | 77.6 | 131.3 | 57.8 |
-| ff_cold | 112.4 | 92.3 | 42.8 |
-| ss_hot_rlow_chigh | 71.4 | 117.9 | 60.0 |
-| ff_cold_rhigh_clow | 121.7 | 103.7 | 41.7 |
+| Corner | Peak (mV) | Peaking time (ns) | ENC (e-) | Supply step (e-) |
+| --- | --- | --- | --- | --- |
+| tt | 93.5 | 110.9 | 50.7 | 207 |
+| ss_hot | 77.6 | 131.3 | 57.8 | 223 |
+| ff_cold | 112.4 | 92.3 | 42.8 | 195 |
+| ss_hot_rlow_chigh | 71.4 | 117.9 | 60.0 | 243 |
+| ff_cold_rhigh_clow | 121.7 | 103.7 | 41.7 | 181 |
 
-Every figure is within its row, and the peak at ss_hot_rlow_chigh is the nearest to its limit, 2 % above 70 mV. On the schematic the greatest peak is 128.8 mV at ff_cold_rhigh_clow.
+Every figure is within its row, and the peak at ss_hot_rlow_chigh is the nearest to its limit, 2 % above 70 mV. On the schematic the greatest peak is 128.8 mV at ff_cold_rhigh_clow, 1 % below 130 mV.
 
 The input is referred to VSS, so you must keep VSS quiet against the detector's bias. A 10 mV step on VSS reads as a full 1 fC charge, and the study stays a listed miss because the architecture, not the sizing, sets it.
 
