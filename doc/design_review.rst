@@ -224,7 +224,7 @@ The review ran the signed-off channel's benches at more corners and with the pol
    * - 23
      - The Magic runner and ``.ci/run`` fell back to a fixed PDK path when PDK_ROOT was unset.
      - Minor
-     - Both refuse with one line, as the kit loader does.
+     - Both refuse an unset or empty PDK_ROOT with one line, and the kit loader now refuses an empty one too.
      - ``tests/test_layout_magic.py`` and ``tests/test_kit.py``.
    * - 24
      - Files said that the channel was sized and written by hand, the open items cited a table without its title, and the datasheet named a description key that does not exist.

@@ -1,6 +1,7 @@
 """Kits and corners"""
 
 import os
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -72,11 +73,11 @@ def known_kits():
 
 
 def _expand(text):
-    # Leave no $NAME unresolved, because ngspice would then read a literal path.
-    expanded = os.path.expandvars(text)
-    if "$" in expanded:
-        raise KitError(f"'{text}' names an unset variable (set PDK_ROOT to the PDK install)")
-    return Path(expanded)
+    # Leave no $NAME unresolved or empty, because ngspice would then read a wrong path.
+    for name in re.findall(r"\$\{?(\w+)", text):
+        if not os.environ.get(name):
+            raise KitError(f"'{text}' names {name}, which is unset or empty (set PDK_ROOT to the PDK install)")
+    return Path(os.path.expandvars(text))
 
 
 def load_kit(name):

@@ -19,6 +19,13 @@ def test_kit_needs_pdk_root(monkeypatch):
         load_kit(KIT_NAME)
 
 
+def test_kit_refuses_an_empty_pdk_root(monkeypatch):
+    print("loading the kit with PDK_ROOT set to nothing")
+    monkeypatch.setenv("PDK_ROOT", "")
+    with pytest.raises(KitError, match="PDK_ROOT, which is unset or empty"):
+        load_kit(KIT_NAME)
+
+
 def test_every_corner_of_the_limits_file_has_its_files():
     kit = load_kit(KIT_NAME)
     for corner in CORNERS.values():
