@@ -43,7 +43,7 @@ def integrating_deck(deck, name, charge, words):
     held to 20 ns, or a late pulse's 10 ps edges would be lost. The run ends 1 us after the
     pulse because $&tend passes only six digits.
     """
-    params = [line for line in deck.read_text().splitlines() if line.lower().startswith(".param")]
+    params = [line for line in logical_lines(deck.read_text()) if line.lower().startswith(".param")]
     bare = [word[1:-1] if word.startswith("{") else word for word in words]
     delay, rise, fall, width = bare[2], bare[3], bare[4], bare[5]
     return "\n".join([
