@@ -1,12 +1,16 @@
 PYTHON ?= python3
 KIT ?= sky130
+TABLE_KITS ?= sky130 sg13g2
 
-.PHONY: all deps layout extract test signoff clean
+.PHONY: all deps tables layout extract test signoff clean
 
 all: layout
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -e ".[test]"
+
+tables: deps
+	for kit in $(TABLE_KITS); do empix tables $$kit || exit 1; done
 
 layout:
 	$(PYTHON) -m empix.layout $(KIT)
@@ -14,7 +18,7 @@ layout:
 extract: layout
 	signoff extract signoff/frontend_$(KIT).toml channel
 
-test: deps extract
+test: deps tables extract
 	$(PYTHON) -m pytest -v tests
 
 signoff: deps layout

@@ -34,9 +34,12 @@ class Kit:
     res: dict
     cap: dict
     devices: dict
+    sections: tuple = ()
+    pdk: str = ""
+    sweep: dict = None
 
     def includes(self, corner):
-        """Model files for a corner, in load order."""
+        """Model files and library sections for a corner, in load order."""
         tables = (("process", self.process, corner.process),
                   ("res", self.res, corner.res),
                   ("cap", self.cap, corner.cap))
@@ -54,14 +57,25 @@ class Kit:
             if not path.is_file():
                 raise KitError(f"kit {self.name}: model file {path} is missing")
             paths.append(path)
-        return paths
+        return paths, self._sections(words)
+
+    def _sections(self, words):
+        sections = []
+        for entry in self.sections:
+            path = self.library / entry["file"]
+            if not path.is_file():
+                raise KitError(f"kit {self.name}: model file {path} is missing")
+            sections.append((path, entry["section"].format(**words)))
+        return sections
 
     def header(self, corner, seed=1):
         """Deck lines that set up the models, temperature and supply."""
         lines = [f"* run at {corner.name}: {corner.process}, {corner.vdd:g} V, "
                  f"{corner.temp:g} C, res {corner.res}, cap {corner.cap}"]
         lines += [f".param {name}={value}" for name, value in self.params.items()]
-        lines += [f".include {path}" for path in self.includes(corner)]
+        files, sections = self.includes(corner)
+        lines += [f".include {path}" for path in files]
+        lines += [f".lib {path} {section}" for path, section in sections]
         lines += [f".option seed={seed}",
                   f".temp {corner.temp:g}",
                   f".param vdd={corner.vdd:g}"]
@@ -72,31 +86,49 @@ def known_kits():
     return sorted(path.stem for path in KIT_FOLDER.glob("*.toml"))
 
 
-def _expand(text):
+def _kit_file(name):
+    """The kit file of a kit, named as empix or as signoff names it."""
+    path = KIT_FOLDER / f"{name}.toml"
+    if path.is_file():
+        return path
+    for path in sorted(KIT_FOLDER.glob("*.toml")):
+        try:
+            if tomllib.loads(path.read_text()).get("pdk") == name:
+                return path
+        except tomllib.TOMLDecodeError as error:
+            raise KitError(f"kit file {path} cannot be read: {error}") from error
+    raise KitError(f"unknown kit '{name}': there is no {name}.toml in {KIT_FOLDER} "
+                   f"(known kits: {', '.join(known_kits()) or 'none'})")
+
+
+def _expand_text(text):
     # Leave no $NAME unresolved or empty, because ngspice would then read a wrong path.
     for name in re.findall(r"\$\{?(\w+)", text):
         if not os.environ.get(name):
             raise KitError(f"'{text}' names {name}, which is unset or empty (set PDK_ROOT to the PDK install)")
-    return Path(os.path.expandvars(text))
+    return os.path.expandvars(text)
+
+
+def _expand(text):
+    return Path(_expand_text(text))
 
 
 def load_kit(name):
-    path = KIT_FOLDER / f"{name}.toml"
-    if not path.is_file():
-        raise KitError(f"unknown kit '{name}': there is no {path.name} in {KIT_FOLDER} "
-                       f"(known kits: {', '.join(known_kits()) or 'none'})")
-
+    path = _kit_file(name)
     try:
         data = tomllib.loads(path.read_text())
         kit = Kit(name=data["name"],
                   library=_expand(data["library"]),
-                  init=tuple(data.get("init", ())),
+                  init=tuple(_expand_text(line) for line in data.get("init", ())),
                   params=dict(data.get("params", {})),
                   files=tuple(data["includes"]["files"]),
                   process=dict(data["process"]),
                   res=dict(data["res"]),
                   cap=dict(data["cap"]),
-                  devices=dict(data.get("devices", {})))
+                  devices=dict(data.get("devices", {})),
+                  sections=tuple(data.get("libraries", {}).get("sections", ())),
+                  pdk=data.get("pdk", data["name"]),
+                  sweep=data.get("sweep"))
     except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
         raise KitError(f"kit file {path} cannot be read: {error!r}") from error
 

@@ -29,7 +29,7 @@ def test_kit_refuses_an_empty_pdk_root(monkeypatch):
 def test_every_corner_of_the_limits_file_has_its_files():
     kit = load_kit(KIT_NAME)
     for corner in CORNERS.values():
-        files = kit.includes(corner)
+        files, _ = kit.includes(corner)
         print(f"{corner.name}: {len(files)} model files")
         assert all(path.is_file() for path in files)
 

@@ -1,0 +1,102 @@
+"""empix command line"""
+
+import argparse
+import sys
+
+from empix.kit import KitError, known_kits
+
+
+def _tables(options):
+    from empix.tables.build import BuildError, build_kit
+
+    temperatures = [float(value) for value in options.temp] if options.temp else None
+    try:
+        build_kit(options.kit, jobs=options.jobs, devices=options.device, processes=options.corner,
+                  temperatures=temperatures, log=lambda line: print(line, flush=True))
+    except (BuildError, KitError) as error:
+        print(f"empix tables: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _point(words):
+    point = {}
+    for word in words:
+        name, separator, value = word.partition("=")
+        if not separator:
+            raise ValueError(f"'{word}' is not NAME=VALUE")
+        point[name] = float(value)
+    return point
+
+
+def _lookup(options):
+    from empix.tables.lookup import TableError, load_table
+
+    try:
+        point = _point(options.point)
+        table = load_table(options.kit, options.device, options.corner, options.temp)
+        value = table.lookup(options.quantity, **point)
+    except (TableError, ValueError, TypeError) as error:
+        print(f"empix lookup: {error}", file=sys.stderr)
+        return 1
+    print(f"{options.quantity} = {float(value):.6g}")
+    return 0
+
+
+def _plots(options):
+    from empix.tables.lookup import TableError
+    from empix.tables.plots import PlotError, plot_kit
+
+    try:
+        for path in plot_kit(options.kit, options.out, options.device, options.summary):
+            print(f"plots: wrote {path}", flush=True)
+    except (TableError, PlotError, KitError) as error:
+        print(f"empix plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="empix", description="Sizing of pixel readout channels from gm/ID tables.")
+    steps = top.add_subparsers(dest="step", required=True, metavar="STEP")
+    kits = ", ".join(known_kits())
+
+    tables = steps.add_parser("tables", help="build the gm/ID tables of a kit",
+                              description="Build one table per device, process corner and temperature "
+                                          "into build/tables/KIT, one ngspice run a table and a table a core.")
+    tables.add_argument("kit", help=f"kit ({kits})")
+    tables.add_argument("--jobs", type=int, help="tables built at once (default: one a core)")
+    tables.add_argument("--device", action="append", help="build only this device (repeatable)")
+    tables.add_argument("--corner", action="append", help="build only this process corner (repeatable)")
+    tables.add_argument("--temp", action="append", help="build only this temperature in C (repeatable)")
+    tables.set_defaults(run=_tables)
+
+    lookup = steps.add_parser("lookup", help="read a quantity from a table",
+                              description="Read a quantity at a point, or at the V_GS where another quantity "
+                                          "takes a value, for example: empix lookup sky130 nfet_01v8_lvt GM_ID "
+                                          "L=0.5 VDS=0.6 VSB=0 ID_W=2e-6")
+    lookup.add_argument("kit")
+    lookup.add_argument("device")
+    lookup.add_argument("quantity", help="ID, GM, GDS, GMB, CGG, CGS, CGD, CDD, VT, VDSAT, STH, SFL, EF, FT, "
+                                         "GAMMA, W, or a ratio of two such as GM_ID")
+    lookup.add_argument("point", nargs="+", metavar="NAME=VALUE", help="L, VDS, VSB and VGS or one target")
+    lookup.add_argument("--corner", default="tt")
+    lookup.add_argument("--temp", type=float, default=27)
+    lookup.set_defaults(run=_lookup)
+
+    plots = steps.add_parser("plots", help="draw the gm/ID charts of a kit at tt and 27 C")
+    plots.add_argument("kit")
+    plots.add_argument("--out", help="folder of the PNG files (default: build/tables/KIT/plots)")
+    plots.add_argument("--device", action="append", help="draw only this device (repeatable)")
+    plots.add_argument("--summary", help="also write one small figure of every device to this file")
+    plots.set_defaults(run=_plots)
+    return top
+
+
+def main(argv=None):
+    options = parser().parse_args(argv)
+    return options.run(options)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
