@@ -10,7 +10,7 @@ deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -e ".[test]"
 
 tables: deps
-	for kit in $(TABLE_KITS); do empix tables $$kit || exit 1; done
+	for kit in $(TABLE_KITS); do $(PYTHON) -m empix tables $$kit || exit 1; done
 
 layout:
 	$(PYTHON) -m empix.layout $(KIT)
