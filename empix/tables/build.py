@@ -154,11 +154,14 @@ def write_table(path, arrays, axes, settings):
     content = {name: np.asarray(values, dtype=np.float32) for name, values in arrays.items()}
     content.update({f"axis_{name}": np.asarray(values, dtype=np.float64) for name, values in axes.items()})
     content["settings"] = np.array(json.dumps(settings, sort_keys=True))
-    with open(partial, "wb") as handle:
-        np.savez_compressed(handle, **content)
-        handle.flush()
-        os.fsync(handle.fileno())
-    os.replace(partial, path)
+    try:
+        with open(partial, "wb") as handle:
+            np.savez_compressed(handle, **content)
+            handle.flush()
+            os.fsync(handle.fileno())
+        os.replace(partial, path)
+    finally:
+        partial.unlink(missing_ok=True)
 
 
 def run_ngspice(kit, text, folder):

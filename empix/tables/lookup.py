@@ -25,6 +25,9 @@ LOG_SCALE = ("ID", "GM", "GDS", "GMB", "CGG", "CGS", "CGD", "CDD", "STH", "SFL")
 
 BOLTZMANN = 1.380649e-23
 
+# Bisection steps of an inverse lookup, enough to split a 10 mV step below 1 nV
+BISECTIONS = 24
+
 
 class TableError(Exception):
     pass
@@ -168,7 +171,8 @@ class Table:
         """A quantity at V_GS, or at the V_GS where another quantity takes a value.
 
         lookup("GM_ID", L=0.5, VDS=0.6, VSB=0, ID_W=2e-6) finds the V_GS that gives 2 uA/um and
-        returns gm/ID there. Where the target is GM_ID, the branch above the peak of gm/ID is used.
+        returns gm/ID there. Where the value is crossed more than once, the crossing at the highest
+        V_GS is used.
         """
         if (VGS is None) == (len(target) != 1):
             raise TableError("give either VGS or exactly one target such as ID_W=2e-6")
@@ -187,19 +191,25 @@ class Table:
         vgs = self.axes["VGS"]
         curve = self.quantity(name, L, VDS, VSB, vgs)
 
-        # Keep the part of gm/ID above its peak, where it falls with V_GS
-        start = int(np.argmax(curve)) if name == "GM_ID" else 0
-        branch = curve[start:]
-        steps = np.diff(branch)
-        if not (np.all(steps > 0) or np.all(steps < 0)):
-            raise TableError(f"{self.device}: {name} is not monotonic in V_GS at L = {L:g}, "
-                             f"V_DS = {VDS:g}, V_SB = {VSB:g}, so it cannot be inverted")
-        low, high = min(branch[0], branch[-1]), max(branch[0], branch[-1])
-        if not (low <= value <= high):
+        # Take the crossing at the highest V_GS, which is above the leakage floor of I_D and on
+        # the strong-inversion side of the gm/ID peak
+        side = np.sign(curve - value)
+        crossings = np.flatnonzero((side[:-1] * side[1:] <= 0) & np.isfinite(curve[:-1]) & np.isfinite(curve[1:]))
+        if len(crossings) == 0:
             raise TableError(f"{self.device}: {name} = {value:g} is outside the table at L = {L:g}, "
-                             f"V_DS = {VDS:g}, V_SB = {VSB:g} ({low:g} to {high:g})")
-        order = np.argsort(branch)
-        return float(np.interp(value, branch[order], vgs[start:][order]))
+                             f"V_DS = {VDS:g}, V_SB = {VSB:g} ({np.nanmin(curve):g} to {np.nanmax(curve):g})")
+        index = crossings[-1]
+
+        # Bisect between the grid points, on the lookup's own interpolation
+        lower, upper = vgs[index], vgs[index + 1]
+        rising = curve[index + 1] > curve[index]
+        for _ in range(BISECTIONS):
+            middle = 0.5 * (lower + upper)
+            if (self.quantity(name, L, VDS, VSB, middle) < value) == rising:
+                lower = middle
+            else:
+                upper = middle
+        return float(0.5 * (lower + upper))
 
 
 def table_folder(kit_name, root=None):
