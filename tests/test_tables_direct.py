@@ -20,6 +20,11 @@ POINT_COUNT = 20
 DRAW_LIMIT = 2000
 LOWEST_VGS = 0.2
 SATURATION_MARGIN = 0.05
+# Points that missed in earlier draws stay in, beside each new draw
+KEPT_POINTS = {
+    "nfet_01v8": [dict(L=2.5, VGS=0.2182, VDS=1.2115, VSB=0.3271)],
+    "pfet_01v8": [dict(L=0.25, VGS=0.2271, VDS=0.853, VSB=0.1179)],
+}
 OP_LIMITS = {"ID": 0.01, "GM": 0.01, "GDS": 0.03, "CGG": 0.03, "CGS": 0.03, "CGD": 0.03, "CDD": 0.03}
 
 # Small-signal and noise points, on the table's grid so that no interpolation enters
@@ -70,9 +75,10 @@ def random_points(table, seed):
 def test_lookup_against_direct_op(pair, capsys):
     kit, device = pair
     table = load_table(kit, device, PROCESS, TEMP)
-    points = random_points(table, [SEED, DEVICES.index(pair)])
-    say(capsys, f"{kit} {device}: {len(points)} random points with V_DS above the table's V_DSAT "
-                f"+ {SATURATION_MARGIN * 1e3:.0f} mV, one direct .op run")
+    points = random_points(table, [SEED, DEVICES.index(pair)]) + KEPT_POINTS.get(device, [])
+    say(capsys, f"{kit} {device}: {POINT_COUNT} random points with V_DS above the table's V_DSAT "
+                f"+ {SATURATION_MARGIN * 1e3:.0f} mV and {len(points) - POINT_COUNT} kept from earlier draws, "
+                "one direct .op run")
     direct = operating_points(kit, device, PROCESS, TEMP, points, label="random")
 
     # Take the worst error of each quantity

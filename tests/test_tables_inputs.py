@@ -76,7 +76,7 @@ def test_missing_table_is_refused(tmp_path):
 @pytest.mark.parametrize("point, words", [
     (dict(L=0.5, VDS=0.6, VSB=0.0, VGS=1.6), "VGS = 1.6 is outside the table"),
     (dict(L=0.3, VDS=0.6, VSB=0.0, VGS=0.5), "L = 0.3 um is not a table length"),
-    (dict(L=0.5, VDS=0.6, VSB=0.6, VGS=0.5), "VSB = 0.6 is outside the table"),
+    (dict(L=0.5, VDS=0.6, VSB=0.61, VGS=0.5), "VSB = 0.61 is outside the table"),
     (dict(L=0.5, VDS=0.6, VSB=0.0, ID_W=1.0), "ID_W = 1 is outside the table"),
 ])
 def test_out_of_grid_query_is_refused(point, words):
