@@ -2,11 +2,11 @@
 
 empix sizes the analog readout channel of a pixel detector and carries it to a signed-off layout on open PDKs. The channel is a charge-sensitive amplifier followed by a CR-RC shaper, both built on cascoded inverter cores fed from the supply through a current-source header, so that the channel keeps working when the pixel counters move the shared digital supply.
 
-The first block is the SKY130 channel, sized before the tool existed (`cells/sky130/channel.spice`) and drawn by Python that writes a Magic script (`empix/layout`). Its datasheet is `doc/channel_sky130.md`, and the review of its plan is `doc/design_review.rst`. The sizing tool (gm/ID tables, particle swarm sizing, netlist templates) and the SG13G2 channel follow.
+The first block is the SKY130 channel, sized before the tool existed (`cells/sky130/channel.spice`) and drawn by Python that writes a Magic script (`empix/layout`). Its datasheet is `doc/channel_sky130.md`, and the review of its plan is `doc/design_review.rst`. The sizing tool has its gm/ID tables for both kits (`doc/tables.md`). Particle swarm sizing, the netlist templates and the SG13G2 channel follow.
 
 ## Sign-off
 
-empix needs the `signoff` command on the PATH, together with ngspice, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. `signoff` judges the drawn cell (DRC, LVS, extraction), runs the benches in `benches/` on the extracted netlist at every corner of the locked specification in `signoff/frontend_sky130.limits.toml` and at the two crossed passive corners of `signoff/frontend_sky130.toml`, and plants the faults in `tests/faults/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, each with its reason.
+empix needs the `signoff` command on the PATH, together with ngspice, Magic, Netgen, KLayout and the sky130A and ihp-sg13g2 PDKs under `$PDK_ROOT`. `signoff` judges the drawn cell (DRC, LVS, extraction), runs the benches in `benches/` on the extracted netlist at every corner of the locked specification in `signoff/frontend_sky130.limits.toml` and at the two crossed passive corners of `signoff/frontend_sky130.toml`, and plants the faults in `tests/faults/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, each with its reason.
 
 ## Set-up
 
@@ -14,11 +14,15 @@ Run the main job, which installs the Python package, draws the layout and runs t
 
     make signoff
 
-Run the tests, which draw and extract the layout and run the study benches:
+Run the tests, which build the gm/ID tables of both kits, draw and extract the layout and run the study benches:
 
     make test
 
 `.ci/run` does both on a clean clone. On a clean clone of commit 772a946 it took 13 min 30 s on 8 cores (9 min 5 s of tests, then the sign-off at five corners with its five planted faults), and ended in SIGNOFF PASS.
+
+## The tool
+
+The package installs the `empix` command. `empix tables KIT` builds the gm/ID tables of a kit into `build/tables/KIT/`, one ngspice run a table and one table a core, and `make tables` builds them for both kits. `empix lookup` reads a table from the shell, and `empix plots KIT` draws its charts. `empix --help` lists the steps, and `doc/tables.md` describes the tables, their lookup and their checks.
 
 ## Layout of the repository
 
@@ -26,7 +30,7 @@ Run the tests, which draw and extract the layout and run the study benches:
 | --- | --- |
 | `cells/sky130/` | Channel netlist, the source of every size |
 | `benches/` | Sign-off benches (charge, noise, supply); `--at full=1` selects their long forms |
-| `empix/` | The Python package: layout generator, kit descriptions, study runner |
+| `empix/` | The Python package: kit descriptions (`kits/`), gm/ID tables (`tables/`), layout generator, study runner, command line |
 | `signoff/` | Sign-off configuration, the crossings configuration for runs outside CI, the locked limits and the open items |
 | `tests/` | Tests, study decks (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | Datasheet and design review |
+| `doc/` | Datasheet, design review and the tables' guide |
