@@ -18,7 +18,7 @@ Run the tests, which build the gm/ID tables of both kits, draw and extract the l
 
     make test
 
-`.ci/run` does both on a clean clone. On a clean clone of commit 772a946 it took 13 min 30 s on 8 cores (9 min 5 s of tests, then the sign-off at five corners with its five planted faults), and ended in SIGNOFF PASS.
+`.ci/run` does both on a clean clone. On a clean clone of commit 66fe16c it took 20 min 33 s on 8 cores and ended in SIGNOFF PASS. The tables took 2 min 9 s (68.2 s for SKY130, 60.8 s for SG13G2), the tests 12 min 53 s, and then came the sign-off at five corners with its five planted faults. Other simulations shared the machine during that run, and the tests alone took 9 min 6 s in the work tree.
 
 ## The tool
 
