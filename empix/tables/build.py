@@ -44,13 +44,33 @@ def _plain(name):
     return name[2:-1] if name.startswith("v(@") and name.endswith(")") else name
 
 
-def _vector(names, values, name, where):
-    """One saved vector of a plot, found without regard to case."""
-    wanted = _plain(name)
-    found = [index for index, other in enumerate(names) if _plain(other) == wanted]
+def _columns(names):
+    """Columns of a plot by vector name, without regard to case."""
+    columns = {}
+    for column, name in enumerate(names):
+        columns.setdefault(_plain(name), []).append(column)
+    return columns
+
+
+def _vector(columns, values, name, where):
+    """One saved vector of a plot, from the plot's columns by name."""
+    found = columns.get(_plain(name), [])
     if len(found) != 1:
         raise BuildError(f"{where}: vector {name} is {'missing' if not found else 'saved twice'}")
     return values[:, found[0]]
+
+
+def _generators(names, stems, flicker):
+    """Columns of each instance's white and flicker noise generators, by the instance's stem."""
+    groups = {stem: ([], []) for stem in stems}
+    sizes = sorted({len(stem) for stem in stems})
+    for column, name in enumerate(names):
+        name = name.lower()
+        for size in sizes:
+            if name[:size] in groups:
+                groups[name[:size]][name[size:] == flicker].append(column)
+                break
+    return groups
 
 
 def _dc_arrays(sweep, device, plots, where):
@@ -66,13 +86,14 @@ def _dc_arrays(sweep, device, plots, where):
     vectors = op_names(sweep, device)
     first = 0
     for (_, names, values), vds in zip(plots, segments):
+        columns = _columns(names)
         count = len(vds) * len(vgs)
         if values.shape[0] != count:
             raise BuildError(f"{where}: a DC plot holds {values.shape[0]} points, {count} expected")
 
         # Check the swept voltages, V_GS inside V_DS
-        gate = sign * _vector(names, values, "v(g)", where).reshape(len(vds), len(vgs))
-        drain = sign * _vector(names, values, "v(d)", where).reshape(len(vds), len(vgs))
+        gate = sign * _vector(columns, values, "v(g)", where).reshape(len(vds), len(vgs))
+        drain = sign * _vector(columns, values, "v(d)", where).reshape(len(vds), len(vgs))
         if not (np.allclose(gate, vgs[None, :], atol=1e-6) and np.allclose(drain, vds[:, None], atol=1e-6)):
             raise BuildError(f"{where}: the DC plot's V_GS and V_DS are not the sweep's grid")
 
@@ -81,10 +102,10 @@ def _dc_arrays(sweep, device, plots, where):
             for vsb_index in range(len(sweep.vsb)):
                 label = instance(length_index, vsb_index)
                 place = (length_index, vsb_index, slice(first, last))
-                current = _vector(names, values, f"i(vm{label})", where)
+                current = _vector(columns, values, f"i(vm{label})", where)
                 arrays["ID"][place] = current.reshape(len(vds), len(vgs))
                 for quantity, terms in sweep.formulas.items():
-                    total = sum(factor * _vector(names, values, vectors[label][name], where)
+                    total = sum(factor * _vector(columns, values, vectors[label][name], where)
                                 for factor, name in terms)
                     arrays[quantity][place] = total.reshape(len(vds), len(vgs))
         first = last
@@ -100,40 +121,37 @@ def _noise_arrays(sweep, device, plots, where):
 
     low, high = sweep.noise_frequencies
     arrays = {quantity: np.empty(shape) for quantity in NOISE_QUANTITIES}
+    stems = {}
+    for length_index in range(len(device.lengths)):
+        for vsb_index in range(len(sweep.vsb)):
+            label = instance(length_index, vsb_index)
+            path = sweep.path.format(instance=label, model=device.model).lower()
+            stems[sweep.noise_prefix + path + sweep.noise_separator] = (length_index, vsb_index, label)
+
+    # Group the generators once, since every noise plot of a run lists the same vectors
+    grouped = {}
     for index, (_, names, values) in enumerate(plots):
         vds_index, vgs_index = divmod(index, shape[3])
-        frequency = _vector(names, values, "frequency", where)
+        frequency = _vector(_columns(names), values, "frequency", where)
         if len(frequency) < 2 or not (np.isclose(frequency[0], low) and np.isclose(frequency[-1], high)):
             raise BuildError(f"{where}: noise plot {index} does not run from {low:g} to {high:g} Hz")
+        key = tuple(names)
+        if key not in grouped:
+            grouped[key] = _generators(names, stems, sweep.flicker)
 
-        for length_index in range(len(device.lengths)):
-            for vsb_index in range(len(sweep.vsb)):
-                label = instance(length_index, vsb_index)
-                path = sweep.path.format(instance=label, model=device.model).lower()
-                stem = sweep.noise_prefix + path + sweep.noise_separator
-                flicker_name = stem + sweep.flicker
-                white = 0.0
-                flicker = np.zeros(2)
-                generators = 0
-                for column, name in enumerate(names):
-                    name = name.lower()
-                    if not name.startswith(stem):
-                        continue
-                    generators += 1
-                    density = values[:, column] ** 2
-                    if name == flicker_name:
-                        flicker += density[[0, -1]]
-                    else:
-                        white += density[0]
-                if generators == 0 or not np.any([name.lower() == flicker_name for name in names]):
-                    raise BuildError(f"{where}: noise plot {index} has no generators of {label}")
+        for stem, (white_columns, flicker_columns) in grouped[key].items():
+            length_index, vsb_index, label = stems[stem]
+            if not flicker_columns:
+                raise BuildError(f"{where}: noise plot {index} has no generators of {label}")
+            white = float(np.sum(values[0, white_columns] ** 2))
+            flicker = np.sum(values[:, flicker_columns][[0, -1]] ** 2, axis=1)
 
-                place = (length_index, vsb_index, vds_index, vgs_index)
-                slope = (np.log(flicker[0] / flicker[1]) / np.log(high / low)
-                         if flicker[0] > 0 and flicker[1] > 0 else np.nan)
-                arrays["STH"][place] = white
-                arrays["EF"][place] = slope
-                arrays["SFL"][place] = flicker[0] * low ** slope if np.isfinite(slope) else flicker[0]
+            place = (length_index, vsb_index, vds_index, vgs_index)
+            slope = (np.log(flicker[0] / flicker[1]) / np.log(high / low)
+                     if flicker[0] > 0 and flicker[1] > 0 else np.nan)
+            arrays["STH"][place] = white
+            arrays["EF"][place] = slope
+            arrays["SFL"][place] = flicker[0] * low ** slope if np.isfinite(slope) else flicker[0]
     return arrays
 
 
