@@ -4,7 +4,8 @@ import math
 
 import numpy as np
 
-BOLTZMANN = 1.380649e-23
+from empix.tables.lookup import BOLTZMANN
+
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
 
@@ -32,14 +33,20 @@ def _limit(limit):
     return limit
 
 
+def _pairs(numerators, denominators, labels):
+    """Two sets of figures of equal size, the second free of zeros."""
+    numerators = _figures(numerators, labels[0])
+    denominators = _figures(denominators, labels[1])
+    if numerators.size != denominators.size:
+        raise CheckError(f"{numerators.size} {labels[0]} against {denominators.size} {labels[1]}")
+    if np.any(denominators == 0):
+        raise CheckError(f"a {labels[1][:-1]} is zero")
+    return numerators, denominators
+
+
 def relative_errors(values, references):
     """|value / reference - 1| of each pair."""
-    values = _figures(values, "values")
-    references = _figures(references, "references")
-    if values.size != references.size:
-        raise CheckError(f"{values.size} values against {references.size} references")
-    if np.any(references == 0):
-        raise CheckError("a reference is zero")
+    values, references = _pairs(values, references, ("values", "references"))
     return np.abs(values / references - 1)
 
 
@@ -157,12 +164,7 @@ def polarity_problems(label, polarity, currents, thresholds, lowest=0.1, highest
 
 def least_ratio(numerators, denominators):
     """The least ratio of two sets of figures, pair by pair, and its index."""
-    numerators = _figures(numerators, "numerators")
-    denominators = _figures(denominators, "denominators")
-    if numerators.size != denominators.size:
-        raise CheckError(f"{numerators.size} numerators against {denominators.size} denominators")
-    if np.any(denominators == 0):
-        raise CheckError("a denominator is zero")
+    numerators, denominators = _pairs(numerators, denominators, ("numerators", "denominators"))
     ratio = numerators / denominators
     index = int(np.argmin(ratio))
     return float(ratio[index]), index

@@ -11,7 +11,7 @@ FIGURE = re.compile(r"^(p\d+_[a-z]+)\s*=\s*(\S+)$", re.I)
 DIRECT_FOLDER = ROOT / "build" / "tables" / "direct"
 
 
-def op_deck(kit, sweep, device, process, temp, points, width=None, length_key="L"):
+def op_deck(kit, sweep, device, process, temp, points, width=None):
     """One .op of a device at each point, every quantity printed by point and name."""
     sign = device.polarity
     corner = Corner(name=f"{process}_{temp:g}", process=process, vdd=1.5, temp=temp)
@@ -20,7 +20,7 @@ def op_deck(kit, sweep, device, process, temp, points, width=None, length_key="L
     printed = []
     for index, point in enumerate(points):
         label = f"xp{index}"
-        size = sweep.size.format(width=f"{width or sweep.width:g}", length=f"{point[length_key]:g}")
+        size = sweep.size.format(width=f"{width or sweep.width:g}", length=f"{point['L']:g}")
         lines += [f"{label} d{index} g{index} 0 b{index} {device.model} {size}",
                   f"vg{index} g{index} 0 dc {sign * point['VGS']:.6g}",
                   f"vd{index} d{index} 0 dc {sign * point['VDS']:.6g}",

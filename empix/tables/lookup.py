@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from empix.kit import KitError, load_kit
-from empix.tables.build import FORMAT, TABLE_FOLDER
+from empix.tables.build import FORMAT, table_folder
 from empix.tables.sweep import NOISE_QUANTITIES, QUANTITIES, device_of, load_sweep, table_name
 
 AXES = ("L", "VSB", "VDS", "VGS")
@@ -51,7 +51,7 @@ class Table:
             raise TableError(f"table {self.path} has format {self.settings.get('format')}, "
                              f"and {FORMAT} is read (rebuild it)")
         try:
-            self.axes = {name: data.pop(f"axis_{name}") for name in AXES[:3] + ("VGS", "NOISE_VDS", "NOISE_VGS")}
+            self.axes = {name: data.pop(f"axis_{name}") for name in AXES + NOISE_AXES[2:]}
             self.values = {name: data.pop(name).astype(np.float64) for name in QUANTITIES + NOISE_QUANTITIES}
         except KeyError as error:
             raise TableError(f"table {self.path} lacks {error}") from error
@@ -210,10 +210,6 @@ class Table:
             else:
                 upper = middle
         return float(0.5 * (lower + upper))
-
-
-def table_folder(kit_name, root=None):
-    return Path(root or TABLE_FOLDER) / kit_name
 
 
 @lru_cache(maxsize=64)
