@@ -1,0 +1,233 @@
+"""Bias of the channel"""
+
+import numpy as np
+
+from empix.chain.design import BOLTZMANN, TRANSISTORS, DesignError, Operating
+
+# Root finding: steps allowed, the bracket width that counts as found (in volts or amperes),
+# and the share of the bracket's span that a residual may keep
+STEPS = 80
+RESOLUTION = 1e-12
+TOLERANCE = 1e-9
+
+# Passes of the loops between the cascode, the input device and R_FED, which settle to
+# well under 1 uV in four
+PASSES = 8
+SETTLED = 1e-7
+
+SCALED = ("ID", "GM", "GDS", "GMB", "CGG", "CGS", "CGD", "CDD", "STH", "SFL")
+
+
+def bisect(function, low, high, what):
+    """Root of a function that changes sign between low and high, by the Illinois method.
+
+    The bracket always holds the root, and the count of steps is fixed, so a slow case ends in an
+    error rather than a wrong answer.
+    """
+    at_low, at_high = function(low), function(high)
+    if at_low == 0:
+        return low
+    if at_high == 0:
+        return high
+    if np.sign(at_low) == np.sign(at_high):
+        raise DesignError(f"{what}: no solution between {low:.4g} and {high:.4g} "
+                          f"({at_low:.4g} and {at_high:.4g} at the ends)")
+    side = 0
+    for _ in range(STEPS):
+        middle = (low * at_high - high * at_low) / (at_high - at_low)
+        value = function(middle)
+        if value == 0 or high - low < RESOLUTION:
+            return middle
+        if np.sign(value) == np.sign(at_low):
+            low, at_low = middle, value
+            if side == -1:
+                at_high /= 2
+            side = -1
+        else:
+            high, at_high = middle, value
+            if side == 1:
+                at_low /= 2
+            side = 1
+        if abs(value) < abs(TOLERANCE * (at_high - at_low)) and high - low < 1e3 * RESOLUTION:
+            return middle
+    raise DesignError(f"{what}: no convergence in {STEPS} steps between {low:.6g} and {high:.6g}")
+
+
+class Devices:
+    """Unit currents and group operating points from the tables of one corner."""
+
+    def __init__(self, tables):
+        self.tables = tables
+
+    def table(self, model):
+        if model not in self.tables:
+            raise DesignError(f"no table for model {model}")
+        return self.tables[model]
+
+    def current(self, group, vgs, vds, vsb=0.0):
+        """Drain current of one unit, in magnitude.
+
+        Voltages are held to the table's range, because the solvers probe beyond it on their way
+        in; the operating points that they return are read without this hold.
+        """
+        table = self.table(group.model)
+        vgs, vds, vsb = (min(max(value, table.axes[name][0]), table.axes[name][-1])
+                         for value, name in ((vgs, "VGS"), (vds, "VDS"), (vsb, "VSB")))
+        return group.width * float(table.quantity("ID_W", group.length, vds, vsb, vgs))
+
+    def point(self, group, vgs, vds, vsb=0.0, count=None, noise=True):
+        """Every quantity of a group, scaled from the table's width to the group's."""
+        table = self.table(group.model)
+        scale = (count or group.count) * group.width / table.width
+        point = {"VGS": vgs, "VDS": vds, "VSB": vsb}
+        names = SCALED + ("VT", "VDSAT", "EF") if noise else tuple(name for name in SCALED + ("VT", "VDSAT")
+                                                                     if name not in ("STH", "SFL"))
+        for name in names:
+            value = float(table.quantity(name, group.length, vds, vsb, vgs))
+            point[name] = value * scale if name in SCALED else value
+        return point
+
+    def diode(self, group, current, vsb=0.0, what="diode"):
+        """Gate-drain voltage of one diode-connected unit at a current."""
+        return bisect(lambda volts: self.current(group, volts, volts, vsb) - current, 0.0, 1.5, what)
+
+
+def _nmos_stack(devices, input_group, cascode_group, current, vcn, output_of):
+    """Input gate and cascode source voltages of an NMOS pair at a current per unit of each."""
+    output = 0.5
+    source = 0.1
+    for _ in range(PASSES):
+        cascode = lambda volts: devices.current(cascode_group, vcn - volts, output - volts, volts) - current[1]
+        source = bisect(cascode, 0.0, vcn, "cascode source")
+        gate = bisect(lambda volts: devices.current(input_group, volts, source, 0.0) - current[0],
+                      0.0, 1.5, "input gate")
+        settled = abs(output_of(gate) - output) < SETTLED
+        output = output_of(gate)
+        if settled:
+            return gate, source, output
+    raise DesignError(f"the NMOS stack did not settle in {PASSES} passes")
+
+
+def solve_core(devices, design, prefix, vdd, vcn, vbp, header_gate, output_of, extra=0.0):
+    """Current and node voltages of one cascoded core fed by its header."""
+    n1, n2, p4, header = (design.group(f"{prefix}_{name}") for name in ("n1", "n2", "p4", "header"))
+
+    def state(total):
+        gate, source, output = _nmos_stack(devices, n1, n2, ((total + extra) / n1.count, (total + extra) / n2.count),
+                                           vcn, output_of)
+        # Leave the header no drain voltage where the input PMOS cannot pass the current at all
+        need = lambda volts: devices.current(p4, volts - vbp, volts - output, 0.0) - total / p4.count
+        top = vdd if need(vdd) < 0 else bisect(need, output, vdd, f"{prefix} header drain")
+        return gate, source, output, top
+
+    def mismatch(total):
+        top = state(total)[3]
+        return header.count * devices.current(header, header_gate, vdd - top, 0.0) - total
+
+    # Bracket the core current about the header's current at equal drain and gate
+    nominal = header.count * devices.current(header, header_gate, header_gate, 0.0)
+    total = bisect(mismatch, 0.3 * nominal, 1.5 * nominal, f"{prefix} core current")
+    gate, source, output, top = state(total)
+    return {"current": total, "input": gate, "source": source, "output": output, "header_drain": top}
+
+
+def solve(devices, design, bench):
+    """Operating point of every node and group at one corner."""
+    vdd = bench.vdd
+    result = Operating()
+    volts = result.voltages
+
+    # Header gates from their diodes
+    csa_diode = design.group("csa_diode")
+    sh_diode = design.group("sh_diode")
+    volts["hgc"] = vdd - devices.diode(csa_diode, bench.iref_csa / csa_diode.count, what="CSA header diode")
+    volts["hgs"] = vdd - devices.diode(sh_diode, bench.iref_sh / sh_diode.count, what="shaper header diode")
+    volts["iref_csa"], volts["iref_sh"] = volts["hgc"], volts["hgs"]
+    volts["vcn"] = bench.vcn
+    source_gate = vdd - volts["hgc"]
+
+    # Input PMOS gate: header copy, NMOS mirror and a long PMOS diode
+    bias_p, bias_diode, bias_n, vbp_diode = (design.group(name) for name in
+                                             ("bias_p", "bias_diode", "bias_n", "vbp_diode"))
+    branch = bisect(lambda amps: bias_p.count * devices.current(
+        bias_p, source_gate, vdd - devices.diode(bias_diode, amps / bias_diode.count)) - amps,
+        1e-9, 50e-6, "bias branch")
+    volts["nbias"] = devices.diode(bias_diode, branch / bias_diode.count)
+    vbp = bisect(lambda level: bias_n.count * devices.current(bias_n, volts["nbias"], level)
+                 - vbp_diode.count * devices.current(vbp_diode, vdd - level, vdd - level), 0.0, vdd, "VBP")
+    volts["vbp"] = vbp
+    mirrored = bias_n.count * devices.current(bias_n, volts["nbias"], vbp)
+
+    # Replica core, its output tied to its input, and the R_FED replica on it
+    rfed_replica = design.group("rfed_replica")
+    replica = solve_core(devices, design, "rep", vdd, bench.vcn, vbp, source_gate, lambda gate: gate,
+                         extra=bench.iref_fb)
+    volts["rc"] = replica["input"]
+    feedback_gate = devices.diode(rfed_replica, bench.iref_fb / rfed_replica.count, vsb=volts["rc"],
+                                  what="R_FED replica")
+    volts["ifb"] = volts["rc"] + feedback_gate
+
+    # CSA core, with the leakage's drop across R_FED at its output
+    rfed = design.group("rfed")
+    drop = 0.0
+    for _ in range(PASSES):
+        csa = solve_core(devices, design, "csa", vdd, bench.vcn, vbp, source_gate, lambda gate: gate - drop)
+        if bench.leakage <= 0:
+            break
+        gate = csa["input"]
+
+        def string_drop(total):
+            low = gate - total
+            step = bisect(lambda volts_ds: devices.current(rfed, volts["ifb"] - low, volts_ds, low) - bench.leakage,
+                          0.0, 0.5, "R_FED drop")
+            return rfed.count * step - total
+
+        settled = drop
+        drop = bisect(string_drop, 0.0, 0.4, "leakage drop across R_FED")
+        if abs(drop - settled) < SETTLED:
+            break
+    else:
+        raise DesignError(f"the leakage's drop across R_FED did not settle in {PASSES} passes")
+    csa = solve_core(devices, design, "csa", vdd, bench.vcn, vbp, source_gate, lambda gate: gate - drop)
+    volts.update({"IN": csa["input"], "n1c": csa["source"], "csa_out": csa["output"], "vxc": csa["header_drain"]})
+
+    # Shaper core, its input and output at one level through R_SH
+    shaper = solve_core(devices, design, "sh", vdd, bench.vcn, vbp, vdd - volts["hgs"], lambda gate: gate)
+    volts.update({"x": shaper["input"], "n1s": shaper["source"], "OUT": shaper["output"], "vxs": shaper["header_drain"]})
+
+    # Branch currents drawn from VDDA
+    rep_header = design.group("rep_header")
+    result.currents = {
+        "csa core": csa["current"],
+        "shaper core": shaper["current"],
+        "replica core": replica["current"],
+        "bias branch": branch,
+        "VBP branch": mirrored,
+        "IREF_CSA": bench.iref_csa,
+        "IREF_SH": bench.iref_sh,
+        "IREF_FB": bench.iref_fb,
+    }
+    result.drop = drop
+    result.replica = replica
+    result.rep_header = rep_header
+
+    # Small-signal points of every group
+    points = result.points
+    signs = {"vdd": vdd, "0": 0.0}
+    level = {**signs, **volts}
+    for role, (drain, gate, source, body) in TRANSISTORS.items():
+        group = design.group(role)
+        if group.model in devices.tables and devices.table(group.model).polarity < 0:
+            vgs, vds, vsb = level[source] - level[gate], level[source] - level[drain], level[body] - level[source]
+        else:
+            vgs, vds, vsb = level[gate] - level[source], level[drain] - level[source], level[source] - level[body]
+        points[role] = devices.point(group, vgs, max(vds, 0.0), max(vsb, 0.0))
+
+    # R_FED as a conductance at V_DS = 0, with its thermal noise
+    string = devices.point(rfed, volts["ifb"] - volts["IN"], 0.0, volts["IN"], count=1, noise=False)
+    result.rfed = rfed.count / string["GDS"]
+    result.rfed_gate = string["CGG"] * rfed.count
+    result.noise_rfed = 4 * BOLTZMANN * bench.kelvin / result.rfed
+    return result
+
+

@@ -1,0 +1,217 @@
+"""Channel figures"""
+
+import numpy as np
+
+from empix.chain.bias import Devices, solve
+from empix.chain.design import BOLTZMANN, ELECTRON, TRANSISTORS, Passive
+from empix.chain.network import Network, Response, integrate, noise_density, transfer
+
+# Time and frequency grids, by count
+PULSE_POINTS = 6001
+TAIL_POINTS = 4001
+TAIL_TIME = 20e-6
+STEP_POINTS = 6001
+NOISE_POINTS_PER_DECADE = 50
+LOOP_FREQUENCY = 10.0
+
+# Footprint of a unit around its drawn size, for the area estimate: diffusion, contacts and
+# spacing around a transistor, the plate spacing of a MIM unit and the heads of a poly strip
+TRANSISTOR_MARGIN = (0.8, 1.0)
+MIM_MARGIN = 1.2
+STRIP_MARGIN = (0.8, 2.0)
+ROUTING_FACTOR = 1.5
+
+
+def build(design, operating, bench, strip=False):
+    """The small-signal network of the channel with the bench's loads.
+
+    With strip set, the reference lines carry their capacitance and VCN its source resistance,
+    as in the supply bench.
+    """
+    grounds = ("0",) if strip else ("0", "vcn")
+    network = Network(grounds=grounds, driven=("vdd",))
+
+    # Transistors, each with its white and flicker noise
+    for role, (drain, gate, source, body) in TRANSISTORS.items():
+        network.mosfet(drain, gate, source, body, operating.points[role], role)
+
+    # Detector, load and charge-sensitive feedback
+    network.capacitor("IN", "0", bench.c_det)
+    network.capacitor("OUT", "0", bench.c_load)
+    network.noise_source("IN", "0", 2 * ELECTRON * bench.leakage, 0.0, 1.0, "leakage", "parallel")
+    cf = design.passive("cf")
+    network.capacitor("IN", "csa_out", cf.count * cf.value)
+    network.conductance("IN", "csa_out", 1 / operating.rfed)
+    network.noise_source("IN", "csa_out", operating.noise_rfed, 0.0, 1.0, "R_FED", "parallel")
+    for node in ("IN", "csa_out"):
+        network.capacitor(node, "0", operating.rfed_gate / 2)
+
+    # Shaper input, feedback and integrating pole
+    for role, a, b in (("cdiff", "csa_out", "x"), ("csh", "x", "OUT"), ("ci", "OUT", "0")):
+        part = design.passive(role)
+        network.capacitor(a, b, part.count * part.value)
+    _strips(network, design.passive("rsh"), "x", "OUT", "R_SH", "parallel")
+
+    # Header gate filters
+    for prefix, line in (("csa", "iref_csa"), ("sh", "iref_sh")):
+        gate = "hgc" if prefix == "csa" else "hgs"
+        _strips(network, design.passive(f"{prefix}_filter_r"), line, gate, f"{prefix} filter", "series")
+        filter_cap = design.passive(f"{prefix}_filter_c")
+        network.capacitor(gate, "vdd", filter_cap.count * filter_cap.value)
+        if strip:
+            network.capacitor(line, "0", bench.line_capacitance)
+    if strip:
+        network.conductance("vcn", "0", 1 / bench.bias_resistance)
+    return network
+
+
+def _strips(network, strips, start, end, label, group):
+    """Resistor strips in series, each with half its substrate capacitance at either end."""
+    nodes = [start] + [f"{label}.{index}" for index in range(1, strips.count)] + [end]
+    for index, (a, b) in enumerate(zip(nodes[:-1], nodes[1:])):
+        network.conductance(a, b, 1 / strips.value)
+        network.capacitor(a, "0", strips.substrate / 2)
+        network.capacitor(b, "0", strips.substrate / 2)
+        if strips.noise > 0:
+            network.noise_source(a, b, strips.noise, 0.0, 1.0, f"{label} {index}", group)
+
+
+def _peak(times, values):
+    """Greatest value and its time, refined by a parabola through the three best points."""
+    index = int(np.argmax(values))
+    if index in (0, len(values) - 1):
+        return float(values[index]), float(times[index])
+    left, middle, right = values[index - 1:index + 2]
+    bend = left - 2 * middle + right
+    shift = 0.5 * (left - right) / bend if bend < 0 else 0.0
+    step = times[index + 1] - times[index]
+    return float(middle - 0.25 * (left - right) * shift), float(times[index] + shift * step)
+
+
+def pulse(response, charge, window):
+    """Shaper output for a charge into IN: peak, peaking time and the waveform."""
+    times = np.linspace(0.0, window, PULSE_POINTS)
+    values = response.charge("IN", charge, times, "OUT")
+    peak, at = _peak(times, values)
+    return peak, at, times, values
+
+
+def shape_factor(response, peaking, peak_per_coulomb):
+    """Weight of the real shape for white current noise at IN, 0.924 for equal CR-RC poles."""
+    times = np.concatenate([np.linspace(0.0, 10 * peaking, PULSE_POINTS),
+                            np.linspace(10 * peaking, TAIL_TIME, TAIL_POINTS)[1:]])
+    values = response.charge("IN", 1.0, times, "OUT")
+    energy = integrate(times, values ** 2)
+    return energy / (2 * peaking * peak_per_coulomb ** 2)
+
+
+def loop(network, frequencies):
+    """Voltage gain of the CSA core, v(csa_out) / v(IN), with the feedback in place."""
+    output = transfer(network, "IN", "csa_out", frequencies)
+    source = transfer(network, "IN", "IN", frequencies)
+    return np.abs(output / source)
+
+
+def unity_frequency(frequencies, gains):
+    """Frequency where a falling gain crosses 1, interpolated on log scales."""
+    below = np.flatnonzero((gains[:-1] >= 1) & (gains[1:] < 1))
+    if len(below) == 0:
+        return float("nan")
+    index = below[-1]
+    share = np.log(gains[index]) / (np.log(gains[index]) - np.log(gains[index + 1]))
+    return float(np.exp(np.log(frequencies[index]) + share * np.log(frequencies[index + 1] / frequencies[index])))
+
+
+def area(design):
+    """Estimate of the drawn area from device, MIM and strip footprints, in um^2."""
+    parts = {"transistors": 0.0, "capacitors": 0.0, "resistors": 0.0}
+    for group in design.transistors.values():
+        parts["transistors"] += group.count * (group.width + TRANSISTOR_MARGIN[0]) * (group.length + TRANSISTOR_MARGIN[1])
+    for passive in design.passives.values():
+        if not passive.size:
+            continue
+        width, length = passive.size
+        if passive.kind == "resistor":
+            parts["resistors"] += passive.count * (width + STRIP_MARGIN[0]) * (length + STRIP_MARGIN[1])
+        else:
+            parts["capacitors"] += passive.count * (width + MIM_MARGIN) * (length + MIM_MARGIN)
+    parts["estimate"] = ROUTING_FACTOR * sum(parts.values())
+    return parts
+
+
+def figures(design, tables, bench):
+    """Every predicted figure of the channel at one corner, with the parts behind them."""
+    devices = Devices(tables)
+    operating = solve(devices, design, bench)
+    network = build(design, operating, bench)
+    response = Response(network)
+
+    # Pulse, gain and shape
+    peak, peaking, _, _ = pulse(response, bench.charge, bench.window)
+    per_electron = peak / (bench.charge / ELECTRON)
+    weight = shape_factor(response, peaking, peak / bench.charge)
+
+    # ENC terms over the noise bench's band
+    low, high = bench.noise_band
+    frequencies = np.logspace(np.log10(low), np.log10(high), int(NOISE_POINTS_PER_DECADE * np.log10(high / low)) + 1)
+    densities = noise_density(network, "OUT", frequencies)
+    terms = {"parallel": 0.0, "series": 0.0, "flicker": 0.0}
+    for (label, group), density in densities.items():
+        terms[group] += integrate(frequencies, density)
+    enc_terms = {name: np.sqrt(value) / per_electron for name, value in terms.items()}
+    enc = np.sqrt(sum(terms.values())) / per_electron
+    thermal = 4 * BOLTZMANN * bench.kelvin / operating.rfed
+    parallel_formula = np.sqrt(0.92 * peaking * (2 * ELECTRON * bench.leakage + thermal)) / ELECTRON
+    parallel_shape = np.sqrt(weight * peaking * (2 * ELECTRON * bench.leakage + thermal)) / ELECTRON
+
+    # Core gain, bandwidth and charge collection
+    sweep = np.logspace(0, 10, 1001)
+    gains = loop(network, sweep)
+    kv = float(loop(network, [LOOP_FREQUENCY])[0])
+    gbw = unity_frequency(sweep, gains)
+    cf = design.passive("cf")
+    c_f = cf.count * cf.value
+    c_in = kv * c_f
+
+    # Supply step through the headers, with the strip's lines
+    strip_network = build(design, operating, bench, strip=True)
+    strip_response = Response(strip_network)
+    strip_peak = pulse(strip_response, bench.charge, bench.window)[0]
+    times = np.linspace(0.0, bench.step_window, STEP_POINTS)
+    excursion = np.max(np.abs(strip_response.step("vdd", bench.step, times, "OUT")))
+    excursion_e = excursion / (strip_peak / (bench.charge / ELECTRON))
+
+    power = bench.vdd * sum(operating.currents.values())
+    return {
+        "peak_mv": peak * 1e3,
+        "peaking_ns": peaking * 1e9,
+        "power_uw": power * 1e6,
+        "enc_e": enc,
+        "excursion_e": excursion_e,
+        "input_dc_mv": operating.voltages["IN"] * 1e3,
+        "kv": kv,
+        "gbw_mhz": gbw * 1e-6,
+        "cin_ff": c_in * 1e15,
+        "collection": c_in / (c_in + bench.c_det),
+        "enc_parallel_e": enc_terms["parallel"],
+        "enc_series_e": enc_terms["series"],
+        "enc_flicker_e": enc_terms["flicker"],
+        "enc_parallel_formula_e": parallel_formula,
+        "enc_parallel_shape_e": parallel_shape,
+        "shape_weight": weight,
+        "rfed_mohm": operating.rfed * 1e-6,
+        "tau_f_us": operating.rfed * c_f * 1e6,
+        "area_um2": area(design)["estimate"],
+        "currents_ua": {name: value * 1e6 for name, value in operating.currents.items()},
+        "voltages": dict(operating.voltages),
+        "poles_mhz": sorted((-pole.real / (2 * np.pi * 1e6) for pole in response.poles
+                             if abs(pole.imag) < 1e-3 * abs(pole.real)))[:6],
+    }
+
+
+def published(design, capacitance=15e-15, c_diff=165e-15, c_sh=15e-15, r_sh=10e6):
+    """The published chain on the same core: one C_F, C_DIFF, C_SH and an ideal R_SH."""
+    return design.with_passives(cf=Passive(1, capacitance),
+                                cdiff=Passive(1, c_diff),
+                                csh=Passive(1, c_sh),
+                                rsh=Passive(1, r_sh, kind="resistor"))

@@ -1,0 +1,110 @@
+"""Channel as built"""
+
+from dataclasses import dataclass, field, replace
+
+BOLTZMANN = 1.380649e-23
+ELECTRON = 1.602176634e-19
+
+# Transistor groups by role, with their terminals in the channel
+TRANSISTORS = {
+    "csa_n1": ("n1c", "IN", "0", "0"),
+    "csa_n2": ("csa_out", "vcn", "n1c", "0"),
+    "csa_p4": ("csa_out", "vbp", "vxc", "vxc"),
+    "csa_header": ("vxc", "hgc", "vdd", "vdd"),
+    "csa_diode": ("iref_csa", "iref_csa", "vdd", "vdd"),
+    "sh_n1": ("n1s", "x", "0", "0"),
+    "sh_n2": ("OUT", "vcn", "n1s", "0"),
+    "sh_p4": ("OUT", "vbp", "vxs", "vxs"),
+    "sh_header": ("vxs", "hgs", "vdd", "vdd"),
+    "sh_diode": ("iref_sh", "iref_sh", "vdd", "vdd"),
+    "bias_p": ("nbias", "hgc", "vdd", "vdd"),
+    "bias_diode": ("nbias", "nbias", "0", "0"),
+    "bias_n": ("vbp", "nbias", "0", "0"),
+    "vbp_diode": ("vbp", "vbp", "vdd", "vdd"),
+}
+
+# Groups solved for their bias but left out of the small-signal network, because the replica
+# only sets the gate of R_FED, which the network holds at AC ground
+BIAS_ONLY = ("rep_n1", "rep_n2", "rep_p4", "rep_header", "rfed", "rfed_replica")
+
+CAPACITORS = ("cf", "cdiff", "csh", "ci", "csa_filter_c", "sh_filter_c")
+RESISTORS = ("rsh", "csa_filter_r", "sh_filter_r")
+
+
+class DesignError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Group:
+    """Equal unit transistors of one role."""
+    count: int
+    width: float
+    length: float
+    model: str
+
+
+@dataclass(frozen=True)
+class Passive:
+    """Equal unit capacitors or resistor strips of one role, at one corner.
+
+    A strip's noise is its current noise density, as the kit's model gives it in ngspice.
+    """
+    count: int
+    value: float
+    substrate: float = 0.0
+    noise: float = 0.0
+    size: tuple = ()
+    kind: str = "capacitor"
+
+
+@dataclass(frozen=True)
+class Design:
+    transistors: dict
+    passives: dict
+
+    def group(self, role):
+        if role not in self.transistors:
+            raise DesignError(f"the design has no transistors of role {role}")
+        return self.transistors[role]
+
+    def passive(self, role):
+        if role not in self.passives:
+            raise DesignError(f"the design has no passives of role {role}")
+        return self.passives[role]
+
+    def with_passives(self, **values):
+        return replace(self, passives={**self.passives, **values})
+
+
+@dataclass(frozen=True)
+class Bench:
+    """What the benches put around the channel."""
+    vdd: float
+    temp: float
+    iref_csa: float = 2e-6
+    iref_sh: float = 0.5e-6
+    iref_fb: float = 1.5e-9
+    vcn: float = 0.77
+    c_det: float = 100e-15
+    c_load: float = 50e-15
+    leakage: float = 100e-12
+    charge: float = 333.33e-18
+    step: float = 0.01
+    line_capacitance: float = 1e-12
+    bias_resistance: float = 20e3
+    noise_band: tuple = (100.0, 1e9)
+    window: float = 600e-9
+    step_window: float = 3e-6
+
+    @property
+    def kelvin(self):
+        return self.temp + 273.15
+
+
+@dataclass
+class Operating:
+    """Node voltages and branch currents of the solved bias."""
+    voltages: dict = field(default_factory=dict)
+    currents: dict = field(default_factory=dict)
+    points: dict = field(default_factory=dict)

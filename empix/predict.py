@@ -1,0 +1,166 @@
+"""Predicted figures of a channel"""
+
+import json
+import re
+from pathlib import Path
+
+from empix.chain.channel import figures, published
+from empix.chain.design import CAPACITORS, RESISTORS, Bench, Design, DesignError, Group, Passive
+from empix.chain.network import NetworkError
+from empix.headroom import logical_lines
+from empix.kit import KitError, load_corners, load_kit
+from empix.passives import measure
+from empix.tables.build import BuildError, ROOT
+from empix.tables.lookup import TableError, load_table
+from empix.tables.sweep import load_sweep
+
+CORNERS = ("tt", "ss_hot", "ff_cold")
+ROWS = ("peak_mv", "peaking_ns", "power_uw", "enc_e", "excursion_e", "input_dc_mv", "kv", "gbw_mhz")
+
+# Instance names of the channel by role; a name with a unit index ends in _N or N
+ROLES = {
+    "XMN1": "csa_n1", "XMN2": "csa_n2", "XMP4": "csa_p4", "XMP5": "csa_header", "XMP6": "csa_diode",
+    "XRFC": "csa_filter_r", "XCFC": "csa_filter_c", "XCF": "cf", "XMRF": "rfed",
+    "XMN1R": "rep_n1", "XMN2R": "rep_n2", "XMP4R": "rep_p4", "XMP5R": "rep_header", "XMRR": "rfed_replica",
+    "XMPS": "bias_p", "XMNBD": "bias_diode", "XMNB": "bias_n", "XMPB": "vbp_diode",
+    "XRSH": "rsh", "XCD": "cdiff", "XCSH": "csh", "XCI": "ci",
+    "XMN1S": "sh_n1", "XMN2S": "sh_n2", "XMP4S": "sh_p4", "XMP5S": "sh_header", "XMP8": "sh_diode",
+    "XRFS": "sh_filter_r", "XCFS": "sh_filter_c",
+}
+PARAMETER = re.compile(r"(\w+)\s*=\s*(\S+)")
+
+
+class PredictError(Exception):
+    pass
+
+
+def configuration(kit_name):
+    return ROOT / "signoff" / f"frontend_{kit_name}.toml"
+
+
+def netlist_path(kit_name):
+    return ROOT / "cells" / kit_name / "channel.spice"
+
+
+def role_of(name):
+    upper = name.upper()
+    for stem in (upper, re.sub(r"_\d+$", "", upper), re.sub(r"\d+$", "", upper)):
+        if stem in ROLES:
+            return ROLES[stem]
+    raise PredictError(f"instance {name} of the channel has no role in the chain")
+
+
+def read_units(text, cell="channel"):
+    """Every instance of the cell as (role, model, width, length), grouped and checked for equal units."""
+    groups = {}
+    inside = False
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside or not head.startswith("x"):
+            continue
+        plain = [word for word in words if "=" not in word]
+        values = dict((key.lower(), value) for key, value in PARAMETER.findall(line))
+        try:
+            width, length = float(values["w"]), float(values["l"])
+        except (KeyError, ValueError) as error:
+            raise PredictError(f"instance {words[0]} has no plain w and l: {line}") from error
+        unit = (plain[-1].lower(), width, length)
+        role = role_of(words[0])
+        if role in groups and groups[role][0] != unit:
+            raise PredictError(f"role {role} mixes units {groups[role][0]} and {unit}")
+        groups[role] = (unit, groups.get(role, (unit, 0))[1] + 1)
+    if not groups:
+        raise PredictError(f"no instances of cell {cell}")
+    return {role: (unit[0], unit[1], unit[2], count) for role, (unit, count) in groups.items()}
+
+
+def table_devices(kit):
+    """Table device names by model."""
+    sweep = load_sweep(kit)
+    return {device.model.lower(): name for name, device in sweep.devices.items()}
+
+
+def design_at(kit, corner, units, devices):
+    """The design with its passives measured at a corner."""
+    transistors = {}
+    passive_units = {}
+    for role, (model, width, length, count) in units.items():
+        if role in CAPACITORS or role in RESISTORS:
+            kind = "capacitor" if role in CAPACITORS else "resistor"
+            passive_units[role] = ((model, kind, width, length), count)
+        elif model in devices:
+            transistors[role] = Group(count, width, length, model)
+        else:
+            raise PredictError(f"role {role} uses {model}, which has no table")
+    measured = measure(kit, corner, {unit for unit, _ in passive_units.values()})
+    passives = {}
+    for role, (unit, count) in passive_units.items():
+        values = measured[unit]
+        passives[role] = Passive(count, values["value"], values.get("substrate", 0.0), values.get("noise", 0.0),
+                                 (unit[2], unit[3]), unit[1])
+    return Design(transistors, passives)
+
+
+def predict(kit_name, corners=CORNERS, netlist=None, write=True):
+    """Every row at each corner, and the published chain beside it."""
+    try:
+        kit = load_kit(kit_name)
+        config_kit, known = load_corners(configuration(kit.name), ROOT)
+        path = Path(netlist or netlist_path(kit.name))
+        if not path.is_file():
+            raise PredictError(f"netlist {path} is missing")
+        units = read_units(path.read_text())
+        devices = table_devices(kit)
+
+        results = {"kit": kit.name, "netlist": str(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path),
+                   "corners": {}, "published": {}}
+        for name in corners:
+            if name not in known:
+                raise PredictError(f"corner {name} is not in {configuration(kit.name).name}")
+            corner = known[name]
+            tables = {model: load_table(kit.name, device, corner.process, corner.temp)
+                      for model, device in devices.items()}
+            design = design_at(kit, corner, units, devices)
+            bench = Bench(vdd=corner.vdd, temp=corner.temp)
+            results["corners"][name] = figures(design, tables, bench)
+            chain = figures(published(design), tables, bench)
+            results["published"][name] = {key: chain[key] for key in ("peak_mv", "peaking_ns", "enc_e", "gbw_mhz")}
+    except (KitError, TableError, BuildError, DesignError, NetworkError) as error:
+        raise PredictError(str(error)) from error
+
+    if write:
+        folder = ROOT / "build" / kit.name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "predicted.json").write_text(json.dumps(results, indent=1, default=float) + "\n")
+    return results
+
+
+def report(results):
+    """Lines of the prediction, a row a figure and a column a corner."""
+    corners = list(results["corners"])
+    labels = [("peak_mv", "peak (mV)", "{:.1f}"), ("peaking_ns", "peaking time (ns)", "{:.1f}"),
+              ("power_uw", "power (uW)", "{:.2f}"), ("enc_e", "ENC (e-)", "{:.1f}"),
+              ("enc_parallel_e", "  parallel term (e-)", "{:.1f}"), ("enc_series_e", "  series white term (e-)", "{:.1f}"),
+              ("enc_flicker_e", "  1/f term (e-)", "{:.1f}"),
+              ("enc_parallel_formula_e", "  parallel by 0.92 t_p (2qI + 4kT/R) (e-)", "{:.1f}"),
+              ("shape_weight", "  weight of the real shape (0.92 for CR-RC)", "{:.3f}"),
+              ("excursion_e", "supply step excursion (e-)", "{:.0f}"), ("input_dc_mv", "input DC level (mV)", "{:.1f}"),
+              ("kv", "K_v at 10 Hz", "{:.0f}"), ("gbw_mhz", "GBW (MHz)", "{:.1f}"), ("cin_ff", "C_IN = K_v C_F (fF)", "{:.0f}"),
+              ("collection", "charge collection C_IN / (C_IN + C_DET)", "{:.3f}"),
+              ("rfed_mohm", "R_FED (MOhm)", "{:.0f}"), ("tau_f_us", "tau_F (us)", "{:.2f}"),
+              ("area_um2", "area estimate (um2)", "{:.0f}")]
+    lines = [f"{'figure':<44}" + "".join(f"{name:>12}" for name in corners)]
+    for key, label, form in labels:
+        lines.append(f"{label:<44}" + "".join(f"{form.format(results['corners'][name][key]):>12}" for name in corners))
+    lines.append("")
+    lines.append("published chain on the same core (C_F 15 fF, C_DIFF 165 fF, C_SH 15 fF, R_SH 10 MOhm):")
+    for key, label, form in labels[:2] + [labels[3], labels[12]]:
+        lines.append(f"{label:<44}" + "".join(f"{form.format(results['published'][name][key]):>12}" for name in corners))
+    return lines
