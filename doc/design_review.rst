@@ -34,7 +34,7 @@ Findings of the plan review
      - Planted faults could not reach their checks.
      - Serious
      - Every fault names its rebuild (``make layout``), and the C_F fault patches the netlist that the layout is drawn from.
-     - The faults check of ``signoff run`` (cf_doubled, header_short_lvs, header_short_supply, filter_short, spacing_cut). Open: the tables swap waits for the tables and ``empix agree`` (``empix:fault:tables_swap``).
+     - The faults check of ``signoff run`` (cf_doubled, header_short_lvs, header_short_supply, filter_short, spacing_cut). Open: the tables swap (``tests/faults/tables_swap.patch``), which ``empix agree sky130`` must fail, waits for ``empix predict`` (``frontend_sky130:faults:tables_swap``).
    * - 5
      - Weak-inversion feedback saturates with leakage.
      - Serious
@@ -58,8 +58,8 @@ Findings of the plan review
    * - 9
      - The agreement check read files that no earlier step wrote.
      - Serious
-     - No agreement step exists yet.
-     - Open: ``empix:tool:agreement``.
+     - ``empix agree`` runs the benches itself with ``signoff sim`` on the schematic and takes the prediction in the same run, so it reads no file that an earlier step left.
+     - ``tests/test_agree.py``. Open: there is no prediction to compare yet (``empix:tool:prediction``).
    * - 10
      - Power counted the mirror references twice.
      - Moderate

@@ -56,6 +56,17 @@ def _plots(options):
     return 0
 
 
+def _agree(options):
+    from empix.agree import AgreeError, agree
+
+    try:
+        passed = agree(options.kit, jobs=options.jobs, log=lambda line: print(line, flush=True))
+    except AgreeError as error:
+        print(f"AGREE FAIL: {error}", flush=True)
+        return 1
+    return 0 if passed else 1
+
+
 def parser():
     top = argparse.ArgumentParser(prog="empix", description="Sizing of pixel readout channels from gm/ID tables.")
     steps = top.add_subparsers(dest="step", required=True, metavar="STEP")
@@ -90,6 +101,15 @@ def parser():
     plots.add_argument("--device", action="append", help="draw only this device (repeatable)")
     plots.add_argument("--summary", help="also write one small figure of every device to this file")
     plots.set_defaults(run=_plots)
+
+    agree = steps.add_parser("agree", help="compare the predicted figures with signoff sim",
+                             description="Predict the channel's figures at tt, ss_hot and ff_cold, simulate "
+                                         "the benches charge, noise, supply and core on the schematic with "
+                                         "signoff sim, and judge each difference against the tool's own "
+                                         "tolerance. Writes the table to build/KIT/agreement.md.")
+    agree.add_argument("kit", help=f"kit ({kits})")
+    agree.add_argument("--jobs", type=int, default=4, help="benches simulated at once, one core each (default 4)")
+    agree.set_defaults(run=_agree)
     return top
 
 

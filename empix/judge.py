@@ -145,26 +145,30 @@ def read_pending(path):
     return rows
 
 
-def listed_row(pending, study, netlist):
+class VerdictError(AssertionError):
+    """A miss that no pending row lists, or a pending row whose miss is gone."""
+
+
+def listed_row(pending, study, netlist, prefix=STUDY_PREFIX):
     """The pending row that covers a study on a netlist, if any."""
-    for key in (f"{STUDY_PREFIX}{study}", f"{STUDY_PREFIX}{study}:{netlist}"):
+    for key in (f"{prefix}{study}", f"{prefix}{study}:{netlist}"):
         if key in pending:
             return key
     return None
 
 
-def verdict(pending, study, netlist, met, summary):
+def verdict(pending, study, netlist, met, summary, prefix=STUDY_PREFIX):
     """Met, or a listed miss; anything else raises."""
-    key = listed_row(pending, study, netlist)
+    key = listed_row(pending, study, netlist, prefix)
     if met and key:
-        raise AssertionError(f"{study} on the {netlist} now meets its limits ({summary}), "
-                             f"so the row {key} must be removed from signoff/pending")
+        raise VerdictError(f"{study} on the {netlist} now meets its limits ({summary}), "
+                           f"so the row {key} must be removed from signoff/pending")
     if met:
         return "met"
     if key:
         return "listed miss"
-    raise AssertionError(f"{study} on the {netlist} misses ({summary}) "
-                         f"and no row {STUDY_PREFIX}{study} is in signoff/pending")
+    raise VerdictError(f"{study} on the {netlist} misses ({summary}) "
+                       f"and no row {prefix}{study} is in signoff/pending")
 
 
 def settling_time(rows, final, tolerance, until=None):

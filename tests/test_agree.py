@@ -1,0 +1,445 @@
+"""Agreement of predictions with signoff sim"""
+
+import math
+import os
+import subprocess
+import sys
+import types
+
+import pytest
+
+import empix.agree as agree_module
+from empix.agree import (AGREE_PREFIX, BENCH_FIGURES, CORNERS, FIGURES, LOOSEST, TOLERANCES, AgreeError,
+                         Tolerance, agree, compare, config_of, parse_sim, predictions, run_bench, simulated)
+from empix.cli import main
+from empix.study import ROOT
+
+# signoff sim output, as printed at commit 66fe16c
+CHARGE_OUTPUT = """\
+charge tt: out_base=0.5084, out_peak=0.098952, out_peak_at=1.1221e-07, quiet_power=1.7088e-05, peak_mv=98.951, peaking_ns=91.709, power_uw=17.088
+charge ss_hot: out_base=0.4988, out_peak=0.084827, out_peak_at=1.3781e-07, quiet_power=1.6244e-05, peak_mv=84.827, peaking_ns=117.31, power_uw=16.244
+charge ff_cold: out_base=0.52728, out_peak=0.11504, out_peak_at=9.0814e-08, quiet_power=1.7879e-05, peak_mv=115.04, peaking_ns=70.309, power_uw=17.879
+row peak, met on the schematic: 84.8268 mV (at least 70, at most 130) at ss_hot; 3 values from 84.827 to 115.04
+row peaking, met on the schematic: 70.309 ns (at least 50, at most 150) at ff_cold; 3 values from 70.309 to 117.31
+row power, met on the schematic: 17.879 uW (at most 25) at ff_cold; 3 values from 16.244 to 17.879
+Not a sign-off. Schematic of channel; runs in build/signoff/frontend_sky130.sim.charge/spec
+"""
+
+CORE_OUTPUT = """\
+core tt: input_dc_mv=508.44, kv=1122.1, gbw_hz=5.6592e+08, gbw_mhz=565.91
+core ss_hot: input_dc_mv=498.86, kv=863.96, gbw_hz=4.304e+08, gbw_mhz=430.4
+core ff_cold: input_dc_mv=527.31, kv=1275.6, gbw_hz=7.6197e+08, gbw_mhz=761.97
+Not a sign-off. Schematic of channel; runs in build/signoff/frontend_sky130.sim.core/spec
+"""
+
+SIMULATED = {
+    "tt": {"peak_mv": 98.951, "peaking_ns": 91.709, "power_uw": 17.088, "enc_e": 49.005, "excursion_e": 105.74,
+           "input_dc_mv": 508.44, "kv": 1122.1, "gbw_mhz": 565.91},
+    "ss_hot": {"peak_mv": 84.827, "peaking_ns": 117.31, "power_uw": 16.244, "enc_e": 53.95, "excursion_e": 105.78,
+               "input_dc_mv": 498.86, "kv": 863.96, "gbw_mhz": 430.4},
+    "ff_cold": {"peak_mv": 115.04, "peaking_ns": 70.309, "power_uw": 17.879, "enc_e": 42.897, "excursion_e": 107.0,
+                "input_dc_mv": 527.31, "kv": 1275.6, "gbw_mhz": 761.97},
+}
+
+
+def copy(figures):
+    return {corner: dict(values) for corner, values in figures.items()}
+
+
+def shifted(figure, corner, amount):
+    """The simulated figures with one prediction moved by a share of its tolerance."""
+    predicted = copy(SIMULATED)
+    tolerance = TOLERANCES[figure]
+    value = predicted[corner][figure]
+    if tolerance.relative:
+        predicted[corner][figure] = value * (1 + amount * tolerance.amount / 100)
+    else:
+        predicted[corner][figure] = value + amount * tolerance.amount
+    return predicted
+
+
+def fake_predict(monkeypatch, result=None, failure=None):
+    """Put a stand-in for empix.predict in place."""
+    module = types.ModuleType("empix.predict")
+
+    class PredictError(Exception):
+        pass
+
+    def predict(kit_name):
+        if failure:
+            raise PredictError(failure)
+        return result if result is not None else {"kit": kit_name, "corners": copy(SIMULATED)}
+
+    module.PredictError = PredictError
+    module.predict = predict
+    monkeypatch.setitem(sys.modules, "empix.predict", module)
+
+
+# Parsing of signoff sim output
+
+def test_good_output_is_read():
+    figures = parse_sim("charge", CHARGE_OUTPUT)
+    print(f"charge: {figures}")
+    assert set(figures) == set(CORNERS)
+    assert figures["ss_hot"] == {"peak_mv": 84.827, "peaking_ns": 117.31, "power_uw": 16.244}
+    core = parse_sim("core", CORE_OUTPUT)
+    print(f"core: {core}")
+    assert core["ff_cold"]["gbw_mhz"] == 761.97
+
+
+@pytest.mark.parametrize("damage, words", [
+    (lambda text: text.replace("peak_mv=98.951", "peak_mv 98.951"), "cannot be read"),
+    (lambda text: text.replace("peak_mv=98.951", "peak_mv=98.9x"), "not a number"),
+    (lambda text: text + "charge tt peak_mv=3\n", "cannot be read"),
+    (lambda text: text + "something else entirely\n", "cannot be read"),
+    (lambda text: text.replace("charge ss_hot:", "chargeX ss_hot:"), "from bench chargeX"),
+    (lambda text: text.replace("charge ss_hot:", "charge ss_cold:"), "from corner ss_cold"),
+    (lambda text: text.replace(", peaking_ns=117.31", ""), "printed no peaking_ns at ss_hot"),
+    (lambda text: text.replace("charge ff_cold:", "charge tt:"), "printed no peak_mv at ff_cold|twice"),
+    (lambda text: text.replace("power_uw=17.088", "power_uw=17.088, power_uw=17.1"), "prints power_uw twice"),
+    (lambda text: text + "charge tt: peak_mv=99.1\n", "prints peak_mv twice"),
+    (lambda text: text.replace("peak_mv=84.827", "peak_mv=nan"), "peak_mv is nan"),
+    (lambda text: text.replace("out_base=0.4988", "out_base=inf"), "out_base is inf"),
+    (lambda text: text.replace("power_uw=16.244", "power_uw=none"), "power_uw=none is not a number"),
+    (lambda text: text.replace("charge tt: out_base", "charge tt: ngspice: Error: RHS \"v(x)\" invalid; out_base"),
+     "reports an error: charge tt: ngspice: Error"),
+    (lambda text: "", "printed no peak_mv at tt"),
+])
+def test_damaged_output_is_refused(damage, words):
+    text = damage(CHARGE_OUTPUT)
+    print(f"refusing output that should say '{words}'")
+    with pytest.raises(AgreeError, match=words) as error:
+        parse_sim("charge", text)
+    assert "\n" not in str(error.value)
+
+
+def test_exit_and_stderr_are_refused():
+    print("refusing a non-zero exit and text on stderr")
+    with pytest.raises(AgreeError, match="exited with 2: signoff: no bench 'core'"):
+        parse_sim("core", CORE_OUTPUT, "signoff: no bench 'core'\n", 2)
+    with pytest.raises(AgreeError, match="exited with 1: core ss_hot: ngspice: Error: timestep too small"):
+        parse_sim("core", CORE_OUTPUT.replace("core ss_hot: input_dc_mv=498.86, kv=863.96, gbw_hz=4.304e+08, gbw_mhz=430.4",
+                                              "core ss_hot: ngspice: Error: timestep too small"), "", 1)
+    with pytest.raises(AgreeError, match="exited with 1: row kv, missed on the schematic"):
+        parse_sim("core", CORE_OUTPUT.replace("Not a sign-off", "row kv, missed on the schematic: 863.96 "
+                                              "(at least 5000) at ss_hot\nNot a sign-off"), "", 1)
+    with pytest.raises(AgreeError, match="exited with 1 and printed nothing"):
+        parse_sim("core", "", "", 1)
+    with pytest.raises(AgreeError, match="reports on stderr"):
+        parse_sim("core", CORE_OUTPUT, "Traceback (most recent call last):\n", 0)
+
+
+def fake_signoff(tmp_path, monkeypatch, script):
+    """A signoff command on PATH that prints what a test gives it."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    path = folder / "signoff"
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_runs_read_the_command_output(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, f"cat <<'EOF'\n{CORE_OUTPUT}EOF\n")
+    figures = run_bench("sky130", "core")
+    print(f"core through a stand-in signoff: {figures}")
+    assert figures["tt"]["kv"] == 1122.1
+
+
+def test_failing_command_is_refused(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, f"cat <<'EOF'\n{CORE_OUTPUT}EOF\necho 'ngspice crashed' >&2\nexit 3\n")
+    print("refusing a signoff sim that exits with 3")
+    with pytest.raises(AgreeError, match="core exited with 3: ngspice crashed"):
+        run_bench("sky130", "core")
+
+
+def test_hung_command_is_refused(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, "exec sleep 30\n")
+    monkeypatch.setattr(agree_module, "SIGNOFF_HANG_GUARD_SECONDS", 0.5)
+    print("refusing a signoff sim that outlives its hang guard")
+    with pytest.raises(AgreeError, match="taken as hung"):
+        run_bench("sky130", "core")
+
+
+def test_missing_signoff_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    print("refusing to run without signoff on PATH")
+    with pytest.raises(AgreeError, match="signoff is not on PATH"):
+        simulated("sky130")
+    with pytest.raises(AgreeError, match="cannot be started"):
+        run_bench("sky130", "core")
+
+
+def test_unknown_kit_is_refused():
+    print("refusing kit nokit")
+    with pytest.raises(AgreeError, match="no sign-off configuration for kit 'nokit'"):
+        config_of("nokit")
+
+
+def test_missing_configuration_is_refused(tmp_path):
+    print("refusing a kit whose configuration is missing")
+    with pytest.raises(AgreeError, match="is missing"):
+        config_of("sky130", tmp_path)
+
+
+# Predictions
+
+def test_prediction_is_read(monkeypatch):
+    fake_predict(monkeypatch)
+    figures = predictions("sky130")
+    print(f"predicted at tt: {figures['tt']}")
+    assert figures == SIMULATED
+
+
+@pytest.mark.parametrize("result, words", [
+    ({"kit": "nokit", "corners": SIMULATED}, "is for kit nokit"),
+    ({"kit": "sky130"}, "no figures by corner"),
+    ({"kit": "sky130", "corners": {"tt": SIMULATED["tt"]}}, "no corner ss_hot"),
+    ({"kit": "sky130", "corners": {**SIMULATED, "tt": {**SIMULATED["tt"], "kv": math.nan}}}, "kv at tt is nan"),
+    ({"kit": "sky130", "corners": {**SIMULATED, "ff_cold": {**SIMULATED["ff_cold"], "kv": "high"}}},
+     "kv at ff_cold is not a number"),
+    ({"kit": "sky130", "corners": {**SIMULATED, "tt": {"kv": 1.0}}}, "lacks peak_mv at tt"),
+])
+def test_bad_predictions_are_refused(monkeypatch, result, words):
+    fake_predict(monkeypatch, result)
+    print(f"refusing a prediction that should say '{words}'")
+    with pytest.raises(AgreeError, match=words):
+        predictions("sky130")
+
+
+def test_prediction_error_is_refused(monkeypatch):
+    fake_predict(monkeypatch, failure="no table for nfet_01v8_lvt at ss, 85 C")
+    print("refusing a prediction that raises")
+    with pytest.raises(AgreeError, match="prediction failed: no table"):
+        predictions("sky130")
+
+
+def test_missing_prediction_is_refused(monkeypatch):
+    monkeypatch.setitem(sys.modules, "empix.predict", None)
+    print("refusing a missing empix.predict")
+    with pytest.raises(AgreeError, match="cannot be loaded"):
+        predictions("sky130")
+
+
+# Tolerances
+
+def test_tolerances_are_tight():
+    print("tolerances: " + ", ".join(f"{figure} {tolerance}" for figure, tolerance in TOLERANCES.items()))
+    assert set(TOLERANCES) == set(FIGURES)
+    for tolerance in TOLERANCES.values():
+        assert 0 < tolerance.amount <= LOOSEST[tolerance.unit]
+    assert TOLERANCES["input_dc_mv"].unit == "mV"
+
+
+def test_loosened_tolerance_is_refused(monkeypatch, tmp_path):
+    monkeypatch.setitem(TOLERANCES, "enc_e", Tolerance(25, "%"))
+    print("refusing a tolerance of 25 %")
+    with pytest.raises(AgreeError, match="tolerance 25 % of enc_e"):
+        agree("sky130", root=tmp_path)
+
+
+@pytest.mark.parametrize("figure", FIGURES)
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_just_inside_and_just_past(figure, corner, sign):
+    inside = compare(shifted(figure, corner, sign * 0.999), SIMULATED, {})
+    past = compare(shifted(figure, corner, sign * 1.001), SIMULATED, {})
+    print(f"{figure} at {corner}: {inside.last_line()} / {past.last_line()}")
+    assert inside.passed and inside.last_line() == "AGREE PASS"
+    assert not past.passed
+    assert past.last_line().startswith(f"AGREE FAIL: {figure} at {corner} ")
+    assert f"(tolerance {TOLERANCES[figure]})" in past.last_line()
+
+
+def test_difference_is_signed_and_relative_to_the_simulation():
+    outcome = compare(shifted("enc_e", "tt", 0.5), SIMULATED, {})
+    line = next(line for line in outcome.lines if line.figure == "enc_e" and line.corner == "tt")
+    print(f"enc_e at tt: {line.difference:+.3f} %")
+    assert line.difference == pytest.approx(10.0)
+    outcome = compare(shifted("input_dc_mv", "ss_hot", -0.5), SIMULATED, {})
+    line = next(line for line in outcome.lines if line.figure == "input_dc_mv" and line.corner == "ss_hot")
+    print(f"input_dc_mv at ss_hot: {line.difference:+.3f} mV")
+    assert line.difference == pytest.approx(-15.0)
+
+
+def test_zero_simulated_figure_is_refused():
+    simulated_figures = copy(SIMULATED)
+    simulated_figures["tt"]["kv"] = 0.0
+    print("refusing a relative difference on zero")
+    with pytest.raises(AgreeError, match="simulated kv is zero"):
+        compare(SIMULATED, simulated_figures, {})
+
+
+# Worst corner and largest miss
+
+@pytest.mark.parametrize("first, second", [("tt", "ff_cold"), ("ff_cold", "tt")])
+def test_worst_corner_of_a_row_is_named(first, second):
+    predicted = shifted("kv", first, 1.5)
+    predicted[second]["kv"] = SIMULATED[second]["kv"] * 1.28
+    outcome = compare(predicted, SIMULATED, {})
+    print(f"kv 30 % off at {first}, 28 % at {second}: {outcome.misses[0]}")
+    assert f"30.00 % apart at {first}, tolerance 20 %" in outcome.misses[0]
+    assert outcome.last_line() == f"AGREE FAIL: kv at {first} 30.00 % apart (tolerance 20 %), and 1 more unlisted miss"
+
+
+@pytest.mark.parametrize("larger, smaller", [("peak_mv", "gbw_mhz"), ("gbw_mhz", "peak_mv")])
+def test_largest_miss_for_its_tolerance_is_named(larger, smaller):
+    predicted = shifted(larger, "ss_hot", 1.8)
+    predicted["ss_hot"][smaller] = shifted(smaller, "ss_hot", 1.3)["ss_hot"][smaller]
+    outcome = compare(predicted, SIMULATED, {})
+    print(outcome.last_line())
+    assert outcome.last_line().startswith(f"AGREE FAIL: {larger} at ss_hot ")
+    assert outcome.last_line().endswith("and 1 more unlisted miss")
+
+
+def test_millivolts_and_percent_weigh_by_their_tolerances():
+    predicted = shifted("input_dc_mv", "tt", 1.2)
+    predicted["tt"]["power_uw"] = SIMULATED["tt"]["power_uw"] * 1.07
+    outcome = compare(predicted, SIMULATED, {})
+    print(f"36 mV against 7 % of a 5 % tolerance: {outcome.last_line()}")
+    assert outcome.last_line().startswith("AGREE FAIL: power_uw at tt 7.00 % apart (tolerance 5 %)")
+
+
+# Listed misses and stale rows
+
+def test_listed_miss_passes():
+    pending = {f"{AGREE_PREFIX}enc_e": "the chain leaves out the header's noise: 62 e- against 49 e- at tt"}
+    outcome = compare(shifted("enc_e", "tt", 1.5), SIMULATED, pending)
+    print(outcome.last_line())
+    assert outcome.passed
+    assert outcome.last_line() == "AGREE PASS with 1 listed miss"
+    assert [line.verdict() for line in outcome.lines if line.figure == "enc_e"] == ["listed miss", "agrees", "agrees"]
+
+
+def test_unlisted_miss_beside_a_listed_one_fails():
+    pending = {f"{AGREE_PREFIX}enc_e": "noise of the header left out"}
+    predicted = shifted("enc_e", "tt", 1.5)
+    predicted["tt"]["kv"] = SIMULATED["tt"]["kv"] * 0.7
+    outcome = compare(predicted, SIMULATED, pending)
+    print(outcome.last_line())
+    assert not outcome.passed
+    assert outcome.last_line() == "AGREE FAIL: kv at tt 30.00 % apart (tolerance 20 %)"
+    assert "no row empix:agree:kv" in outcome.misses[0]
+
+
+def test_stale_row_fails():
+    pending = {f"{AGREE_PREFIX}gbw_mhz": "the shaper's load is left out"}
+    outcome = compare(SIMULATED, SIMULATED, pending)
+    print(outcome.last_line())
+    assert not outcome.passed
+    assert "must be removed" in outcome.removals[0].message
+    assert outcome.last_line() == ("AGREE FAIL: remove empix:agree:gbw_mhz (it agrees at every corner) "
+                                   "from signoff/pending")
+
+
+def test_stale_row_beside_a_miss_is_named():
+    pending = {f"{AGREE_PREFIX}gbw_mhz:schematic": "the shaper's load is left out"}
+    outcome = compare(shifted("power_uw", "ff_cold", -1.1), SIMULATED, pending)
+    print(outcome.last_line())
+    assert outcome.last_line() == ("AGREE FAIL: power_uw at ff_cold 5.50 % apart (tolerance 5 %); "
+                                   "remove empix:agree:gbw_mhz:schematic from signoff/pending")
+
+
+def test_row_of_no_figure_fails():
+    pending = {f"{AGREE_PREFIX}gain_db": "no such figure", f"{AGREE_PREFIX}kv:extracted": "wrong netlist"}
+    outcome = compare(SIMULATED, SIMULATED, pending)
+    print(outcome.last_line())
+    assert not outcome.passed
+    assert [removal.key for removal in outcome.removals] == [f"{AGREE_PREFIX}gain_db", f"{AGREE_PREFIX}kv:extracted"]
+    assert "names no row of empix agree" in outcome.last_line()
+
+
+def test_rows_of_other_checks_are_left_alone():
+    pending = {"empix:study:vss_step": "6625 e- at tt", "empix:*": "the tool's own items"}
+    outcome = compare(SIMULATED, SIMULATED, pending)
+    print(outcome.last_line())
+    assert outcome.passed and outcome.last_line() == "AGREE PASS"
+
+
+# Whole runs
+
+def project(tmp_path, pending=""):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "frontend_sky130.toml").write_text("")
+    (tmp_path / "signoff" / "pending").write_text(pending)
+    return tmp_path
+
+
+def test_whole_run_writes_its_table(tmp_path, monkeypatch):
+    root = project(tmp_path, f"{AGREE_PREFIX}peak_mv   the chain's peak is 12 % high at ss_hot\n")
+    predicted = shifted("peak_mv", "ss_hot", 1.2)
+    fake_predict(monkeypatch, {"kit": "sky130", "corners": predicted})
+    monkeypatch.setattr(agree_module, "simulated", lambda *args, **kwargs: copy(SIMULATED))
+    said = []
+    passed = agree("sky130", root=root, log=said.append)
+    print("\n".join(said))
+    assert passed
+    assert said[-1] == "AGREE PASS with 1 listed miss"
+    report = (root / "build" / "sky130" / "agreement.md").read_text()
+    assert "`empix agree sky130`" in report and "unknown (not a git checkout)" in report
+    assert "| peak_mv | ss_hot |" in report and "listed miss" in report
+    assert report.rstrip().endswith("AGREE PASS with 1 listed miss")
+
+
+def test_failed_run_leaves_no_old_table(tmp_path, monkeypatch):
+    root = project(tmp_path)
+    report = root / "build" / "sky130" / "agreement.md"
+    report.parent.mkdir(parents=True)
+    report.write_text("an old table\n")
+    fake_predict(monkeypatch, failure="tables missing")
+    print("a failing run removes the old agreement.md")
+    with pytest.raises(AgreeError):
+        agree("sky130", root=root)
+    assert not report.exists()
+
+
+def test_missing_pending_list_is_refused(tmp_path, monkeypatch):
+    root = project(tmp_path)
+    (root / "signoff" / "pending").unlink()
+    fake_predict(monkeypatch)
+    print("refusing a missing signoff/pending")
+    with pytest.raises(AgreeError, match="pending list .* is missing"):
+        agree("sky130", root=root)
+
+
+def test_command_line_says_why_it_failed(monkeypatch, capsys):
+    fake_predict(monkeypatch, failure="no table for pfet_01v8_lvt")
+    code = main(["agree", "sky130"])
+    said = capsys.readouterr().out.strip().splitlines()
+    with capsys.disabled():
+        print(f"\n    empix agree sky130: exit {code}, last line '{said[-1]}'")
+    assert code == 1
+    assert said[-1] == "AGREE FAIL: the prediction failed: no table for pfet_01v8_lvt"
+
+
+def test_command_line_refuses_nokit(capsys):
+    code = main(["agree", "nokit"])
+    said = capsys.readouterr().out.strip().splitlines()
+    with capsys.disabled():
+        print(f"\n    empix agree nokit: exit {code}, last line '{said[-1]}'")
+    assert code == 1 and said[-1].startswith("AGREE FAIL: no sign-off configuration for kit 'nokit'")
+
+
+# The planted fault
+
+def test_tables_swap_patch_applies():
+    done = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "-i", "tests/faults/tables_swap.patch"],
+                          cwd=ROOT, capture_output=True, text=True)
+    print(f"patch --dry-run: {done.stdout.strip()}")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert (ROOT / "tests" / "faults" / "tables_swap.patch").read_text().startswith("Deliberate test bug")
+
+
+# The core bench in ngspice
+
+def test_core_bench_prints_its_figures():
+    figures = run_bench("sky130", "core", ROOT)
+    for corner in CORNERS:
+        print(f"core {corner}: " + ", ".join(f"{name} {value:.4g}" for name, value in figures[corner].items()))
+    assert set(figures) == set(CORNERS)
+    for corner in CORNERS:
+        assert set(figures[corner]) == set(BENCH_FIGURES["core"])
+        assert 300 < figures[corner]["input_dc_mv"] < 800
+        assert figures[corner]["kv"] > 100
+        assert figures[corner]["gbw_mhz"] > 10
+    assert figures["ss_hot"]["kv"] < figures["tt"]["kv"] < figures["ff_cold"]["kv"]
