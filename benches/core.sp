@@ -28,13 +28,19 @@ let input_dc_mv = v(IN)*1e3
 echo "input_dc_mv = $&input_dc_mv"
 
 * sweep 200 points a decade, where the crossing lies within 0.003 % of a sweep with 2000
-* The gain falls at 20 dB a decade up to about 2 MHz, flattens near 10 MHz and falls again, so
-* at tt it crosses 1 at 566 MHz, seven times the 78 MHz gain-bandwidth of the first slope.
 ac dec 200 1 10G
 let core_gain = abs(v(xdut.csa_out)/v(IN))
 meas ac kv find core_gain at=10
-meas ac gbw_hz when core_gain=1 fall=1
-let gbw_mhz = gbw_hz/1e6
+
+* take GBW as K_v times the -3 dB corner of the first slope
+* Above about 10 MHz the shaper input stops being a virtual ground, so the gain flattens and
+* crosses 1 far above K_v f_-3dB (566 MHz against 78 MHz at tt). That crossing is printed apart.
+let corner_gain = kv/sqrt(2)
+meas ac corner_hz when core_gain=$&corner_gain fall=1
+meas ac unity_hz when core_gain=1 fall=1
+let gbw_mhz = kv*corner_hz/1e6
+let unity_mhz = unity_hz/1e6
 echo "gbw_mhz = $&gbw_mhz"
+echo "unity_mhz = $&unity_mhz"
 .endc
 .end

@@ -27,7 +27,7 @@ BENCH_FIGURES = {
     "charge": ("peak_mv", "peaking_ns", "power_uw"),
     "noise": ("enc_e",),
     "supply": ("excursion_e",),
-    "core": ("input_dc_mv", "kv", "gbw_mhz"),
+    "core": ("input_dc_mv", "kv", "gbw_mhz", "unity_mhz"),
 }
 FIGURES = tuple(figure for figures in BENCH_FIGURES.values() for figure in figures)
 
@@ -57,6 +57,7 @@ TOLERANCES = {
     "input_dc_mv": Tolerance(30, "mV"),
     "kv": Tolerance(20, "%"),
     "gbw_mhz": Tolerance(20, "%"),
+    "unity_mhz": Tolerance(20, "%"),
 }
 LOOSEST = {"%": 20, "mV": 30}
 

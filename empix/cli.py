@@ -56,6 +56,22 @@ def _plots(options):
     return 0
 
 
+def _predict(options):
+    from empix.predict import CORNERS, PredictError, predict, report
+
+    corners = tuple(options.corner or CORNERS)
+    print(f"predict: {options.kit} at {', '.join(corners)}", flush=True)
+    try:
+        results = predict(options.kit, corners, netlist=options.netlist)
+    except PredictError as error:
+        print(f"PREDICT FAIL: {error}", flush=True)
+        return 1
+    for line in report(results):
+        print(line)
+    print(f"predict: wrote build/{options.kit}/predicted.json")
+    return 0
+
+
 def _agree(options):
     from empix.agree import AgreeError, agree
 
@@ -101,6 +117,16 @@ def parser():
     plots.add_argument("--device", action="append", help="draw only this device (repeatable)")
     plots.add_argument("--summary", help="also write one small figure of every device to this file")
     plots.set_defaults(run=_plots)
+
+    predict = steps.add_parser("predict", help="predict every row of the channel from the tables",
+                               description="Read the sizes from cells/KIT/channel.spice, solve the channel's "
+                                           "bias and small-signal network from the tables at each corner, and "
+                                           "print every row beside the published chain. Writes "
+                                           "build/KIT/predicted.json.")
+    predict.add_argument("kit", help=f"kit ({kits})")
+    predict.add_argument("--corner", action="append", help="predict only this corner (repeatable)")
+    predict.add_argument("--netlist", help="channel netlist to read (default: cells/KIT/channel.spice)")
+    predict.set_defaults(run=_predict)
 
     agree = steps.add_parser("agree", help="compare the predicted figures with signoff sim",
                              description="Predict the channel's figures at tt, ss_hot and ff_cold, simulate "

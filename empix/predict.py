@@ -4,7 +4,7 @@ import json
 import re
 from pathlib import Path
 
-from empix.chain.channel import figures, published
+from empix.chain.channel import AREA_TOLERANCE, figures, published
 from empix.chain.design import CAPACITORS, RESISTORS, Bench, Design, DesignError, Group, Passive
 from empix.chain.network import NetworkError
 from empix.headroom import logical_lines
@@ -15,7 +15,7 @@ from empix.tables.lookup import TableError, load_table
 from empix.tables.sweep import load_sweep
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
-ROWS = ("peak_mv", "peaking_ns", "power_uw", "enc_e", "excursion_e", "input_dc_mv", "kv", "gbw_mhz")
+ROWS = ("peak_mv", "peaking_ns", "power_uw", "enc_e", "excursion_e", "input_dc_mv", "kv", "gbw_mhz", "unity_mhz")
 
 # Instance names of the channel by role; a name with a unit index ends in _N or N
 ROLES = {
@@ -108,11 +108,31 @@ def design_at(kit, corner, units, devices):
     return Design(transistors, passives)
 
 
+def setting(kit, corner, units, devices):
+    """Design, tables and bench of one corner."""
+    tables = {model: load_table(kit.name, device, corner.process, corner.temp) for model, device in devices.items()}
+    design = design_at(kit, corner, units, devices)
+    return design, tables, Bench(vdd=corner.vdd, temp=corner.temp)
+
+
+def inputs(kit_name, corner_name, netlist=None):
+    """Design, tables and bench of the committed channel at one corner, for the tests and the shell."""
+    try:
+        kit = load_kit(kit_name)
+        known = load_corners(configuration(kit.name), ROOT)[1]
+        if corner_name not in known:
+            raise PredictError(f"corner {corner_name} is not in {configuration(kit.name).name}")
+        units = read_units(Path(netlist or netlist_path(kit.name)).read_text())
+        return setting(kit, known[corner_name], units, table_devices(kit))
+    except (KitError, TableError, BuildError, OSError) as error:
+        raise PredictError(str(error)) from error
+
+
 def predict(kit_name, corners=CORNERS, netlist=None, write=True):
     """Every row at each corner, and the published chain beside it."""
     try:
         kit = load_kit(kit_name)
-        config_kit, known = load_corners(configuration(kit.name), ROOT)
+        known = load_corners(configuration(kit.name), ROOT)[1]
         path = Path(netlist or netlist_path(kit.name))
         if not path.is_file():
             raise PredictError(f"netlist {path} is missing")
@@ -124,11 +144,7 @@ def predict(kit_name, corners=CORNERS, netlist=None, write=True):
         for name in corners:
             if name not in known:
                 raise PredictError(f"corner {name} is not in {configuration(kit.name).name}")
-            corner = known[name]
-            tables = {model: load_table(kit.name, device, corner.process, corner.temp)
-                      for model, device in devices.items()}
-            design = design_at(kit, corner, units, devices)
-            bench = Bench(vdd=corner.vdd, temp=corner.temp)
+            design, tables, bench = setting(kit, known[name], units, devices)
             results["corners"][name] = figures(design, tables, bench)
             chain = figures(published(design), tables, bench)
             results["published"][name] = {key: chain[key] for key in ("peak_mv", "peaking_ns", "enc_e", "gbw_mhz")}
@@ -152,10 +168,11 @@ def report(results):
               ("enc_parallel_formula_e", "  parallel by 0.92 t_p (2qI + 4kT/R) (e-)", "{:.1f}"),
               ("shape_weight", "  weight of the real shape (0.92 for CR-RC)", "{:.3f}"),
               ("excursion_e", "supply step excursion (e-)", "{:.0f}"), ("input_dc_mv", "input DC level (mV)", "{:.1f}"),
-              ("kv", "K_v at 10 Hz", "{:.0f}"), ("gbw_mhz", "GBW (MHz)", "{:.1f}"), ("cin_ff", "C_IN = K_v C_F (fF)", "{:.0f}"),
+              ("kv", "K_v at 10 Hz", "{:.0f}"), ("gbw_mhz", "GBW = K_v f_-3dB (MHz)", "{:.1f}"),
+              ("unity_mhz", "unity-gain frequency (MHz)", "{:.0f}"), ("cin_ff", "C_IN = K_v C_F (fF)", "{:.0f}"),
               ("collection", "charge collection C_IN / (C_IN + C_DET)", "{:.3f}"),
               ("rfed_mohm", "R_FED (MOhm)", "{:.0f}"), ("tau_f_us", "tau_F (us)", "{:.2f}"),
-              ("area_um2", "area estimate (um2)", "{:.0f}")]
+              ("area_um2", f"area estimate, within {AREA_TOLERANCE:.0%} (um2)", "{:.0f}")]
     lines = [f"{'figure':<44}" + "".join(f"{name:>12}" for name in corners)]
     for key, label, form in labels:
         lines.append(f"{label:<44}" + "".join(f"{form.format(results['corners'][name][key]):>12}" for name in corners))

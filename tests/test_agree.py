@@ -14,7 +14,7 @@ from empix.agree import (AGREE_PREFIX, BENCH_FIGURES, CORNERS, FIGURES, LOOSEST,
 from empix.cli import main
 from empix.study import ROOT
 
-# signoff sim output, as printed at commit 66fe16c
+# signoff sim output; the charge bench as printed at commit 66fe16c, the core bench with its GBW taken as K_v f_-3dB
 CHARGE_OUTPUT = """\
 charge tt: out_base=0.5084, out_peak=0.098952, out_peak_at=1.1221e-07, quiet_power=1.7088e-05, peak_mv=98.951, peaking_ns=91.709, power_uw=17.088
 charge ss_hot: out_base=0.4988, out_peak=0.084827, out_peak_at=1.3781e-07, quiet_power=1.6244e-05, peak_mv=84.827, peaking_ns=117.31, power_uw=16.244
@@ -26,19 +26,19 @@ Not a sign-off. Schematic of channel; runs in build/signoff/frontend_sky130.sim.
 """
 
 CORE_OUTPUT = """\
-core tt: input_dc_mv=508.44, kv=1122.1, gbw_hz=5.6592e+08, gbw_mhz=565.91
-core ss_hot: input_dc_mv=498.86, kv=863.96, gbw_hz=4.304e+08, gbw_mhz=430.4
-core ff_cold: input_dc_mv=527.31, kv=1275.6, gbw_hz=7.6197e+08, gbw_mhz=761.97
+core tt: input_dc_mv=508.44, kv=1122.1, corner_hz=69547, unity_hz=5.6592e+08, gbw_mhz=78.039, unity_mhz=565.91
+core ss_hot: input_dc_mv=498.86, kv=863.96, corner_hz=65649, unity_hz=4.304e+08, gbw_mhz=56.718, unity_mhz=430.4
+core ff_cold: input_dc_mv=527.31, kv=1275.6, corner_hz=85996, unity_hz=7.6197e+08, gbw_mhz=109.69, unity_mhz=761.97
 Not a sign-off. Schematic of channel; runs in build/signoff/frontend_sky130.sim.core/spec
 """
 
 SIMULATED = {
     "tt": {"peak_mv": 98.951, "peaking_ns": 91.709, "power_uw": 17.088, "enc_e": 49.005, "excursion_e": 105.74,
-           "input_dc_mv": 508.44, "kv": 1122.1, "gbw_mhz": 565.91},
+           "input_dc_mv": 508.44, "kv": 1122.1, "gbw_mhz": 78.039, "unity_mhz": 565.91},
     "ss_hot": {"peak_mv": 84.827, "peaking_ns": 117.31, "power_uw": 16.244, "enc_e": 53.95, "excursion_e": 105.78,
-               "input_dc_mv": 498.86, "kv": 863.96, "gbw_mhz": 430.4},
+               "input_dc_mv": 498.86, "kv": 863.96, "gbw_mhz": 56.718, "unity_mhz": 430.4},
     "ff_cold": {"peak_mv": 115.04, "peaking_ns": 70.309, "power_uw": 17.879, "enc_e": 42.897, "excursion_e": 107.0,
-                "input_dc_mv": 527.31, "kv": 1275.6, "gbw_mhz": 761.97},
+                "input_dc_mv": 527.31, "kv": 1275.6, "gbw_mhz": 109.69, "unity_mhz": 761.97},
 }
 
 
@@ -84,7 +84,8 @@ def test_good_output_is_read():
     assert figures["ss_hot"] == {"peak_mv": 84.827, "peaking_ns": 117.31, "power_uw": 16.244}
     core = parse_sim("core", CORE_OUTPUT)
     print(f"core: {core}")
-    assert core["ff_cold"]["gbw_mhz"] == 761.97
+    assert core["ff_cold"]["gbw_mhz"] == 109.69
+    assert core["ff_cold"]["unity_mhz"] == 761.97
 
 
 @pytest.mark.parametrize("damage, words", [
@@ -118,7 +119,7 @@ def test_exit_and_stderr_are_refused():
     with pytest.raises(AgreeError, match="exited with 2: signoff: no bench 'core'"):
         parse_sim("core", CORE_OUTPUT, "signoff: no bench 'core'\n", 2)
     with pytest.raises(AgreeError, match="exited with 1: core ss_hot: ngspice: Error: timestep too small"):
-        parse_sim("core", CORE_OUTPUT.replace("core ss_hot: input_dc_mv=498.86, kv=863.96, gbw_hz=4.304e+08, gbw_mhz=430.4",
+        parse_sim("core", CORE_OUTPUT.replace("core ss_hot: input_dc_mv=498.86, kv=863.96, corner_hz=65649, unity_hz=4.304e+08, gbw_mhz=56.718, unity_mhz=430.4",
                                               "core ss_hot: ngspice: Error: timestep too small"), "", 1)
     with pytest.raises(AgreeError, match="exited with 1: row kv, missed on the schematic"):
         parse_sim("core", CORE_OUTPUT.replace("Not a sign-off", "row kv, missed on the schematic: 863.96 "

@@ -13,13 +13,21 @@ TAIL_TIME = 20e-6
 STEP_POINTS = 6001
 NOISE_POINTS_PER_DECADE = 50
 LOOP_FREQUENCY = 10.0
+LOOP_POINTS = 2001
 
 # Footprint of a unit around its drawn size, for the area estimate: diffusion, contacts and
 # spacing around a transistor, the plate spacing of a MIM unit and the heads of a poly strip
 TRANSISTOR_MARGIN = (0.8, 1.0)
 MIM_MARGIN = 1.2
 STRIP_MARGIN = (0.8, 2.0)
-ROUTING_FACTOR = 1.5
+
+# Routing on top of the footprints
+# The MIM plates lie on metal above the devices and strips, so the larger of the two floors
+# counts. The factor comes from the SKY130 layout (2030 um2 in the sign-off run of 772a946
+# against 1721 um2 of footprints), so that layout agrees by construction and only a second
+# layout tests it.
+ROUTING_FACTOR = 1.18
+AREA_TOLERANCE = 0.25
 
 
 def build(design, operating, bench, strip=False):
@@ -112,18 +120,18 @@ def loop(network, frequencies):
     return np.abs(output / source)
 
 
-def unity_frequency(frequencies, gains):
-    """Frequency where a falling gain crosses 1, interpolated on log scales."""
-    below = np.flatnonzero((gains[:-1] >= 1) & (gains[1:] < 1))
+def falling_crossing(frequencies, gains, level):
+    """Last frequency where a gain falls through a level, interpolated on log scales."""
+    below = np.flatnonzero((gains[:-1] >= level) & (gains[1:] < level))
     if len(below) == 0:
         return float("nan")
     index = below[-1]
-    share = np.log(gains[index]) / (np.log(gains[index]) - np.log(gains[index + 1]))
+    share = np.log(gains[index] / level) / np.log(gains[index] / gains[index + 1])
     return float(np.exp(np.log(frequencies[index]) + share * np.log(frequencies[index + 1] / frequencies[index])))
 
 
 def area(design):
-    """Estimate of the drawn area from device, MIM and strip footprints, in um^2."""
+    """Estimate of the drawn area from device, MIM and strip footprints, in um^2, within AREA_TOLERANCE."""
     parts = {"transistors": 0.0, "capacitors": 0.0, "resistors": 0.0}
     for group in design.transistors.values():
         parts["transistors"] += group.count * (group.width + TRANSISTOR_MARGIN[0]) * (group.length + TRANSISTOR_MARGIN[1])
@@ -135,7 +143,7 @@ def area(design):
             parts["resistors"] += passive.count * (width + STRIP_MARGIN[0]) * (length + STRIP_MARGIN[1])
         else:
             parts["capacitors"] += passive.count * (width + MIM_MARGIN) * (length + MIM_MARGIN)
-    parts["estimate"] = ROUTING_FACTOR * sum(parts.values())
+    parts["estimate"] = ROUTING_FACTOR * max(parts["transistors"] + parts["resistors"], parts["capacitors"])
     return parts
 
 
@@ -165,10 +173,11 @@ def figures(design, tables, bench):
     parallel_shape = np.sqrt(weight * peaking * (2 * ELECTRON * bench.leakage + thermal)) / ELECTRON
 
     # Core gain, bandwidth and charge collection
-    sweep = np.logspace(0, 10, 1001)
+    sweep = np.logspace(0, 10, LOOP_POINTS)
     gains = loop(network, sweep)
     kv = float(loop(network, [LOOP_FREQUENCY])[0])
-    gbw = unity_frequency(sweep, gains)
+    corner = falling_crossing(sweep, gains, kv / np.sqrt(2))
+    unity = falling_crossing(sweep, gains, 1.0)
     cf = design.passive("cf")
     c_f = cf.count * cf.value
     c_in = kv * c_f
@@ -190,7 +199,9 @@ def figures(design, tables, bench):
         "excursion_e": excursion_e,
         "input_dc_mv": operating.voltages["IN"] * 1e3,
         "kv": kv,
-        "gbw_mhz": gbw * 1e-6,
+        "gbw_mhz": kv * corner * 1e-6,
+        "corner_khz": corner * 1e-3,
+        "unity_mhz": unity * 1e-6,
         "cin_ff": c_in * 1e15,
         "collection": c_in / (c_in + bench.c_det),
         "enc_parallel_e": enc_terms["parallel"],

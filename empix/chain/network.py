@@ -99,24 +99,65 @@ class Network:
         return vector
 
 
+# Padé (6, 6) coefficients of the matrix exponential, used on matrices scaled below a norm of 0.5
+PADE = (1.0, 1 / 2, 5 / 44, 1 / 66, 1 / 792, 1 / 15840, 1 / 665280)
+PADE_NORM = 0.5
+
+
+def exponential(matrix):
+    """Matrix exponential by scaling, a Padé approximant and squaring."""
+    norm = np.linalg.norm(matrix, 1)
+    squarings = int(np.ceil(np.log2(norm / PADE_NORM))) if norm > PADE_NORM else 0
+    scaled = matrix / 2 ** squarings
+    power = np.eye(len(matrix))
+    even = np.zeros_like(matrix)
+    odd = np.zeros_like(matrix)
+    for order, coefficient in enumerate(PADE):
+        if order:
+            power = power @ scaled
+        (odd if order % 2 else even)[:] += coefficient * power
+    result = np.linalg.solve(even - odd, even + odd)
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
 class Response:
-    """Time responses of a network, from the eigenvalues of -C^-1 G."""
+    """Time responses of a network, stepped by the exponential of -C^-1 G.
+
+    The poles come from the eigenvalues, but the responses do not use the eigenvectors, because
+    two equal poles (the CR-RC optimum) leave too few of them.
+    """
 
     def __init__(self, network):
         self.network = network
         self.conductance, self.capacitance, self.driven_g, self.driven_c = network.matrices()
-        system = -np.linalg.solve(self.capacitance, self.conductance)
-        self.poles, self.vectors = np.linalg.eig(system)
+        self.system = -np.linalg.solve(self.capacitance, self.conductance)
+        self.poles = np.linalg.eigvals(self.system)
         if np.any(self.poles.real >= 0):
             worst = self.poles[np.argmax(self.poles.real)]
             raise NetworkError(f"the network is not stable: a pole at {worst:.4g} rad/s")
-        self.inverse = np.linalg.inv(self.vectors)
+        self.steps = {}
+
+    def _propagator(self, step):
+        key = float(f"{step:.9e}")
+        if key not in self.steps:
+            self.steps[key] = exponential(self.system * key)
+        return self.steps[key]
 
     def _evolve(self, start, times, output):
-        """Output voltage for t >= 0 from node voltages at t = 0+."""
-        weights = self.inverse @ start
-        shape = output @ self.vectors
-        return np.real(np.exp(np.outer(times, self.poles)) @ (shape * weights))
+        """Output voltage at each time from node voltages at t = 0+."""
+        if len(times) and times[0] < 0 or np.any(np.diff(times) < 0):
+            raise NetworkError("response times must start at or after 0 and rise")
+        state = np.array(start, dtype=float)
+        values = np.empty(len(times))
+        last = 0.0
+        for index, time in enumerate(times):
+            if time > last:
+                state = self._propagator(time - last) @ state
+                last = time
+            values[index] = output @ state
+        return values
 
     def charge(self, node, charge, times, output):
         """Output after a charge lands on a node at t = 0."""
