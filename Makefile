@@ -2,7 +2,7 @@ PYTHON ?= python3
 KIT ?= sky130
 TABLE_KITS ?= sky130 sg13g2
 
-.PHONY: all deps tables layout extract test signoff clean
+.PHONY: all deps tables layout extract test signoff predict agree clean
 
 all: layout
 
@@ -23,6 +23,12 @@ test: deps tables extract
 
 signoff: deps layout
 	signoff run signoff/frontend_$(KIT).toml
+
+predict: deps
+	$(PYTHON) -m empix predict $(KIT)
+
+agree: deps
+	$(PYTHON) -m empix agree $(KIT)
 
 clean:
 	rm -rf build spec
