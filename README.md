@@ -22,7 +22,7 @@ Run the tests, which build the gm/ID tables of both kits, draw and extract the l
 
 ## The tool
 
-The package installs the `empix` command. `empix tables KIT` builds the gm/ID tables of a kit into `build/tables/KIT/`, one ngspice run a table and one table a core, and `make tables` builds them for both kits. `empix lookup` reads a table from the shell, and `empix plots KIT` draws its charts. `empix agree KIT` compares the tool's predicted figures with `signoff sim` runs of the benches charge, noise, supply and core on the schematic at tt, ss_hot and ff_cold, judges each difference against the tool's own tolerance, and writes the table to `build/KIT/agreement.md`; a miss passes only while it is listed on `signoff/pending` as `empix:agree:FIGURE`. `empix --help` lists the steps, and `doc/tables.md` describes the tables, their lookup and their checks.
+The package installs the `empix` command. `empix tables KIT` builds the gm/ID tables of a kit into `build/tables/KIT/`, one ngspice run a table and one table a core, and `make tables` builds them for both kits. `empix lookup` reads a table from the shell, and `empix plots KIT` draws its charts. `empix predict KIT` reads the sizes from `cells/KIT/channel.spice`, solves the channel's bias and small-signal network from the tables and prints every row at tt, ss_hot and ff_cold beside the published chain. `empix agree KIT` compares those predicted figures with `signoff sim` runs of the benches charge, noise, supply and core on the schematic at tt, ss_hot and ff_cold, judges each difference against the tool's own tolerance, and writes the table to `build/KIT/agreement.md`; a miss passes only while it is listed on `signoff/pending` as `empix:agree:FIGURE`. `make predict` and `make agree` run the two steps for `KIT` (default sky130) once the tables are built. `empix --help` lists the steps, `doc/tables.md` describes the tables, their lookup and their checks, and `doc/agreement.md` describes the prediction and holds its last agreement table.
 
 ## Layout of the repository
 
@@ -30,7 +30,7 @@ The package installs the `empix` command. `empix tables KIT` builds the gm/ID ta
 | --- | --- |
 | `cells/sky130/` | Channel netlist, the source of every size |
 | `benches/` | Sign-off benches (charge, noise, supply; `--at full=1` selects their long forms) and the core bench for `empix agree` |
-| `empix/` | The Python package: kit descriptions (`kits/`), gm/ID tables (`tables/`), layout generator, study runner, command line |
+| `empix/` | The Python package: kit descriptions (`kits/`), gm/ID tables (`tables/`), chain equations (`chain/`), prediction and agreement, layout generator, study runner, command line |
 | `signoff/` | Sign-off configuration, the crossings configuration for runs outside CI, the locked limits and the open items |
 | `tests/` | Tests, study decks (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | Datasheet, design review and the tables' guide |
+| `doc/` | Datasheet, design review, the tables' guide and the agreement of the prediction with ngspice |
