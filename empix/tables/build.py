@@ -14,7 +14,7 @@ import numpy as np
 from empix.kit import KitError, load_kit
 from empix.tables.rawfile import RawError, read_plots
 from empix.tables.sweep import (NOISE_QUANTITIES, QUANTITIES, UNITS, _axis, deck, device_of, instance,
-                                load_sweep, op_names, table_path)
+                                load_sweep, op_names, table_path, table_width)
 
 ROOT = Path(__file__).resolve().parents[2]
 TABLE_FOLDER = ROOT / "build" / "tables"
@@ -213,18 +213,20 @@ def run_ngspice(kit, text, folder):
     return log
 
 
-def build_table(kit_name, device_name, process, temp, root=None):
+def build_table(kit_name, device_name, process, temp, root=None, width=None):
     """Build one table and return its path and the seconds it took."""
     start = time.monotonic()
     kit = load_kit(kit_name)
     sweep = load_sweep(kit)
     device = device_of(kit, sweep, device_name)
+    extra = table_width(kit, sweep, device, width)
+    width = sweep.width if extra is None else extra
     folder = table_folder(kit.name, root)
-    path = table_path(folder, device_name, process, temp)
+    path = table_path(folder, device_name, process, temp, extra)
     run = folder / "runs" / path.stem
-    where = f"{kit.name} {device_name} at {process}, {temp:g} C"
+    where = f"{kit.name} {device_name} at W = {width:g} um, {process}, {temp:g} C"
 
-    text = deck(kit, sweep, device, process, temp)
+    text = deck(kit, sweep, device, process, temp, width)
     run_ngspice(kit, text, run)
     try:
         dc_plots = read_plots(run / "dc.raw")
@@ -237,7 +239,7 @@ def build_table(kit_name, device_name, process, temp, root=None):
             "NOISE_VDS": sweep.noise_vds, "NOISE_VGS": sweep.noise_vgs}
     seconds = time.monotonic() - start
     settings = {"format": FORMAT, "kit": kit.name, "device": device.name, "model": device.model,
-                "polarity": device.polarity, "width_um": sweep.width, "process": process,
+                "polarity": device.polarity, "width_um": width, "process": process,
                 "temp_c": temp, "units": UNITS, "noise_frequencies_hz": list(sweep.noise_frequencies),
                 "order": ["L", "VSB", "VDS", "VGS"], "build_seconds": round(seconds, 1),
                 "deck": text}
@@ -249,7 +251,7 @@ def build_table(kit_name, device_name, process, temp, root=None):
 
 
 def plan(kit_name, devices=None, processes=None, temperatures=None):
-    """Every table of a kit, or the chosen ones, as (device, process, temperature)."""
+    """Every table of a kit, or the chosen ones, as (device, width, process, temperature)."""
     kit = load_kit(kit_name)
     sweep = load_sweep(kit)
     for name in devices or ():
@@ -257,8 +259,9 @@ def plan(kit_name, devices=None, processes=None, temperatures=None):
     for process in processes or ():
         if process not in sweep.processes:
             raise KitError(f"kit {kit.name} has no table corner '{process}' (known: {', '.join(sweep.processes)})")
-    return kit, [(device, process, temp)
+    return kit, [(device, width, process, temp)
                  for device in (devices or sweep.devices)
+                 for width in sweep.widths(sweep.devices[device])
                  for process in (processes or sweep.processes)
                  for temp in (temperatures or sweep.temperatures)]
 
@@ -272,15 +275,15 @@ def build_kit(kit_name, jobs=None, devices=None, processes=None, temperatures=No
     paths = []
     failures = []
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(build_table, kit.name, device, process, temp, root): (device, process, temp)
-                   for device, process, temp in work}
+        futures = {pool.submit(build_table, kit.name, device, process, temp, root, width):
+                   (device, width, process, temp) for device, width, process, temp in work}
         for future in as_completed(futures):
-            device, process, temp = futures[future]
+            device, width, process, temp = futures[future]
             try:
                 path, seconds = future.result()
             except (BuildError, KitError, RawError) as error:
                 failures.append(str(error))
-                log(f"tables: FAILED {device} {process} {temp:g} C: {error}")
+                log(f"tables: FAILED {device} W = {width:g} um {process} {temp:g} C: {error}")
                 continue
             paths.append(path)
             log(f"tables: {len(paths)}/{len(work)} {path.name} in {seconds:.1f} s")

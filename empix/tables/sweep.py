@@ -25,6 +25,7 @@ class Device:
     model: str
     polarity: int
     lengths: tuple
+    widths: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -48,6 +49,10 @@ class Sweep:
 
     def vds_axis(self):
         return np.concatenate([_axis(segment) for segment in self.vds])
+
+    def widths(self, device):
+        """Every width a device is swept at, the sweep's own first."""
+        return (self.width,) + device.widths
 
 
 def _axis(spec):
@@ -82,7 +87,8 @@ def load_sweep(kit):
         for name, entry in data["devices"].items():
             polarity = {"n": 1, "p": -1}[entry["polarity"]]
             devices[name] = Device(name, entry["model"], polarity,
-                                   tuple(float(length) for length in entry["lengths"]))
+                                   tuple(float(length) for length in entry["lengths"]),
+                                   tuple(float(width) for width in entry.get("widths", ())))
         op = dict(data["op"])
         formulas = {quantity: formula_terms(op[quantity]) for quantity in OP_QUANTITIES}
         sweep = Sweep(width=float(data["width"]),
@@ -103,6 +109,13 @@ def load_sweep(kit):
                       flicker=data["noise"]["flicker"])
     except (KeyError, TypeError, ValueError) as error:
         raise KitError(f"kit {kit.name}: table sweep cannot be read: {error!r}") from error
+
+    # Refuse a width twice, or one that is not positive
+    for device in sweep.devices.values():
+        widths = sweep.widths(device)
+        if min(widths) <= 0 or len({round(width, 6) for width in widths}) != len(widths):
+            raise KitError(f"kit {kit.name}: {device.name} lists a width twice or one that is not positive "
+                           f"({', '.join(f'{width:g}' for width in widths)} um)")
 
     # Keep the noise grid on the DC grid, where gamma takes g_m from
     vds = sweep.vds_axis()
@@ -137,11 +150,12 @@ def op_names(sweep, device):
     return vectors
 
 
-def deck(kit, sweep, device, process, temp):
-    """One ngspice run that sweeps a device over every length and V_SB at one corner."""
+def deck(kit, sweep, device, process, temp, width=None):
+    """One ngspice run that sweeps a device over every length and V_SB at one corner and width."""
     sign = device.polarity
+    width = sweep.width if width is None else width
     corner = Corner(name=f"{process}_{temp:g}", process=process, vdd=1.5, temp=temp)
-    lines = [f"* {device.name} tables at {process}, {temp:g} C"]
+    lines = [f"* {device.name} tables at W = {width:g} um, {process}, {temp:g} C"]
     lines += kit.header(corner)
 
     # Sources, with the source terminal at ground
@@ -154,7 +168,7 @@ def deck(kit, sweep, device, process, temp):
     for length_index, length in enumerate(device.lengths):
         for vsb_index in range(len(sweep.vsb)):
             label = instance(length_index, vsb_index)
-            size = sweep.size.format(width=f"{sweep.width:g}", length=f"{length:g}")
+            size = sweep.size.format(width=f"{width:g}", length=f"{length:g}")
             lines.append(f"{label} d{label} g 0 b{vsb_index} {device.model} {size}")
             lines.append(f"vm{label} d d{label} 0")
             lines.append(f"h{label} o{label} {previous} vm{label} 1")
@@ -195,9 +209,28 @@ def deck(kit, sweep, device, process, temp):
     return "\n".join(lines) + "\n"
 
 
-def table_name(device_name, process, temp):
-    return f"{device_name}_{process}_{temp:g}.npz"
+def table_width(kit, sweep, device, width=None):
+    """A device's table width, None for the sweep's own, or an error naming the widths it has."""
+    if width is None:
+        return None
+    try:
+        width = float(width)
+    except (TypeError, ValueError):
+        raise KitError(f"width '{width}' is not a number of um") from None
+    widths = sweep.widths(device)
+    found = [value for value in widths if abs(value - width) < 1e-6]
+    if not found:
+        known = ", ".join(f"{value:g}" for value in sorted(widths))
+        raise KitError(f"kit {kit.name} has no {device.name} table at W = {width:g} um, and widths are not "
+                       f"interpolated because the models are binned in W (choose one of {known})")
+    return None if found[0] == sweep.width else found[0]
 
 
-def table_path(folder, device_name, process, temp):
-    return Path(folder) / table_name(device_name, process, temp)
+def table_name(device_name, process, temp, width=None):
+    """File name of a table, with the width only where it is not the sweep's own (w0p5 for 0.5 um)."""
+    label = "" if width is None else "_w" + f"{width:g}".replace(".", "p")
+    return f"{device_name}{label}_{process}_{temp:g}.npz"
+
+
+def table_path(folder, device_name, process, temp, width=None):
+    return Path(folder) / table_name(device_name, process, temp, width)
