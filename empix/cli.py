@@ -34,7 +34,7 @@ def _lookup(options):
 
     try:
         point = _point(options.point)
-        table = load_table(options.kit, options.device, options.corner, options.temp)
+        table = load_table(options.kit, options.device, options.corner, options.temp, options.width)
         value = table.lookup(options.quantity, **point)
     except (TableError, ValueError, TypeError) as error:
         print(f"empix lookup: {error}", file=sys.stderr)
@@ -62,7 +62,7 @@ def parser():
     kits = ", ".join(known_kits())
 
     tables = steps.add_parser("tables", help="build the gm/ID tables of a kit",
-                              description="Build one table per device, process corner and temperature "
+                              description="Build one table per device, width, process corner and temperature "
                                           "into build/tables/KIT, one ngspice run a table and a table a core.")
     tables.add_argument("kit", help=f"kit ({kits})")
     tables.add_argument("--jobs", type=int, help="tables built at once (default: one a core)")
@@ -82,6 +82,7 @@ def parser():
     lookup.add_argument("point", nargs="+", metavar="NAME=VALUE", help="L, VDS, VSB and VGS or one target")
     lookup.add_argument("--corner", default="tt")
     lookup.add_argument("--temp", type=float, default=27)
+    lookup.add_argument("--width", type=float, help="table width in um (default: the sweep's own)")
     lookup.set_defaults(run=_lookup)
 
     plots = steps.add_parser("plots", help="draw the gm/ID charts of a kit at tt and 27 C")

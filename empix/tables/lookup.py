@@ -11,7 +11,7 @@ import numpy as np
 
 from empix.kit import KitError, load_kit
 from empix.tables.build import FORMAT, table_folder
-from empix.tables.sweep import NOISE_QUANTITIES, QUANTITIES, device_of, load_sweep, table_name
+from empix.tables.sweep import NOISE_QUANTITIES, QUANTITIES, device_of, load_sweep, table_name, table_width
 
 AXES = ("L", "VSB", "VDS", "VGS")
 NOISE_AXES = ("L", "VSB", "NOISE_VDS", "NOISE_VGS")
@@ -71,7 +71,7 @@ class Table:
         self.device = self.settings["device"]
 
     def __repr__(self):
-        return f"Table({self.device}, {self.settings['process']}, {self.temp:g} C)"
+        return f"Table({self.device}, W = {self.width:g} um, {self.settings['process']}, {self.temp:g} C)"
 
     def _length_stencil(self, where):
         """The table length itself; lengths between them are refused."""
@@ -217,12 +217,15 @@ def _cached(path, stamp):
     return Table(path)
 
 
-def load_table(kit_name, device, process="tt", temp=27, root=None):
-    """The table of a device at a process corner and temperature of a kit's sweep."""
+def load_table(kit_name, device, process="tt", temp=27, width=None, root=None):
+    """The table of a device at a process corner, temperature and width of a kit's sweep.
+
+    width is in um, and None takes the sweep's own width.
+    """
     try:
         kit = load_kit(kit_name)
         sweep = load_sweep(kit)
-        device_of(kit, sweep, device)
+        extra = table_width(kit, sweep, device_of(kit, sweep, device), width)
     except KitError as error:
         raise TableError(str(error)) from error
     if process not in sweep.processes:
@@ -230,12 +233,18 @@ def load_table(kit_name, device, process="tt", temp=27, root=None):
     if float(temp) not in sweep.temperatures:
         known = ", ".join(f"{value:g}" for value in sweep.temperatures)
         raise TableError(f"kit {kit.name} has no tables at {temp:g} C (known: {known} C)")
-    path = table_folder(kit.name, root) / table_name(device, process, float(temp))
+    path = table_folder(kit.name, root) / table_name(device, process, float(temp), extra)
     if not path.is_file():
         raise TableError(f"table {path} is missing (build it with `empix tables {kit.name}`)")
-    return _cached(str(path), path.stat().st_mtime_ns)
+    table = _cached(str(path), path.stat().st_mtime_ns)
+
+    # Refuse a table filed under another width's name
+    wanted = sweep.width if extra is None else extra
+    if abs(table.width - wanted) > 1e-6:
+        raise TableError(f"table {path} holds W = {table.width:g} um, {wanted:g} um expected (rebuild it)")
+    return table
 
 
-def lookup(kit_name, device, name, process="tt", temp=27, root=None, **point):
+def lookup(kit_name, device, name, process="tt", temp=27, width=None, root=None, **point):
     """lookup("sky130", "nfet_01v8_lvt", "GM_ID", L=0.5, VDS=0.6, VSB=0, ID_W=2e-6)"""
-    return load_table(kit_name, device, process, temp, root).lookup(name, **point)
+    return load_table(kit_name, device, process, temp, width, root).lookup(name, **point)
