@@ -1,4 +1,5 @@
-* csa units, operating point of one input and one cascode unit of the channel
+* csa units, operating point of one input and one cascode unit of the channel, and the
+* node voltages of the other unit devices
 
 .param ileak=100e-12
 
@@ -57,5 +58,17 @@ let mn2_vs = v(xdut.n1c) - v(VSS)
 echo "mn2_vg = $&mn2_vg"
 echo "mn2_vd = $&mn2_vd"
 echo "mn2_vs = $&mn2_vs"
+
+* terminal nodes of the pmos cascode, the pmos header and the bias units
+let unit_vdd = v(VDDA) - v(VSS)
+let unit_vbp = v(xdut.vbp) - v(VSS)
+let unit_vxc = v(xdut.vxc) - v(VSS)
+let unit_hgc = v(xdut.hgc) - v(VSS)
+let unit_nbias = v(xdut.nbias) - v(VSS)
+echo "unit_vdd = $&unit_vdd"
+echo "unit_vbp = $&unit_vbp"
+echo "unit_vxc = $&unit_vxc"
+echo "unit_hgc = $&unit_hgc"
+echo "unit_nbias = $&unit_nbias"
 .endc
 .end
