@@ -1,12 +1,12 @@
 # gm/ID tables
 
-empix sizes from gm/ID tables that it builds itself with ngspice. A table holds one device at one process corner and one temperature, swept over its gate, drain and body voltages at every length of the kit's list, at a fixed width of 2.5 um. The tables live in `build/tables/KIT/DEVICE_CORNER_TEMP.npz` and are never committed.
+empix sizes from gm/ID tables that it builds itself with ngspice. A table holds one device at one width, one process corner and one temperature, swept over its gate, drain and body voltages at every length of the kit's list. Every device has tables at the sweep's width of 2.5 um, and the SKY130 LVT devices also at the unit widths of the channel. The tables live in `build/tables/KIT/DEVICE_CORNER_TEMP.npz` at 2.5 um and in `build/tables/KIT/DEVICE_wWIDTH_CORNER_TEMP.npz` at another width, with the decimal point written as `p` (`nfet_01v8_lvt_w0p5_tt_27.npz` for 0.5 um). They are never committed.
 
 ![gm/ID charts of the SKY130 devices](tables_sky130.png)
 
 ![gm/ID charts of the SG13G2 devices](tables_sg13g2.png)
 
-The two figures above show every device of each kit at tt, 27 C and L = 0.5 um. They were drawn with `empix plots sky130 --summary doc/tables_sky130.png` and `empix plots sg13g2 --summary doc/tables_sg13g2.png`. `empix plots KIT` draws one chart of each device at four lengths into `build/tables/KIT/plots/`. It needs matplotlib (`pip install -e '.[plots]'`).
+The two figures above show every device of each kit at tt, 27 C, W = 2.5 um and L = 0.5 um. They were drawn with `empix plots sky130 --summary doc/tables_sky130.png` and `empix plots sg13g2 --summary doc/tables_sg13g2.png`. `empix plots KIT` draws one chart of each device at four lengths into `build/tables/KIT/plots/`. It needs matplotlib (`pip install -e '.[plots]'`).
 
 ## What is swept
 
@@ -16,7 +16,8 @@ The two figures above show every device of each kit at tt, 27 C and L = 0.5 um. 
 | V_DS | 0 to 0.19 V in 10 mV steps, then 0.2 to 1.5 V in 50 mV steps |
 | V_SB | 0, 0.2, 0.4 and 0.6 V |
 | L | the kit's list below |
-| Process and temperature | tt, ss and ff at -40, 27 and 85 C, one table each |
+| W | 2.5 um, and the widths below |
+| Process and temperature | tt, ss and ff at -40, 27 and 85 C, one table each at each width |
 
 | Kit | Device | Lengths (um) |
 | --- | --- | --- |
@@ -24,7 +25,12 @@ The two figures above show every device of each kit at tt, 27 C and L = 0.5 um. 
 | sky130 | nfet_01v8_lvt, pfet_01v8_lvt | 0.35, 0.4, 0.45, 0.5, 0.6, 0.75, 1, 1.25, 1.5, 2, 2.5, 3, 4 |
 | sg13g2 | sg13_lv_nmos, sg13_lv_pmos | 0.13, 0.15, 0.18, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.75, 1, 1.25, 1.5, 2, 2.5, 3, 4 |
 
-Voltages are magnitudes. A pmos is swept with its gate, drain and body at -V_GS, -V_DS and +V_SB against a grounded source, and the lookup reads it as it reads an nmos. The kit description (`empix/kits/KIT.toml`, section `[sweep]`) holds the grid, the lengths and the model's parameter names.
+| Kit | Device | Widths besides 2.5 um (um) |
+| --- | --- | --- |
+| sky130 | nfet_01v8_lvt | 0.42, 0.5, 1.25 |
+| sky130 | pfet_01v8_lvt | 0.8, 1.5, 4 |
+
+Voltages are magnitudes. A pmos is swept with its gate, drain and body at -V_GS, -V_DS and +V_SB against a grounded source, and the lookup reads it as it reads an nmos. The kit description (`empix/kits/KIT.toml`, section `[sweep]`) holds the grid, the lengths, the widths and the model's parameter names. A device's extra widths are listed as `widths = [...]` under `[sweep.devices.NAME]`.
 
 Each point stores the quantities below. I_D is the current into the drain through an ammeter, so it keeps the sign of the device (negative for a pmos), and the lookup returns its magnitude. The others are the model's operating-point parameters. The capacitances include overlap and, for C_dd, the drain junction, because the models keep those out of their intrinsic figures:
 
@@ -43,6 +49,20 @@ Each point stores the quantities below. I_D is the current into the drain throug
 
 The noise quantities sit on a coarser grid: V_GS in 50 mV steps, V_DS at 0.1, 0.2, 0.3, 0.5, 0.7, 0.9, 1.2 and 1.5 V, and the same V_SB and lengths. They come from `.noise` at 1 Hz and 10 Hz with every drain current summed into one output through unity-gain CCVSs. ngspice reports each device's noise generators apart, so STH is the sum of a device's white generators (channel, gate and series resistances) and SFL its flicker generator.
 
+### Widths
+
+The SKY130 models are binned in W, so a table drawn at 2.5 um does not scale by W/2.5 to a narrower or wider device. A direct `.op` of each unit device at its own width and at the channel's bias (tt, 27 C, schematic) against the 2.5 um table scaled to that width gives these ratios (`tests/test_tables_channel.py` on commit 6d22efc):
+
+| Unit | Device | W/L (um) | I_D | g_m | g_ds | C_gs |
+| --- | --- | --- | --- | --- | --- | --- |
+| XMN2_0 | nfet_01v8_lvt | 0.5/0.5 | 0.860 | 0.944 | 0.883 | 1.110 |
+| XMNB | nfet_01v8_lvt | 1.25/0.5 | 1.073 | 1.074 | 1.232 | 1.060 |
+| XMP4_0 | pfet_01v8_lvt | 4/0.5 | 1.250 | 1.193 | 1.154 | 1.215 |
+| XMP5_0 | pfet_01v8_lvt | 1.5/4 | 0.947 | 0.968 | 0.949 | 0.987 |
+| XMPB | pfet_01v8_lvt | 0.8/4 | 0.918 | 0.961 | 0.913 | 0.985 |
+
+The LVT devices therefore also have tables at the unit widths of `cells/sky130/channel.spice`. The table at the unit's own width lies within 0.6 % of the same `.op` on all four quantities. nfet_01v8, pfet_01v8 and the SG13G2 devices have the 2.5 um tables only.
+
 ## Building
 
 Build every table of both kits with:
@@ -54,9 +74,9 @@ or one kit, or part of it, with `empix tables KIT`:
     empix tables sky130
     empix tables sg13g2 --device sg13_lv_nmos --corner tt --temp 27
 
-One ngspice process builds one table. It loads the models once, runs two nested DC sweeps (V_GS inside V_DS) over all lengths and V_SB values as separate instances, then the noise points, and writes binary raw files that empix reads. `empix tables` runs one table a core and prints each table as it finishes, with its time. A table is written to a temporary file and renamed, so a stopped build leaves no half table. Each table stores its build settings, units and the deck that made it.
+One ngspice process builds one table. It loads the models once, runs two nested DC sweeps (V_GS inside V_DS) over all lengths and V_SB values as separate instances, then the noise points, and writes binary raw files that empix reads. `empix tables` builds every width of every device, runs one table a core (or `--jobs N` at once) and prints each table as it finishes, with its time. A table is written to a temporary file and renamed, so a stopped build leaves no half table. Each table stores its build settings, units and the deck that made it.
 
-On this machine (8 cores), `empix tables sky130` built its 36 tables in 67.3 s, 9.8 s to 20.7 s a table with eight at once, and `empix tables sg13g2` built its 18 tables in 60.1 s, 18.9 s to 24.0 s a table, both on commit ea65c9c. A SKY130 table takes about 14 MB and an SG13G2 table about 17 MB.
+On this machine (8 cores shared with other work), `empix tables sky130 --jobs 4` built its 90 tables in 191.6 s, 6.8 s to 14.5 s a table with four at once, and `empix tables sg13g2 --jobs 4` built its 18 tables in 65.9 s, 11.9 s to 14.9 s a table, both on commit 8e17dfc. A SKY130 table takes 12 MB to 14 MB, and the 90 of them 1.1 GB. An SG13G2 table takes about 17 MB.
 
 ## Querying
 
@@ -69,21 +89,25 @@ table = load_table("sky130", "nfet_01v8_lvt", "tt", 27)
 table.lookup("GM_ID", L=0.5, VDS=0.6, VSB=0, ID_W=2e-6)        # gm/ID at 2 uA/um
 table.vgs_for(L=0.5, VDS=0.6, VSB=0, GM_ID=15)                  # V_GS for gm/ID = 15
 lookup("sg13g2", "sg13_lv_pmos", "FT", "ss", 85, L=1, VDS=0.6, VSB=0, VGS=0.7)
+narrow = load_table("sky130", "nfet_01v8_lvt", "tt", 27, width=0.5)
 ```
 
 From the shell:
 
     empix lookup sky130 nfet_01v8_lvt GM_ID L=0.5 VDS=0.6 VSB=0 ID_W=2e-6
+    empix lookup sky130 nfet_01v8_lvt GM_ID L=0.5 VDS=0.6 VSB=0 ID_W=2e-6 --width 0.5
+
+`load_table(kit, device, process, temp, width=None)` takes the width in um, and None (or no `--width`) takes the 2.5 um table. `table.width` is the table's own width, and quantities such as I_D, g_m and the capacitances are those of one device of that width. To size a group of units, scale the table of the unit's width by the number of units.
 
 A quantity is one of the table's, `W`, `FT` (g_m / 2 pi C_gg), `GAMMA` (S_th / 4kT g_m), or a ratio of two such as `GM_ID`, `ID_W`, `GM_GDS` or `CGG_W`. An inverse lookup bisects V_GS on the lookup's own interpolation. Where the target is crossed more than once, it takes the crossing at the highest V_GS, which is the strong-inversion side of the gm/ID peak and the side of I_D above the leakage floor.
 
-V_GS and V_DS are interpolated linearly, and V_SB by a parabola through three neighbouring points. Quantities that are positive at every neighbour are interpolated on a log scale. L is not interpolated: a length must be one of the table's. The SKY130 models are binned in L and bend within each bin, and interpolating I_D between neighbouring table lengths would be up to 2.6 % off a direct `.op` on nfet_01v8, 9.9 % on pfet_01v8, 4.3 % on nfet_01v8_lvt and 1.5 % on sg13_lv_nmos (`tests/test_tables_lengths.py`).
+V_GS and V_DS are interpolated linearly, and V_SB by a parabola through three neighbouring points. Quantities that are positive at every neighbour are interpolated on a log scale. L and W are not interpolated: a length must be one of the table's, and a width one of the device's. The SKY130 models are binned in L and bend within each bin, and interpolating I_D between neighbouring table lengths would be up to 2.6 % off a direct `.op` on nfet_01v8, 9.9 % on pfet_01v8, 4.3 % on nfet_01v8_lvt and 1.5 % on sg13_lv_nmos (`tests/test_tables_lengths.py`).
 
-A point outside the grid, a length that is not in the table, a target that the table cannot reach, an unknown quantity, device, corner or kit (`nokit`), an unset `PDK_ROOT` and a missing, truncated or garbled table each raise `TableError` with one line. Nothing extrapolates.
+A point outside the grid, a length that is not in the table, a width that has no table, a target that the table cannot reach, an unknown quantity, device, corner or kit (`nokit`), an unset `PDK_ROOT` and a missing, truncated or garbled table each raise `TableError` with one line. Nothing extrapolates.
 
 ## Checks
 
-`make test` runs these checks against ngspice. The figures are those of `pytest tests/test_tables_*.py` on commit ea65c9c.
+`make test` runs these checks against ngspice. The figures are those of `pytest tests/test_tables_*.py` on commit ea65c9c, and those of the widths on commit 6d22efc.
 
 ### Lookup against a direct .op
 
@@ -140,4 +164,19 @@ The tables also carry their polarity. Every n table's stored I_D is positive and
 
 ### The CSA input unit
 
-The SKY130 channel's input unit, nfet_01v8_lvt 2.5/0.5 um, sits at V_GS = 0.508 V and V_DS = 0.164 V at tt on the schematic. The table gives g_m = 21.48 uS and g_ds = 0.563 uS there, 0.05 % and 0.13 % from the channel's own `.op` (limit 3 %). The 0.5 um wide cascode units are printed for information only. Scaled from the 2.5 um table, they read 0.944 of their g_m and 0.883 of their g_ds, so narrow devices need a table at their own width.
+The SKY130 channel's input unit, nfet_01v8_lvt 2.5/0.5 um, sits at V_GS = 0.508 V and V_DS = 0.164 V at tt on the schematic. The table gives g_m = 21.48 uS and g_ds = 0.563 uS there, 0.05 % and 0.13 % from the channel's own `.op` (limit 3 %). The 0.5 um wide cascode units are printed for information only. Scaled from the 2.5 um table, they read 0.944 of their g_m and 0.883 of their g_ds, which is why the tables hold the unit widths.
+
+### Width tables
+
+Each extra width of each device is compared with a direct `.op` at the same width at four fixed points, from weak to strong inversion and each in saturation (`tests/test_tables_widths.py`). The points are L = 1 um at V_GS = 0.3517 V, L = 0.5 um at 0.5234 V, L = 4 um at 0.7777 V and L = 0.35 um at 1.1234 V, with V_DS and V_SB off the grid. The limits are those of the random points above. Every width lies within them. Worst errors, in %:
+
+| Device | W (um) | I_D | g_m | g_ds | C_gg | C_gs | C_gd | C_dd |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| nfet_01v8_lvt | 0.42 | 0.13 | 0.27 | 0.14 | 0.01 | 0.01 | 0.02 | 0.03 |
+| nfet_01v8_lvt | 0.5 | 0.12 | 0.26 | 0.13 | 0.01 | 0.01 | 0.02 | 0.03 |
+| nfet_01v8_lvt | 1.25 | 0.09 | 0.21 | 0.13 | 0.00 | 0.01 | 0.02 | 0.03 |
+| pfet_01v8_lvt | 0.8 | 0.04 | 0.04 | 0.14 | 0.10 | 0.09 | 0.03 | 0.01 |
+| pfet_01v8_lvt | 1.5 | 0.05 | 0.04 | 0.19 | 0.09 | 0.09 | 0.03 | 0.01 |
+| pfet_01v8_lvt | 4 | 0.09 | 0.08 | 0.13 | 0.09 | 0.13 | 0.03 | 0.01 |
+
+At the channel's bias, the 0.5 um table reads XMN2_0 within 0.13 % on I_D and 0.16 % on g_m, and the 4 um table reads XMP4_0 within 0.05 % on both, against a direct `.op` (limit 1 % on I_D and g_m, `tests/test_tables_channel.py`).
