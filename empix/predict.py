@@ -110,8 +110,10 @@ def design_at(kit, corner, units, devices):
 
 def setting(kit, corner, units, devices):
     """Design, tables and bench of one corner."""
-    tables = {model: load_table(kit.name, device, corner.process, corner.temp) for model, device in devices.items()}
     design = design_at(kit, corner, units, devices)
+    tables = {(group.model, group.width): load_table(kit.name, devices[group.model], corner.process, corner.temp,
+                                                     width=group.width)
+              for group in design.transistors.values()}
     return design, tables, Bench(vdd=corner.vdd, temp=corner.temp)
 
 

@@ -54,15 +54,16 @@ def bisect(function, low, high, what):
 
 
 class Devices:
-    """Unit currents and group operating points from the tables of one corner."""
+    """Unit currents and group operating points from the tables of one corner, by model and unit width."""
 
     def __init__(self, tables):
         self.tables = tables
 
-    def table(self, model):
-        if model not in self.tables:
-            raise DesignError(f"no table for model {model}")
-        return self.tables[model]
+    def table(self, group):
+        key = (group.model, group.width)
+        if key not in self.tables:
+            raise DesignError(f"no table for model {group.model} at W = {group.width:g} um")
+        return self.tables[key]
 
     def current(self, group, vgs, vds, vsb=0.0):
         """Drain current of one unit, in magnitude.
@@ -70,14 +71,14 @@ class Devices:
         Voltages are held to the table's range, because the solvers probe beyond it on their way
         in; the operating points that they return are read without this hold.
         """
-        table = self.table(group.model)
+        table = self.table(group)
         vgs, vds, vsb = (min(max(value, table.axes[name][0]), table.axes[name][-1])
                          for value, name in ((vgs, "VGS"), (vds, "VDS"), (vsb, "VSB")))
         return group.width * float(table.quantity("ID_W", group.length, vds, vsb, vgs))
 
     def point(self, group, vgs, vds, vsb=0.0, count=None, noise=True):
         """Every quantity of a group, scaled from the table's width to the group's."""
-        table = self.table(group.model)
+        table = self.table(group)
         scale = (count or group.count) * group.width / table.width
         point = {"VGS": vgs, "VDS": vds, "VSB": vsb}
         names = SCALED + ("VT", "VDSAT", "EF") if noise else tuple(name for name in SCALED + ("VT", "VDSAT")
@@ -217,7 +218,7 @@ def solve(devices, design, bench):
     level = {**signs, **volts}
     for role, (drain, gate, source, body) in TRANSISTORS.items():
         group = design.group(role)
-        if group.model in devices.tables and devices.table(group.model).polarity < 0:
+        if devices.table(group).polarity < 0:
             vgs, vds, vsb = level[source] - level[gate], level[source] - level[drain], level[body] - level[source]
         else:
             vgs, vds, vsb = level[gate] - level[source], level[drain] - level[source], level[source] - level[body]
