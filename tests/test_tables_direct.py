@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from empix.judge import verdict
-from empix.tables.checks import saturated, within, worst_error
+from empix.tables.checks import relative_errors, saturated, within, worst_error
 from empix.tables.direct import SMALL_SIGNAL, noise_densities, operating_points, small_signal
 from empix.tables.lookup import load_table
 from study_pool import pending, say
@@ -25,7 +25,11 @@ KEPT_POINTS = {
     "nfet_01v8": [dict(L=2.5, VGS=0.2182, VDS=1.2115, VSB=0.3271)],
     "pfet_01v8": [dict(L=0.25, VGS=0.2271, VDS=0.853, VSB=0.1179)],
 }
-OP_LIMITS = {"ID": 0.01, "GM": 0.01, "GDS": 0.03, "CGG": 0.03, "CGS": 0.03, "CGD": 0.03, "CDD": 0.03}
+OP_LIMITS = {"ID": 0.01, "GM": 0.01, "GDS": 0.03, "CGG": 0.03, "CGS": 0.03, "CGD": 0.03, "CDD": 0.03,
+             "CDG": 0.03, "CDS": 0.03, "CSG": 0.03, "CSD": 0.03, "CSS": 0.03}
+# Judge the drain and source rows of the capacitance matrix against C_gg, because C_sd is a few aF
+# in saturation and changes sign near V_DS = 0
+AGAINST_CGG = ("CDG", "CDS", "CSG", "CSD", "CSS")
 
 # Small-signal and noise points, on the table's grid so that no interpolation enters
 GRID_POINT = dict(L=0.5, VGS=0.8, VDS=0.9, VSB=0.2)
@@ -49,6 +53,21 @@ def where(point):
 
 def lookup(table, quantity, point):
     return float(table.quantity(quantity, point["L"], point["VDS"], point["VSB"], point["VGS"]))
+
+
+def errors(quantity, looked, references, cgg):
+    """Relative errors of a quantity, or errors over C_gg for the drain and source rows."""
+    looked, references, cgg = (np.asarray(values, dtype=float) for values in (looked, references, cgg))
+    if quantity in AGAINST_CGG:
+        return np.abs(looked - references) / cgg
+    return relative_errors(looked, references)
+
+
+def worst(quantity, looked, direct, points):
+    """The worst error of a quantity against direct runs, its point and what it is taken against."""
+    found = errors(quantity, looked, [values[quantity] for values in direct], [values["CGG"] for values in direct])
+    index = int(np.argmax(found))
+    return float(found[index]), points[index], " of C_gg" if quantity in AGAINST_CGG else ""
 
 
 def random_points(table, seed):
@@ -85,8 +104,8 @@ def test_lookup_against_direct_op(pair, capsys):
     misses = []
     for quantity, limit in OP_LIMITS.items():
         looked = [lookup(table, quantity, point) for point in points]
-        error, point = worst_error(looked, [values[quantity] for values in direct], points)
-        say(capsys, f"{kit} {device}: worst {quantity} error {error * 100:.3f} % at {where(point)} "
+        error, point, scale = worst(quantity, looked, direct, points)
+        say(capsys, f"{kit} {device}: worst {quantity} error {error * 100:.3f} %{scale} at {where(point)} "
                     f"(at most {limit * 100:g} %)")
         if not within(error, limit):
             misses.append(f"{quantity} {error * 100:.2f} % at {where(point)} (at most {limit * 100:g} %)")
@@ -107,9 +126,10 @@ def test_formulas_against_an_ac_run(pair, capsys):
     misses = []
     for quantity in SMALL_SIGNAL:
         looked = lookup(table, quantity, GRID_POINT)
-        error, _ = worst_error([looked], [measured[quantity]], [GRID_POINT])
+        error = float(errors(quantity, [looked], [measured[quantity]], [measured["CGG"]])[0])
+        scale = " of C_gg" if quantity in AGAINST_CGG else ""
         say(capsys, f"{kit} {device}: {quantity} table {looked:.5g}, .ac {measured[quantity]:.5g}, "
-                    f"{error * 100:.3f} % apart (at most {AC_LIMIT * 100:g} %)")
+                    f"{error * 100:.3f} %{scale} apart (at most {AC_LIMIT * 100:g} %)")
         if not within(error, AC_LIMIT):
             misses.append(f"{quantity} {error * 100:.2f} % ({looked:.4g} against {measured[quantity]:.4g})")
 

@@ -18,7 +18,7 @@ from empix.tables.sweep import (NOISE_QUANTITIES, QUANTITIES, UNITS, _axis, deck
 
 ROOT = Path(__file__).resolve().parents[2]
 TABLE_FOLDER = ROOT / "build" / "tables"
-FORMAT = 1
+FORMAT = 2
 
 # Hang guard
 # A healthy SKY130 table run takes under a minute on a loaded machine, so this only catches a

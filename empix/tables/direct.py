@@ -94,14 +94,14 @@ def operating_points(kit_name, device_name, process, temp, points, label="op", w
 
 # Terminals driven in turn by the small-signal deck
 DRIVEN = ("g", "d", "s")
-SMALL_SIGNAL = ("GM", "GDS", "CGG", "CGS", "CGD", "CDD")
+SMALL_SIGNAL = ("GM", "GDS", "CGG", "CGS", "CGD", "CDD", "CDG", "CDS", "CSG", "CSD", "CSS")
 
 
 def ac_deck(kit, sweep, device, process, temp, point, frequency, width=None):
     """Three copies of a device at one point, with a unit AC source on its gate, drain or source.
 
     i(vsource) is the current into the source's positive node, so the current into a terminal
-    is -i of its source. A driven drain or source moves the gate charge by -C_GD or -C_GS.
+    is -i of its source. A driven terminal y moves the charge of another terminal x by -C_XY.
     """
     sign = device.polarity
     corner = Corner(name=f"{process}_{temp:g}", process=process, vdd=1.5, temp=temp)
@@ -128,6 +128,11 @@ def ac_deck(kit, sweep, device, process, temp, point, frequency, width=None):
               f"let p0_cgd = imag(i(vgd))/{omega}",
               f"let p0_cgs = imag(i(vgs))/{omega}",
               f"let p0_cdd = imag(-i(vdd))/{omega}",
+              f"let p0_cdg = imag(i(vdg))/{omega}",
+              f"let p0_cds = imag(i(vds))/{omega}",
+              f"let p0_csg = imag(i(vsg))/{omega}",
+              f"let p0_csd = imag(i(vsd))/{omega}",
+              f"let p0_css = imag(-i(vss))/{omega}",
               "print " + " ".join(f"p0_{quantity.lower()}" for quantity in SMALL_SIGNAL),
               "echo empix-tables-done", ".endc", ".end"]
     return "\n".join(lines) + "\n"

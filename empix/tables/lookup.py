@@ -21,7 +21,7 @@ SIGNED = ("ID",)
 
 # Quantities interpolated on a log scale where every neighbour is positive, because they
 # change by decades over the V_GS grid
-LOG_SCALE = ("ID", "GM", "GDS", "GMB", "CGG", "CGS", "CGD", "CDD", "STH", "SFL")
+LOG_SCALE = ("ID", "GM", "GDS", "GMB", "CGG", "CGS", "CGD", "CDD", "CDG", "CSG", "CSS", "STH", "SFL")
 
 BOLTZMANN = 1.380649e-23
 

@@ -8,13 +8,13 @@ import numpy as np
 
 from empix.kit import Corner, KitError
 
-QUANTITIES = ("ID", "GM", "GDS", "GMB", "CGG", "CGS", "CGD", "CDD", "VT", "VDSAT")
+QUANTITIES = ("ID", "GM", "GDS", "GMB", "CGG", "CGS", "CGD", "CDD", "CDG", "CDS", "CSG", "CSD", "CSS", "VT", "VDSAT")
 NOISE_QUANTITIES = ("STH", "SFL", "EF")
 OP_QUANTITIES = QUANTITIES[1:]
 
 UNITS = {"ID": "A", "GM": "S", "GDS": "S", "GMB": "S", "CGG": "F", "CGS": "F", "CGD": "F",
-         "CDD": "F", "VT": "V", "VDSAT": "V", "STH": "A^2/Hz", "SFL": "A^2/Hz at 1 Hz",
-         "EF": "1", "L": "um", "W": "um", "VGS": "V", "VDS": "V", "VSB": "V"}
+         "CDD": "F", "CDG": "F", "CDS": "F", "CSG": "F", "CSD": "F", "CSS": "F", "VT": "V", "VDSAT": "V",
+         "STH": "A^2/Hz", "SFL": "A^2/Hz at 1 Hz", "EF": "1", "L": "um", "W": "um", "VGS": "V", "VDS": "V", "VSB": "V"}
 
 TERM = re.compile(r"\s*([+-]?)\s*([a-z]\w*)\s*")
 
