@@ -6,7 +6,7 @@ import pytest
 from empix.chain.bias import Devices, bisect, solve
 from empix.chain.channel import build, falling_crossing, pulse, shape_factor
 from empix.chain.design import BOLTZMANN, ELECTRON, DesignError
-from empix.chain.network import Network, NetworkError, Response, integrate, noise_density
+from empix.chain.network import Network, NetworkError, Response, integrate, noise_density, transfer
 from empix.predict import inputs
 from study_pool import say
 
@@ -158,6 +158,25 @@ def test_bisect_finds_a_root_either_way(low, high):
 def test_bisect_refuses_a_bracket_without_a_root():
     with pytest.raises(DesignError, match="cube: no solution between 2 and 3"):
         bisect(lambda x: x ** 3 - 1.5, 2.0, 3.0, "cube")
+
+
+def test_transcapacitance_drives_one_way(capsys):
+    network = Network()
+    network.capacitor("A", "0", CAPACITANCE)
+    network.conductance("A", "0", 1e-6)
+    network.conductance("B", "0", 1e-6)
+    network.transcapacitance("0", "B", "A", "0", 0.1 * CAPACITANCE)
+    frequency = 1e6
+    omega = 2j * np.pi * frequency
+
+    # Check B against jw C_m v(A) / G_B, and that A feels nothing of B
+    forward = transfer(network, "A", "B", [frequency])[0]
+    hand = omega * 0.1 * CAPACITANCE / 1e-6 / (1e-6 + omega * CAPACITANCE)
+    backward = transfer(network, "B", "A", [frequency])[0]
+    say(capsys, f"transcapacitance of 0.1 pF at 1 MHz: v(B) {abs(forward) * 1e-3:.4f} kOhm, by hand "
+                f"{abs(hand) * 1e-3:.4f} kOhm, back to A {abs(backward):.3g} Ohm")
+    assert forward == pytest.approx(hand, rel=1e-4)
+    assert backward == 0
 
 
 def test_unstable_network_is_refused():

@@ -15,7 +15,7 @@ TOLERANCE = 1e-9
 PASSES = 8
 SETTLED = 1e-7
 
-SCALED = ("ID", "GM", "GDS", "GMB", "CGG", "CGS", "CGD", "CDD", "STH", "SFL")
+SCALED = ("ID", "GM", "GDS", "GMB", "CGG", "CGS", "CGD", "CDD", "CDG", "CDS", "CSG", "CSD", "CSS", "STH", "SFL")
 
 
 def bisect(function, low, high, what):

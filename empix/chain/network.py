@@ -12,7 +12,7 @@ class NetworkError(Exception):
 
 
 class Network:
-    """Nodes, conductances, capacitances and transconductances, with driven nodes apart."""
+    """Nodes, conductances, capacitances, transconductances and transcapacitances, with driven nodes apart."""
 
     def __init__(self, grounds=("0",), driven=()):
         self.grounds = set(grounds)
@@ -53,15 +53,29 @@ class Network:
             self._stamp("G", row, plus, sign * value)
             self._stamp("G", row, minus, -sign * value)
 
+    def transcapacitance(self, out, back, plus, minus, value):
+        """A current value * d(v(plus) - v(minus))/dt leaving node out and entering node back."""
+        for row, sign in ((out, 1), (back, -1)):
+            self._stamp("C", row, plus, sign * value)
+            self._stamp("C", row, minus, -sign * value)
+
     def mosfet(self, drain, gate, source, body, point, label, noise=True):
-        """A transistor group from its operating point: gm, gds, gmb, capacitances and noise."""
+        """A transistor group from its operating point: gm, gds, gmb, capacitances and noise.
+
+        The capacitances are the model's full matrix, each terminal's charge against the voltage
+        of each terminal over the body. The matrix is not symmetric, because the channel charge
+        splits between drain and source by the bias (C_DG of the CSA input unit is 2.7 times its
+        C_GD), so plain capacitors between terminals would miss part of it.
+        """
         self.transconductance(drain, source, gate, source, point["GM"])
         self.transconductance(drain, source, drain, source, point["GDS"])
         self.transconductance(drain, source, body, source, point["GMB"])
-        self.capacitor(gate, source, point["CGS"])
-        self.capacitor(gate, drain, point["CGD"])
-        self.capacitor(gate, body, max(point["CGG"] - point["CGS"] - point["CGD"], 0.0))
-        self.capacitor(drain, body, max(point["CDD"] - point["CGD"], 0.0))
+        charges = ((gate, (point["CGG"], -point["CGD"], -point["CGS"])),
+                   (drain, (-point["CDG"], point["CDD"], -point["CDS"])),
+                   (source, (-point["CSG"], -point["CSD"], point["CSS"])))
+        for terminal, row in charges:
+            for other, value in zip((gate, drain, source), row):
+                self.transcapacitance(terminal, body, other, body, value)
         if noise:
             self.noise_source(drain, source, point["STH"], 0.0, 1.0, label, "series")
             self.noise_source(drain, source, 0.0, point["SFL"], point["EF"], label, "flicker")
