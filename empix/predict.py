@@ -82,9 +82,9 @@ def read_units(text, cell="channel"):
 
 
 def table_devices(kit):
-    """Table device names by model."""
+    """Table devices of the kit by model."""
     sweep = load_sweep(kit)
-    return {device.model.lower(): name for name, device in sweep.devices.items()}
+    return {device.model.lower(): device for device in sweep.devices.values()}
 
 
 def design_at(kit, corner, units, devices):
@@ -96,7 +96,7 @@ def design_at(kit, corner, units, devices):
             kind = "capacitor" if role in CAPACITORS else "resistor"
             passive_units[role] = ((model, kind, width, length), count)
         elif model in devices:
-            transistors[role] = Group(count, width, length, model)
+            transistors[role] = Group(count, width, length, model, devices[model].polarity)
         else:
             raise PredictError(f"role {role} uses {model}, which has no table")
     measured = measure(kit, corner, {unit for unit, _ in passive_units.values()})
@@ -111,7 +111,7 @@ def design_at(kit, corner, units, devices):
 def setting(kit, corner, units, devices):
     """Design, tables and bench of one corner."""
     design = design_at(kit, corner, units, devices)
-    tables = {(group.model, group.width): load_table(kit.name, devices[group.model], corner.process, corner.temp,
+    tables = {(group.model, group.width): load_table(kit.name, devices[group.model].name, corner.process, corner.temp,
                                                      width=group.width)
               for group in design.transistors.values()}
     return design, tables, Bench(vdd=corner.vdd, temp=corner.temp)

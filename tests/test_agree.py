@@ -256,11 +256,11 @@ def test_difference_is_signed_and_relative_to_the_simulation():
     outcome = compare(shifted("enc_e", "tt", 0.5), SIMULATED, {})
     line = next(line for line in outcome.lines if line.figure == "enc_e" and line.corner == "tt")
     print(f"enc_e at tt: {line.difference:+.3f} %")
-    assert line.difference == pytest.approx(10.0)
+    assert line.difference == pytest.approx(0.5 * TOLERANCES["enc_e"].amount)
     outcome = compare(shifted("input_dc_mv", "ss_hot", -0.5), SIMULATED, {})
     line = next(line for line in outcome.lines if line.figure == "input_dc_mv" and line.corner == "ss_hot")
     print(f"input_dc_mv at ss_hot: {line.difference:+.3f} mV")
-    assert line.difference == pytest.approx(-15.0)
+    assert line.difference == pytest.approx(-0.5 * TOLERANCES["input_dc_mv"].amount)
 
 
 def test_zero_simulated_figure_is_refused():
@@ -276,11 +276,11 @@ def test_zero_simulated_figure_is_refused():
 @pytest.mark.parametrize("first, second", [("tt", "ff_cold"), ("ff_cold", "tt")])
 def test_worst_corner_of_a_row_is_named(first, second):
     predicted = shifted("kv", first, 1.5)
-    predicted[second]["kv"] = SIMULATED[second]["kv"] * 1.28
+    predicted[second]["kv"] = SIMULATED[second]["kv"] * 1.14
     outcome = compare(predicted, SIMULATED, {})
-    print(f"kv 30 % off at {first}, 28 % at {second}: {outcome.misses[0]}")
-    assert f"30.00 % apart at {first}, tolerance 20 %" in outcome.misses[0]
-    assert outcome.last_line() == f"AGREE FAIL: kv at {first} 30.00 % apart (tolerance 20 %), and 1 more unlisted miss"
+    print(f"kv 15 % off at {first}, 14 % at {second}: {outcome.misses[0]}")
+    assert f"15.00 % apart at {first}, tolerance 10 %" in outcome.misses[0]
+    assert outcome.last_line() == f"AGREE FAIL: kv at {first} 15.00 % apart (tolerance 10 %), and 1 more unlisted miss"
 
 
 @pytest.mark.parametrize("larger, smaller", [("peak_mv", "gbw_mhz"), ("gbw_mhz", "peak_mv")])
@@ -297,8 +297,8 @@ def test_millivolts_and_percent_weigh_by_their_tolerances():
     predicted = shifted("input_dc_mv", "tt", 1.2)
     predicted["tt"]["power_uw"] = SIMULATED["tt"]["power_uw"] * 1.07
     outcome = compare(predicted, SIMULATED, {})
-    print(f"36 mV against 7 % of a 5 % tolerance: {outcome.last_line()}")
-    assert outcome.last_line().startswith("AGREE FAIL: power_uw at tt 7.00 % apart (tolerance 5 %)")
+    print(f"12 mV of a 10 mV tolerance against 7 % of a 3 % tolerance: {outcome.last_line()}")
+    assert outcome.last_line().startswith("AGREE FAIL: power_uw at tt 7.00 % apart (tolerance 3 %)")
 
 
 # Listed misses and stale rows
@@ -319,7 +319,7 @@ def test_unlisted_miss_beside_a_listed_one_fails():
     outcome = compare(predicted, SIMULATED, pending)
     print(outcome.last_line())
     assert not outcome.passed
-    assert outcome.last_line() == "AGREE FAIL: kv at tt 30.00 % apart (tolerance 20 %)"
+    assert outcome.last_line() == "AGREE FAIL: kv at tt 30.00 % apart (tolerance 10 %)"
     assert "no row empix:agree:kv" in outcome.misses[0]
 
 
@@ -337,7 +337,7 @@ def test_stale_row_beside_a_miss_is_named():
     pending = {f"{AGREE_PREFIX}gbw_mhz:schematic": "the shaper's load is left out"}
     outcome = compare(shifted("power_uw", "ff_cold", -1.1), SIMULATED, pending)
     print(outcome.last_line())
-    assert outcome.last_line() == ("AGREE FAIL: power_uw at ff_cold 5.50 % apart (tolerance 5 %); "
+    assert outcome.last_line() == ("AGREE FAIL: power_uw at ff_cold 3.30 % apart (tolerance 3 %); "
                                    "remove empix:agree:gbw_mhz:schematic from signoff/pending")
 
 

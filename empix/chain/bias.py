@@ -218,7 +218,7 @@ def solve(devices, design, bench):
     level = {**signs, **volts}
     for role, (drain, gate, source, body) in TRANSISTORS.items():
         group = design.group(role)
-        if devices.table(group).polarity < 0:
+        if group.polarity < 0:
             vgs, vds, vsb = level[source] - level[gate], level[source] - level[drain], level[body] - level[source]
         else:
             vgs, vds, vsb = level[gate] - level[source], level[drain] - level[source], level[source] - level[body]

@@ -37,11 +37,12 @@ class DesignError(Exception):
 
 @dataclass(frozen=True)
 class Group:
-    """Equal unit transistors of one role."""
+    """Equal unit transistors of one role, with the kit's polarity of their model (1 n, -1 p)."""
     count: int
     width: float
     length: float
     model: str
+    polarity: int
 
 
 @dataclass(frozen=True)
