@@ -19,7 +19,7 @@ Findings of the plan review
      - The chain was CR-CR: C_DIFF into C_SH with R_SH is a high-pass stage and nothing integrated, so the pulse peaked under 50 ns with an undershoot.
      - Serious
      - tau_F is several microseconds, R_SH with C_SH is the differentiator, and C_I on OUT sets the shaper core's closed-loop bandwidth as the integrating pole.
-     - The peaking row at the five sign-off corners in ``signoff run``. Open: the tool's chain response against a behavioural deck waits for the tool (``empix:tool:prediction``).
+     - The peaking row at the five sign-off corners in ``signoff run``. The chain's pulse against the schematic in ``empix agree sky130`` at tt, ss_hot and ff_cold (``doc/agreement.md``), and ``tests/test_chain.py`` for the CR-RC peak of equal and unequal poles by hand.
    * - 2
      - The MIM corners move C_F by about +20 % and -20 %, so the peak moves by 0.80 to 1.27.
      - Serious
@@ -34,7 +34,7 @@ Findings of the plan review
      - Planted faults could not reach their checks.
      - Serious
      - Every fault names its rebuild (``make layout``), and the C_F fault patches the netlist that the layout is drawn from.
-     - The faults check of ``signoff run`` (cf_doubled, header_short_lvs, header_short_supply, filter_short, spacing_cut). Open: the tables swap (``tests/faults/tables_swap.patch``), which ``empix agree sky130`` must fail, waits for ``empix predict`` (``frontend_sky130:faults:tables_swap``).
+     - The faults check of ``signoff run`` (cf_doubled, header_short_lvs, header_short_supply, filter_short, spacing_cut, tables_swap). The tables swap is caught because ``empix agree sky130`` refuses the prediction, whose operating point leaves the swapped tables' grid, not by a tolerance.
    * - 5
      - Weak-inversion feedback saturates with leakage.
      - Serious
@@ -44,12 +44,12 @@ Findings of the plan review
      - A current-source header removes the PMOS g_m in band.
      - Serious
      - The SKY130 core is the biased form, so the input PMOS is a common-gate device over the header, and every figure is simulated with the header in place.
-     - The noise and supply rows in ``signoff run``. Open: the tool's core g_m against an ngspice .ac waits for the tool.
+     - The noise and supply rows in ``signoff run``. The chain's K_v and GBW against the core bench's ``.ac`` in ``empix agree sky130``, and each unit's g_m from the width tables against a direct ``.op`` at the channel's bias in ``tests/test_tables_channel.py``.
    * - 7
      - The R_FED noise budget assumed tau_F equal to t_p.
      - Moderate
      - R_FED is several hundred MOhm, so its term is small.
-     - The enc row in ``signoff run``, and ``tests/test_noise.py`` for the leakage's 2qI term against 0.92 t_p 2 q I. Open: the tool's ENC term table waits for the tool.
+     - The enc row in ``signoff run``, and ``tests/test_noise.py`` for the leakage's 2qI term against 0.92 t_p 2 q I. ``empix predict`` prints the three ENC terms, with R_FED's share in the parallel term, and ``empix agree`` judges their sum against the noise bench.
    * - 8
      - R_SH is nonlinear over the shaper swing, and the polarity was not stated.
      - Serious
@@ -59,7 +59,7 @@ Findings of the plan review
      - The agreement check read files that no earlier step wrote.
      - Serious
      - ``empix agree`` runs the benches itself with ``signoff sim`` on the schematic and takes the prediction in the same run, so it reads no file that an earlier step left.
-     - ``tests/test_agree.py``. Open: there is no prediction to compare yet (``empix:tool:prediction``).
+     - ``tests/test_agree.py``, and ``empix agree sky130`` in ``.ci/run`` after the sign-off (``doc/agreement.md``).
    * - 10
      - Power counted the mirror references twice.
      - Moderate
