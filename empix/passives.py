@@ -1,6 +1,7 @@
 """Passive units at a corner"""
 
 import math
+import os
 import re
 
 from empix.tables.build import BuildError, ROOT, run_ngspice
@@ -46,7 +47,7 @@ def deck(kit, corner, units):
 def measure(kit, corner, units):
     """Value, substrate capacitance and noise of each unit (model, kind, width, length)."""
     units = list(units)
-    folder = FOLDER / kit.name / corner.name
+    folder = FOLDER / kit.name / f"{corner.name}.{os.getpid()}"
     log = run_ngspice(kit, deck(kit, corner, units), folder)
     found = {}
     for line in log.splitlines():
