@@ -21,7 +21,7 @@ The operating point is solved in the order the bias flows:
 
 Each core current is found where the header's current equals what the NMOS stack and the biased input PMOS pass. R_FED is the string's small-signal resistance at V_DS = 0, taken from the tables at the replica's gate voltage and the input's level.
 
-Every transistor group then enters a nodal network with its g_m, g_ds, g_mb, C_gs, C_gd, the gate's and the drain's capacitance to the body, and its white and flicker noise. The network also holds C_DET, the 50 fF load, C_F, R_FED, C_DIFF, C_SH, C_I, each poly strip of R_SH and of the header filters with half its substrate capacitance at either end, and the filter capacitors to VDDA. The figures come from that one network:
+Every transistor group then enters a nodal network with its g_m, g_ds, g_mb, its capacitance matrix and its white and flicker noise. The network also holds C_DET, the 50 fF load, C_F, R_FED, C_DIFF, C_SH, C_I, each poly strip of R_SH and of the header filters with half its substrate capacitance at either end, and the filter capacitors to VDDA. The figures come from that one network:
 
 | Figure | How it is found |
 | --- | --- |
@@ -35,6 +35,10 @@ Every transistor group then enters a nodal network with its g_m, g_ds, g_mb, C_g
 | Unity-gain frequency | Where that gain falls through 1 |
 | C_IN and charge collection | K_v C_F, and C_IN / (C_IN + C_DET) |
 | Area | Footprints of the transistors, strips and MIM units, the larger of the device floor and the MIM floor, times a routing factor |
+
+The capacitance matrix is stamped whole, as the charge of gate, drain and source against the voltage of each over the body (`doc/tables.md`). It is not symmetric, and plain capacitors between terminals would lose its charge split. With plain capacitors the node between the CSA's input device and its cascode (n1c) fell to 0.40 of v(IN) at 10 GHz, where ngspice holds it near 1.14, and the unity-gain frequency came out 19 % to 25 % low. With the whole matrix n1c follows ngspice within 0.5 % from 10 MHz to 10 GHz at tt.
+
+The core's gain still reads about 7 % low above 300 MHz (0.657 against 0.709 at 1 GHz at tt), so the unity-gain frequency is 9 % to 12 % low. The chain places R_FED's gate capacitance (10 fF at tt) half on IN and half on csa_out. In the string, only the end units' share reaches those nodes at these frequencies, because the inner units sit behind about 170 MOhm each.
 
 Beside the parallel term, `empix predict` prints the formula 0.92 t_p (2 q I_det + 4kT/R_FED) and the weight of the real shape that takes the place of 0.92. That weight is 0.924 for two equal poles and 0.96 for the built shaper at tt, whose poles are unequal.
 

@@ -32,7 +32,9 @@ The two figures above show every device of each kit at tt, 27 C, W = 2.5 um and 
 
 Voltages are magnitudes. A pmos is swept with its gate, drain and body at -V_GS, -V_DS and +V_SB against a grounded source, and the lookup reads it as it reads an nmos. The kit description (`empix/kits/KIT.toml`, section `[sweep]`) holds the grid, the lengths, the widths and the model's parameter names. A device's extra widths are listed as `widths = [...]` under `[sweep.devices.NAME]`.
 
-Each point stores the quantities below. I_D is the current into the drain through an ammeter, so it keeps the sign of the device (negative for a pmos), and the lookup returns its magnitude. The others are the model's operating-point parameters. The capacitances include overlap and, for C_dd, the drain junction, because the models keep those out of their intrinsic figures:
+Each point stores the quantities below. I_D is the current into the drain through an ammeter, so it keeps the sign of the device (negative for a pmos), and the lookup returns its magnitude. The others are the model's operating-point parameters. The capacitances include overlap and, for C_dd and C_ss, the junction, because the models keep those out of their intrinsic figures.
+
+The capacitances form the device's matrix C_xy = -dQ_x/dV_y between two terminals and C_xx = dQ_x/dV_x on a terminal itself, with the gate, drain and source rows stored and the body's row following from them. The matrix is not symmetric, because the channel charge splits between drain and source by the bias. At the CSA input unit's bias (nfet_01v8_lvt 2.5/0.5 um at tt, V_GS = 0.508 V, V_DS = 0.164 V), C_dg is 2.47 fF against a C_gd of 0.92 fF, and C_ds is -1.86 fF against a C_sd of -0.12 fF. ngspice gives BSIM4's terms between two terminals as dQ_x/dV_y and PSP's as -dQ_x/dV_y, hence the signs in the formulas. C_ds and C_sd are small or negative, so the lookup interpolates them linearly.
 
 | Quantity | Unit | SKY130 (BSIM4) | SG13G2 (PSP) |
 | --- | --- | --- | --- |
@@ -42,6 +44,11 @@ Each point stores the quantities below. I_D is the current into the drain throug
 | CGS | F | cgso - cgs | cgs + cgsol |
 | CGD | F | cgdo - cgd | cgd + cgdol |
 | CDD | F | cdd + cgdo + capbd | cdd + cgdol + cjd |
+| CDG | F | cgdo - cdg | cdg + cgdol |
+| CDS | F | -cds | cds |
+| CSG | F | cgso - csg | csg + cgsol |
+| CSD | F | -csd | csd |
+| CSS | F | css + cgso + capbs | css + cgsol + cjs |
 | VT, VDSAT | V | vth, vdsat | vth, vdss |
 | STH | A^2/Hz | white drain-current noise | white drain-current noise |
 | SFL | A^2/Hz | flicker density at 1 Hz | flicker density at 1 Hz |
@@ -76,7 +83,7 @@ or one kit, or part of it, with `empix tables KIT`:
 
 One ngspice process builds one table. It loads the models once, runs two nested DC sweeps (V_GS inside V_DS) over all lengths and V_SB values as separate instances, then the noise points, and writes binary raw files that empix reads. `empix tables` builds every width of every device, runs one table a core (or `--jobs N` at once) and prints each table as it finishes, with its time. A table is written to a temporary file and renamed, so a stopped build leaves no half table. Each table stores its build settings, units and the deck that made it.
 
-On this machine (8 cores shared with other work), `empix tables sky130 --jobs 4` built its 90 tables in 191.6 s, 6.8 s to 14.5 s a table with four at once, and `empix tables sg13g2 --jobs 4` built its 18 tables in 65.9 s, 11.9 s to 14.9 s a table, both on commit 8e17dfc. A SKY130 table takes 12 MB to 14 MB, and the 90 of them 1.1 GB. An SG13G2 table takes about 17 MB.
+On this machine (8 cores shared with other work, at a load average near 11), `empix tables sky130 --jobs 4` built its 90 tables in 253.8 s, 8.6 s to 18.1 s a table with four at once, and `empix tables sg13g2 --jobs 4` built its 18 tables in 90.1 s, 15.5 s to 22.1 s a table, both on commit cc5e4f7. A SKY130 table takes 18 MB to 25 MB, and the 90 of them 1.7 GB. An SG13G2 table takes about 25 MB.
 
 ## Querying
 
@@ -122,11 +129,13 @@ A point outside the grid, a length that is not in the table, a width that has no
 | sg13_lv_nmos | 0.14 | 0.19 | 2.21 | 0.16 | 0.21 | 1.59 | 0.93 |
 | sg13_lv_pmos | 0.13 | 0.17 | 0.44 | 0.06 | 0.32 | 0.51 | 0.41 |
 
+The drain and source rows of the capacitance matrix (C_dg, C_ds, C_sg, C_sd and C_ss) are judged against C_gg at the same point, because C_sd is a few aF in saturation and changes sign near V_DS = 0. They must lie within 3 % of C_gg, and the worst is 0.15 % (C_ds of pfet_01v8_lvt), on commit cc5e4f7.
+
 A point that missed in an earlier draw stays in the test beside the new draw. The I_D of pfet_01v8 misses 1 % at such a point (L = 0.25 um, V_GS = 0.227 V, V_DS = 0.853 V, V_SB = 0.118 V), where the device carries 1.5 pA and the V_SB parabola does not follow the current. It is listed on `signoff/pending`. The nfet_01v8 point kept in the same way (1.66 % with V_SB up to 0.4 V) now passes, because the parabola at V_SB = 0.327 V runs through 0.2, 0.4 and 0.6 V. The grid reaches 0.6 V because the channel's feedback devices have their sources at the input level, about 0.5 V above their body.
 
 ### Second simulation of the formulas
 
-At L = 0.5 um, V_GS = 0.8 V, V_DS = 0.9 V and V_SB = 0.2 V, an `.ac` at 1 MHz drives the gate, the drain and the source in turn and takes g_m, g_ds and the four capacitances from the terminal currents. The table agrees within 1.3 % on both SKY130 LVT devices and within 0.6 % on both SG13G2 devices, except C_gd of pfet_01v8_lvt. That C_gd is only 0.05 fF, and the terminal admittance adds about 2.5 aF through the series source resistance, so the `.ac` reads 4.6 % more (listed).
+At L = 0.5 um, V_GS = 0.8 V, V_DS = 0.9 V and V_SB = 0.2 V, an `.ac` at 1 MHz drives the gate, the drain and the source in turn and takes g_m, g_ds and the nine capacitances from the terminal currents. The table agrees within 1.3 % on both SKY130 LVT devices and within 0.6 % on both SG13G2 devices, except C_gd of pfet_01v8_lvt. That C_gd is only 0.05 fF, and the terminal admittance adds about 2.5 aF through the series source resistance, so the `.ac` reads 4.6 % more (listed). The drain and source rows, judged against C_gg as above, lie within 1.6 % of C_gg on all four devices, which also confirms the signs of their formulas.
 
 ### Noise
 
@@ -178,5 +187,7 @@ Each extra width of each device is compared with a direct `.op` at the same widt
 | pfet_01v8_lvt | 0.8 | 0.04 | 0.04 | 0.14 | 0.10 | 0.09 | 0.03 | 0.01 |
 | pfet_01v8_lvt | 1.5 | 0.05 | 0.04 | 0.19 | 0.09 | 0.09 | 0.03 | 0.01 |
 | pfet_01v8_lvt | 4 | 0.09 | 0.08 | 0.13 | 0.09 | 0.13 | 0.03 | 0.01 |
+
+The drain and source rows lie within 0.07 % of C_gg at every width.
 
 At the channel's bias, the 0.5 um table reads XMN2_0 within 0.13 % on I_D and 0.16 % on g_m, and the 4 um table reads XMP4_0 within 0.05 % on both, against a direct `.op` (limit 1 % on I_D and g_m, `tests/test_tables_channel.py`).
