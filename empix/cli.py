@@ -104,8 +104,8 @@ def parser():
                                           "L=0.5 VDS=0.6 VSB=0 ID_W=2e-6")
     lookup.add_argument("kit")
     lookup.add_argument("device")
-    lookup.add_argument("quantity", help="ID, GM, GDS, GMB, CGG, CGS, CGD, CDD, VT, VDSAT, STH, SFL, EF, FT, "
-                                         "GAMMA, W, or a ratio of two such as GM_ID")
+    lookup.add_argument("quantity", help="ID, GM, GDS, GMB, CGG, CGS, CGD, CDD, CDG, CDS, CSG, CSD, CSS, VT, "
+                                         "VDSAT, STH, SFL, EF, FT, GAMMA, W, or a ratio of two such as GM_ID")
     lookup.add_argument("point", nargs="+", metavar="NAME=VALUE", help="L, VDS, VSB and VGS or one target")
     lookup.add_argument("--corner", default="tt")
     lookup.add_argument("--temp", type=float, default=27)
