@@ -207,8 +207,14 @@ def predictions(kit_name):
 # Simulated figures
 def parse_sim(bench, stdout, stderr="", returncode=0):
     """Figures of one bench by corner, from what signoff sim printed, strictly."""
+    # Read on past an exit that only missed rows caused, because a row is the sign-off's to judge
+    missed_only = (returncode == 1 and not stderr.strip() and any(MISSED_ROW.match(line.strip()) for line in
+                                                                  stdout.splitlines())
+                   and not any(ERROR_WORDS.search(line) for line in stdout.splitlines()
+                               if not MISSED_ROW.match(line.strip())))
+
     # Name the first error or missed row, else the last line on stderr or stdout
-    if returncode != 0:
+    if returncode != 0 and not missed_only:
         said = [line.strip() for line in stdout.splitlines() if ERROR_WORDS.search(line) or MISSED_ROW.match(line)]
         said += [line.strip() for line in (stderr.strip() or stdout).splitlines()[::-1] if line.strip()]
         raise AgreeError(f"signoff sim {bench} exited with {returncode}"

@@ -57,18 +57,18 @@ def _plots(options):
 
 
 def _predict(options):
-    from empix.predict import CORNERS, PredictError, predict, report
+    from empix.predict import CORNERS, PredictError, output_path, predict, report
 
     corners = tuple(options.corner or CORNERS)
     print(f"predict: {options.kit} at {', '.join(corners)}", flush=True)
     try:
-        results = predict(options.kit, corners, netlist=options.netlist)
+        results = predict(options.kit, corners, netlist=options.netlist, write=options.out or True)
     except PredictError as error:
         print(f"PREDICT FAIL: {error}", flush=True)
         return 1
     for line in report(results):
         print(line)
-    print(f"predict: wrote build/{options.kit}/predicted.json")
+    print(f"predict: wrote {options.out or output_path(options.kit)}")
     return 0
 
 
@@ -127,6 +127,7 @@ def parser():
     predict.add_argument("kit", help=f"kit ({kits})")
     predict.add_argument("--corner", action="append", help="predict only this corner (repeatable)")
     predict.add_argument("--netlist", help="channel netlist to read (default: cells/KIT/channel.spice)")
+    predict.add_argument("--out", help="file of the predicted figures (default: build/KIT/predicted.json)")
     predict.set_defaults(run=_predict)
 
     agree = steps.add_parser("agree", help="compare the predicted figures with signoff sim",

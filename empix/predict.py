@@ -4,6 +4,8 @@ import json
 import re
 from pathlib import Path
 
+import numpy as np
+
 from empix.chain.channel import AREA_TOLERANCE, figures, published
 from empix.chain.design import CAPACITORS, RESISTORS, Bench, Design, DesignError, Group, Passive
 from empix.chain.network import NetworkError
@@ -152,12 +154,18 @@ def predict(kit_name, corners=CORNERS, netlist=None, write=True):
             results["published"][name] = {key: chain[key] for key in ("peak_mv", "peaking_ns", "enc_e", "gbw_mhz")}
     except (KitError, TableError, BuildError, DesignError, NetworkError) as error:
         raise PredictError(str(error)) from error
+    except np.linalg.LinAlgError as error:
+        raise PredictError(f"the channel's network cannot be solved ({error}), so a node floats") from error
 
     if write:
-        folder = ROOT / "build" / kit.name
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "predicted.json").write_text(json.dumps(results, indent=1, default=float) + "\n")
+        path = Path(write) if isinstance(write, (str, Path)) else output_path(kit.name)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(results, indent=1, default=float) + "\n")
     return results
+
+
+def output_path(kit_name):
+    return ROOT / "build" / kit_name / "predicted.json"
 
 
 def report(results):

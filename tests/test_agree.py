@@ -121,13 +121,27 @@ def test_exit_and_stderr_are_refused():
     with pytest.raises(AgreeError, match="exited with 1: core ss_hot: ngspice: Error: timestep too small"):
         parse_sim("core", CORE_OUTPUT.replace("core ss_hot: input_dc_mv=498.86, kv=863.96, corner_hz=65649, unity_hz=4.304e+08, gbw_mhz=56.718, unity_mhz=430.4",
                                               "core ss_hot: ngspice: Error: timestep too small"), "", 1)
-    with pytest.raises(AgreeError, match="exited with 1: row kv, missed on the schematic"):
-        parse_sim("core", CORE_OUTPUT.replace("Not a sign-off", "row kv, missed on the schematic: 863.96 "
-                                              "(at least 5000) at ss_hot\nNot a sign-off"), "", 1)
+    missed = CORE_OUTPUT.replace("Not a sign-off", "row kv, missed on the schematic: 863.96 (at least 5000) at "
+                                 "ss_hot\nNot a sign-off")
+    with pytest.raises(AgreeError, match="exited with 1: core tt: ngspice: Error: singular matrix"):
+        parse_sim("core", missed.replace("core tt: input_dc_mv", "core tt: ngspice: Error: singular matrix\n"
+                                         "core tt: input_dc_mv"), "", 1)
+    with pytest.raises(AgreeError, match="exited with 2: row kv, missed"):
+        parse_sim("core", missed, "", 2)
+    with pytest.raises(AgreeError, match="exited with 1: row kv, missed"):
+        parse_sim("core", missed, "signoff: a note on stderr\n", 1)
     with pytest.raises(AgreeError, match="exited with 1 and printed nothing"):
         parse_sim("core", "", "", 1)
     with pytest.raises(AgreeError, match="reports on stderr"):
         parse_sim("core", CORE_OUTPUT, "Traceback (most recent call last):\n", 0)
+
+
+def test_missed_rows_alone_leave_the_figures_readable():
+    missed = CORE_OUTPUT.replace("Not a sign-off", "row kv, missed on the schematic: 863.96 (at least 5000) at "
+                                 "ss_hot\nNot a sign-off")
+    figures = parse_sim("core", missed, "", 1)
+    print(f"core with a missed row: kv at ss_hot {figures['ss_hot']['kv']}")
+    assert figures["ss_hot"]["kv"] == 863.96
 
 
 def fake_signoff(tmp_path, monkeypatch, script):

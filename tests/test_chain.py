@@ -142,10 +142,11 @@ def test_power_from_branch_currents(channel, capsys):
 
 # Building blocks
 
-def test_falling_crossing_reads_the_last_fall():
+def test_falling_crossing_reads_the_first_fall():
     frequencies = np.logspace(0, 4, 5)
     assert falling_crossing(frequencies, np.array([10.0, 1.0, 0.1, 0.01, 0.001]), 1.0) == pytest.approx(10.0)
-    assert falling_crossing(frequencies, np.array([10.0, 0.5, 2.0, 0.5, 0.1]), 1.0) == pytest.approx(100 * 10 ** 0.5)
+    assert falling_crossing(frequencies, np.array([10.0, 0.5, 2.0, 0.5, 0.1]), 1.0) == pytest.approx(
+        10 ** (np.log(10) / np.log(20)))
     assert np.isnan(falling_crossing(frequencies, np.full(5, 2.0), 1.0))
 
 

@@ -4,10 +4,18 @@ import json
 
 import pytest
 
+from empix.agree import TOLERANCES, difference
+from empix.chain.bias import Devices
+from empix.chain.channel import figures
+from empix.chain.design import DesignError
 from empix.cli import main
-from empix.predict import CORNERS, ROWS, PredictError, predict, read_units, report, role_of
-from empix.tables.build import ROOT
+from empix.kit import load_kit
+from empix.chain.design import Bench
+from empix.predict import CORNERS, ROWS, PredictError, inputs, predict, read_units, report, role_of, table_devices
+from empix.study import ROOT, spice_number
+from empix.tables.lookup import load_table
 from study_pool import say
+from test_agree import SIMULATED
 
 CELL = """\
 .subckt channel IN OUT VDDA VSS
@@ -95,11 +103,97 @@ def test_command_line_refuses_with_one_line(arguments, words, capsys):
     assert code == 1 and said[-1].startswith(words)
 
 
-def test_command_line_writes_its_figures(capsys):
-    code = main(["predict", "sky130", "--corner", "tt"])
+def test_command_line_writes_its_figures(tmp_path, capsys):
+    out = tmp_path / "predicted.json"
+    code = main(["predict", "sky130", "--corner", "tt", "--out", str(out)])
     said = capsys.readouterr().out
-    written = json.loads((ROOT / "build" / "sky130" / "predicted.json").read_text())
+    written = json.loads(out.read_text())
     with capsys.disabled():
         print(f"\n    empix predict sky130 --corner tt: exit {code}, peak {written['corners']['tt']['peak_mv']:.1f} mV")
     assert code == 0 and "peak (mV)" in said
     assert set(written["corners"]) == {"tt"}
+
+
+# Bench values
+
+def deck_values(name):
+    """Value of every element and parameter of a bench deck, by name in lower case, a parameter's after a dot."""
+    values = {}
+    for line in (ROOT / "benches" / f"{name}.sp").read_text().lower().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".param":
+            values.update(("." + word.split("=")[0], word.split("=")[1]) for word in words[1:])
+        elif words[0][0] in "vicr" and len(words) >= 4:
+            values[words[0]] = words[3]
+        elif words[0] == "noise":
+            values["noise"] = words[1:]
+    return values
+
+
+def test_bench_values_match_the_decks(capsys):
+    bench = Bench(vdd=1.2, temp=27)
+    expected = {"icsa": bench.iref_csa, "ish": bench.iref_sh, "ifb": bench.iref_fb, "cdet": bench.c_det,
+                "cout": bench.c_load}
+    for name in ("charge", "noise", "supply", "core"):
+        values = deck_values(name)
+        for element, value in expected.items():
+            assert spice_number(values[element]) == pytest.approx(value), f"{element} in {name}.sp"
+        if name != "supply":
+            assert spice_number(values["vcn"]) == pytest.approx(bench.vcn)
+        if name != "core":
+            assert spice_number(values[".qin"]) == pytest.approx(bench.charge)
+        if name in ("charge", "core"):
+            assert spice_number(values[".ileak"]) == pytest.approx(bench.leakage)
+        say(capsys, f"{name}.sp holds the chain's bench values")
+    supply = deck_values("supply")
+    assert spice_number(supply["ileak"]) == pytest.approx(bench.leakage)
+    assert spice_number(supply["vcn"]) == pytest.approx(bench.vcn)
+    for line in ("cline_csa", "cline_sh", "cline_fb"):
+        assert spice_number(supply[line]) == pytest.approx(bench.line_capacitance)
+    assert spice_number(supply["rcn"]) == pytest.approx(bench.bias_resistance)
+    band = deck_values("noise")["noise"]
+    assert (spice_number(band[-2]), spice_number(band[-1])) == pytest.approx(bench.noise_band)
+
+
+# Swapped tables
+
+class Relabelled:
+    """A table handed over under another polarity, as a swapped lookup would."""
+
+    def __init__(self, table, polarity):
+        self.table = table
+        self.polarity = polarity
+
+    def __getattr__(self, name):
+        return getattr(self.table, name)
+
+
+def swapped(tables, devices):
+    """Each model's table replaced by its partner's at the sweep width, under the model's polarity."""
+    partners = {"nfet": "pfet", "pfet": "nfet"}
+    result = {}
+    for (model, width), table in tables.items():
+        own = devices[model].name
+        partner = next(own.replace(a, b) for a, b in partners.items() if a in own)
+        result[(model, width)] = Relabelled(load_table("sky130", partner, "tt", 27), table.polarity)
+    return result
+
+
+def test_swapped_table_is_refused():
+    design, tables, bench = inputs("sky130", "tt")
+    key = next(iter(tables))
+    tables[key] = Relabelled(tables[key], -tables[key].polarity)
+    with pytest.raises(DesignError, match="while the kit's model is"):
+        figures(design, tables, bench)
+
+
+def test_swapped_tables_miss_their_rows(capsys):
+    design, tables, bench = inputs("sky130", "tt")
+    moved = figures(design, swapped(tables, table_devices(load_kit("sky130"))), bench)
+    for row in ("input_dc_mv", "kv", "gbw_mhz"):
+        apart = difference(row, moved[row], SIMULATED["tt"][row])
+        say(capsys, f"swapped tables at tt: {row} {moved[row]:.4g} against {SIMULATED['tt'][row]:.4g} simulated, "
+                    f"{apart:+.1f} {TOLERANCES[row].unit} (tolerance {TOLERANCES[row]})")
+        assert abs(apart) > TOLERANCES[row].amount

@@ -15,6 +15,8 @@ TOLERANCE = 1e-9
 PASSES = 8
 SETTLED = 1e-7
 
+POLARITY = {1: "n-channel", -1: "p-channel"}
+
 SCALED = ("ID", "GM", "GDS", "GMB", "CGG", "CGS", "CGD", "CDD", "CDG", "CDS", "CSG", "CSD", "CSS", "STH", "SFL")
 
 
@@ -63,7 +65,11 @@ class Devices:
         key = (group.model, group.width)
         if key not in self.tables:
             raise DesignError(f"no table for model {group.model} at W = {group.width:g} um")
-        return self.tables[key]
+        table = self.tables[key]
+        if table.polarity != group.polarity:
+            raise DesignError(f"the table read for {group.model} is {POLARITY[table.polarity]}, "
+                              f"while the kit's model is {POLARITY[group.polarity]}")
+        return table
 
     def current(self, group, vgs, vds, vsb=0.0):
         """Drain current of one unit, in magnitude.

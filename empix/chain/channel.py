@@ -121,11 +121,11 @@ def loop(network, frequencies):
 
 
 def falling_crossing(frequencies, gains, level):
-    """Last frequency where a gain falls through a level, interpolated on log scales."""
+    """First frequency where a gain falls through a level, interpolated on log scales."""
     below = np.flatnonzero((gains[:-1] >= level) & (gains[1:] < level))
     if len(below) == 0:
         return float("nan")
-    index = below[-1]
+    index = below[0]
     share = np.log(gains[index] / level) / np.log(gains[index] / gains[index + 1])
     return float(np.exp(np.log(frequencies[index]) + share * np.log(frequencies[index + 1] / frequencies[index])))
 
