@@ -150,7 +150,7 @@ def predict(kit_name, corners=CORNERS, netlist=None, write=True):
                 raise PredictError(f"corner {name} is not in {configuration(kit.name).name}")
             design, tables, bench = setting(kit, known[name], units, devices)
             results["corners"][name] = figures(design, tables, bench)
-            chain = figures(published(design), tables, bench)
+            chain = figures(published(design, bench.kelvin), tables, bench)
             results["published"][name] = {key: chain[key] for key in ("peak_mv", "peaking_ns", "enc_e", "gbw_mhz")}
     except (KitError, TableError, BuildError, DesignError, NetworkError) as error:
         raise PredictError(str(error)) from error
@@ -187,7 +187,8 @@ def report(results):
     for key, label, form in labels:
         lines.append(f"{label:<44}" + "".join(f"{form.format(results['corners'][name][key]):>12}" for name in corners))
     lines.append("")
-    lines.append("published chain on the same core (C_F 15 fF, C_DIFF 165 fF, C_SH 15 fF, R_SH 10 MOhm):")
+    lines.append("published chain on the same core, bias, R_FED and C_I (C_F 15 fF, C_DIFF 165 fF, C_SH 15 fF, "
+                 "R_SH 10 MOhm):")
     for key, label, form in labels[:2] + [labels[3], labels[12]]:
         lines.append(f"{label:<44}" + "".join(f"{form.format(results['published'][name][key]):>12}" for name in corners))
     return lines

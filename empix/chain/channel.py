@@ -220,9 +220,12 @@ def figures(design, tables, bench):
     }
 
 
-def published(design, capacitance=15e-15, c_diff=165e-15, c_sh=15e-15, r_sh=10e6):
-    """The published chain on the same core: one C_F, C_DIFF, C_SH and an ideal R_SH."""
+def published(design, kelvin, capacitance=15e-15, c_diff=165e-15, c_sh=15e-15, r_sh=10e6):
+    """The published chain on the same core: one C_F, C_DIFF, C_SH and a plain R_SH with its 4kT/R.
+
+    The core, the bias, R_FED and C_I stay as built.
+    """
     return design.with_passives(cf=Passive(1, capacitance),
                                 cdiff=Passive(1, c_diff),
                                 csh=Passive(1, c_sh),
-                                rsh=Passive(1, r_sh, kind="resistor"))
+                                rsh=Passive(1, r_sh, noise=4 * BOLTZMANN * kelvin / r_sh, kind="resistor"))
