@@ -167,13 +167,15 @@ def report(results):
               ("power_uw", "power (uW)", "{:.2f}"), ("enc_e", "ENC (e-)", "{:.1f}"),
               ("enc_parallel_e", "  parallel term (e-)", "{:.1f}"), ("enc_series_e", "  series white term (e-)", "{:.1f}"),
               ("enc_flicker_e", "  1/f term (e-)", "{:.1f}"),
-              ("enc_parallel_formula_e", "  parallel by 0.92 t_p (2qI + 4kT/R) (e-)", "{:.1f}"),
+              ("enc_parallel_formula_e", "  0.92 t_p (2qI + R_FED's i_n^2 at DC) (e-)", "{:.1f}"),
               ("shape_weight", "  weight of the real shape (0.92 for CR-RC)", "{:.3f}"),
               ("excursion_e", "supply step excursion (e-)", "{:.0f}"), ("input_dc_mv", "input DC level (mV)", "{:.1f}"),
               ("kv", "K_v at 10 Hz", "{:.0f}"), ("gbw_mhz", "GBW = K_v f_-3dB (MHz)", "{:.1f}"),
               ("unity_mhz", "unity-gain frequency (MHz)", "{:.0f}"), ("cin_ff", "C_IN = K_v C_F (fF)", "{:.0f}"),
               ("collection", "charge collection C_IN / (C_IN + C_DET)", "{:.3f}"),
-              ("rfed_mohm", "R_FED (MOhm)", "{:.0f}"), ("tau_f_us", "tau_F (us)", "{:.2f}"),
+              ("rfed_mohm", "R_FED from csa_out, IN held (MOhm)", "{:.0f}"),
+              ("rfed_from_input_mohm", "  from IN, csa_out held (MOhm)", "{:.0f}"),
+              ("rfed_drop_mv", "  drop at the leakage (mV)", "{:.1f}"), ("tau_f_us", "tau_F (us)", "{:.2f}"),
               ("area_um2", f"area estimate, within {AREA_TOLERANCE:.0%} (um2)", "{:.0f}")]
     lines = [f"{'figure':<44}" + "".join(f"{name:>12}" for name in corners)]
     for key, label, form in labels:

@@ -1,13 +1,18 @@
-"""Chain equations against hand figures"""
+"""Chain equations against hand figures and ngspice"""
+
+import re
 
 import numpy as np
 import pytest
 
+import empix.tables.direct as direct
 from empix.chain.bias import Devices, bisect, solve
-from empix.chain.channel import build, falling_crossing, pulse, shape_factor
-from empix.chain.design import BOLTZMANN, ELECTRON, DesignError
+from empix.chain.channel import build, falling_crossing, feedback, pulse, shape_factor
+from empix.chain.design import BOLTZMANN, ELECTRON, STRING_ROLE, DesignError
 from empix.chain.network import Network, NetworkError, Response, integrate, noise_density, transfer
-from empix.predict import inputs
+from empix.kit import load_corners, load_kit
+from empix.predict import configuration, inputs, table_devices
+from empix.tables.build import ROOT, run_ngspice
 from study_pool import say
 
 # Ideal CR-RC: a charge on IN decays through its own RC, and a transconductance feeds an RC on OUT
@@ -23,11 +28,18 @@ BRANCHES_UA = {"csa core": 2 * 16 / 4, "shaper core": 0.5 * 4 / 1, "replica core
                "bias branch": 2 * 1 / 4, "VBP branch": 2 * 1 / 4, "IREF_CSA": 2, "IREF_SH": 0.5, "IREF_FB": 0.0015}
 POWER_SHARE = 0.03
 
-# The CSA output takes about 200 ns to settle, while R_FED discharges C_F with tau_F near 21 us,
-# and C_IN collects 99.5 % of the charge, so the step sits about 2.6 % short of Q/C_F
+# The CSA output takes about 200 ns to settle, while R_FED discharges C_F with tau_F near 3.5 us,
+# and C_IN collects 99.4 % of the charge, so the step sits about 3 % short of Q/C_F
 STEP_SHARE = 0.05
 STEP_WINDOW = 400e-9
 SHAPE_SHARE = 0.03
+
+# R_FED against one long device in weak inversion, and against ngspice: the string alone, and
+# each unit's own .op at the chain's levels
+WEAK_INVERSION_SHARE = 0.10
+STRING_SHARE = 0.10
+UNIT_SHARE = 0.02
+FIGURE = re.compile(r"^(s_\w+)\s*=\s*(\S+)$", re.M)
 
 
 def cr_rc(first, second):
@@ -97,7 +109,7 @@ def test_parallel_enc_by_the_formula(capsys):
     assert weight == pytest.approx(np.e ** 2 / 8, rel=0.01)
 
 
-def test_channel_parallel_term_by_its_weight(channel, capsys):
+def test_channel_leakage_term_by_its_weight(channel, capsys):
     design, bench, operating, network = channel
     response = Response(network)
     peak, at, _, _ = pulse(response, bench.charge, bench.window)
@@ -105,13 +117,20 @@ def test_channel_parallel_term_by_its_weight(channel, capsys):
     low, high = bench.noise_band
     frequencies = np.logspace(np.log10(low), np.log10(high), 351)
     densities = noise_density(network, "OUT", frequencies)
+
+    # Hold the leakage alone to the formula, because it is the one white source at IN. R_FED's
+    # noise current into IN rises from DC into the shaping band, where the gate capacitance
+    # holds the string's inner nodes and the top unit's noise reaches IN undivided.
+    leakage = integrate(frequencies, densities[("leakage", "parallel")])
+    enc = np.sqrt(leakage) / (peak / bench.charge) / ELECTRON
+    hand = np.sqrt(weight * at * 2 * ELECTRON * bench.leakage) / ELECTRON
     parallel = sum(integrate(frequencies, density) for (label, group), density in densities.items()
                    if group == "parallel")
-    enc = np.sqrt(parallel) / (peak / bench.charge) / ELECTRON
-    current = 2 * ELECTRON * bench.leakage + 4 * BOLTZMANN * bench.kelvin / operating.rfed
-    hand = np.sqrt(weight * at * current) / ELECTRON
-    say(capsys, f"channel at tt: parallel term {enc:.2f} e-, weight {weight:.3f} times t_p {at * 1e9:.1f} ns "
-                f"gives {hand:.2f} e-")
+    string_noise = feedback(operating, bench)[2]
+    dc = np.sqrt(weight * at * (2 * ELECTRON * bench.leakage + string_noise)) / ELECTRON
+    say(capsys, f"channel at tt: leakage term {enc:.2f} e-, weight {weight:.3f} times t_p {at * 1e9:.1f} ns "
+                f"gives {hand:.2f} e-; whole parallel term {np.sqrt(parallel) / (peak / bench.charge) / ELECTRON:.2f} e-, "
+                f"{dc:.2f} e- with R_FED's noise at DC")
     assert enc == pytest.approx(hand, rel=SHAPE_SHARE)
 
 
@@ -138,6 +157,80 @@ def test_power_from_branch_currents(channel, capsys):
     say(capsys, f"power at tt: {power:.2f} uW, by hand {hand:.2f} uW")
     assert set(operating.currents) == set(BRANCHES_UA)
     assert power == pytest.approx(hand, rel=POWER_SHARE)
+
+
+# R_FED
+
+def test_rfed_as_one_long_device_in_weak_inversion(channel, capsys):
+    design, bench, operating, network = channel
+    rfed, from_input, _ = feedback(operating, bench)
+
+    # Seen from its source, one long device passes I_F = I / (1 - exp(-V_DS/U_T)), so g_ms = I_F / U_T
+    thermal = BOLTZMANN * bench.kelvin / ELECTRON
+    hand = thermal * (1 - np.exp(-operating.drop / thermal)) / bench.leakage
+    say(capsys, f"R_FED at tt: {rfed * 1e-6:.1f} MOhm from csa_out and {from_input * 1e-6:.1f} MOhm from IN, "
+                f"U_T (1 - exp(-{operating.drop * 1e3:.1f} mV/U_T)) / I = {hand * 1e-6:.1f} MOhm")
+    assert rfed == pytest.approx(hand, rel=WEAK_INVERSION_SHARE)
+
+
+def string_deck(kit, corner, group, voltages, leakage):
+    """The string alone, twice, each top held at the chain's IN, the gates on its ifb and 100 pA
+    drawn from each bottom. The first copy takes an AC current at its bottom, and the second an
+    AC voltage at its top, with its bottom held at AC ground by 1 F."""
+    lines = [f"* R_FED string alone at {corner.name}"] + kit.header(corner)
+    lines.append(f"vgate gate 0 dc {voltages['ifb']:.9g}")
+    for copy, (top, bottom) in (("a", ("", " ac 1")), ("b", (" ac 1", ""))):
+        nodes = [f"top{copy}"] + [f"{copy}{index}" for index in range(1, group.count)] + [f"bottom{copy}"]
+        lines += [f"vtop{copy} top{copy} 0 dc {voltages['IN']:.9g}{top}",
+                  f"i{copy} bottom{copy} 0 dc {leakage:g}{bottom}"]
+        lines += [f"x{copy}{index} {drain} gate {source} 0 {group.model} w={group.width:g} l={group.length:g}"
+                  for index, (drain, source) in enumerate(zip(nodes[:-1], nodes[1:]))]
+    lines += ["cb bottomb 0 1",
+              ".control", "op", "let s_drop = v(topa) - v(bottoma)", "print s_drop",
+              "ac lin 1 1 1", "let s_from_output = abs(v(bottoma))", "let s_from_input = 1/abs(i(vtopb))",
+              "print s_from_output s_from_input", "echo empix-tables-done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_string_against_ngspice(channel, tmp_path, capsys):
+    design, bench, operating, network = channel
+    kit = load_kit("sky130")
+    corner = load_corners(configuration(kit.name), ROOT)[1]["tt"]
+    group = design.group(STRING_ROLE)
+    log = run_ngspice(kit, string_deck(kit, corner, group, operating.voltages, bench.leakage), tmp_path / "string")
+    found = {name: float(value) for name, value in FIGURE.findall(log)}
+    assert set(found) == {"s_drop", "s_from_output", "s_from_input"}, f"the string's log lacks figures: {found}"
+
+    rfed, from_input, _ = feedback(operating, bench)
+    chain = {"s_drop": operating.drop, "s_from_output": rfed, "s_from_input": from_input}
+    for name, unit, scale in (("s_drop", "mV", 1e3), ("s_from_output", "MOhm", 1e-6), ("s_from_input", "MOhm", 1e-6)):
+        say(capsys, f"{name[2:]}: chain {chain[name] * scale:.1f} {unit}, ngspice {found[name] * scale:.1f} {unit}")
+    assert chain == pytest.approx(found, rel=STRING_SHARE)
+
+
+def test_string_units_against_their_own_op(channel, tmp_path, monkeypatch, capsys):
+    design, bench, operating, network = channel
+    group = design.group(STRING_ROLE)
+    monkeypatch.setattr(direct, "DIRECT_FOLDER", tmp_path)
+    points = [dict(L=group.length, VGS=point["VGS"], VDS=point["VDS"], VSB=point["VSB"])
+              for _, _, point in operating.string]
+    device = table_devices(load_kit("sky130"))[group.model].name
+    references = direct.operating_points("sky130", device, "tt", bench.temp, points, width=group.width)
+
+    # Read I_D as the chain does, and as the plain table lookup would
+    devices = Devices(inputs("sky130", "tt")[1])
+    table = devices.table(group)
+    misses = []
+    for index, ((_, _, point), reference) in enumerate(zip(operating.string, references)):
+        current = devices.linear_current(group, point["VGS"], point["VDS"], point["VSB"])
+        plain = float(table.quantity("ID", group.length, point["VDS"], point["VSB"], point["VGS"]))
+        read = {"ID": current, "GDS": point["GDS"], "GM": point["GM"], "GMB": point["GMB"]}
+        errors = {name: value / reference[name] - 1 for name, value in read.items()}
+        say(capsys, f"unit {index} at V_DS {point['VDS'] * 1e3:.2f} mV: "
+                    + ", ".join(f"{name} {error:+.2%}" for name, error in errors.items())
+                    + f", plain I_D lookup {plain / reference['ID'] - 1:+.1%}")
+        misses += [f"unit {index} {name} {error:+.2%}" for name, error in errors.items() if abs(error) > UNIT_SHARE]
+    assert not misses, "; ".join(misses)
 
 
 # Building blocks

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from empix.chain.design import BOLTZMANN, TRANSISTORS, DesignError, Operating
+from empix.chain.design import STRING_ROLE, STRING_TERMINALS, TRANSISTORS, DesignError, Operating
 
 # Root finding: steps allowed, the bracket width that counts as found (in volts or amperes),
 # and the share of the bracket's span that a residual may keep
@@ -14,6 +14,9 @@ TOLERANCE = 1e-9
 # well under 1 uV in four
 PASSES = 8
 SETTLED = 1e-7
+
+# Largest V_DS searched for one unit of a string
+STRING_STEP = 0.3
 
 SCALED = ("ID", "GM", "GDS", "GMB", "CGG", "CGS", "CGD", "CDD", "CDG", "CDS", "CSG", "CSD", "CSS", "STH", "SFL")
 
@@ -92,6 +95,44 @@ class Devices:
         """Gate-drain voltage of one diode-connected unit at a current."""
         return bisect(lambda volts: self.current(group, volts, volts, vsb) - current, 0.0, 1.5, what)
 
+    def linear_current(self, group, vgs, vds, vsb):
+        """Drain current of one unit near V_DS = 0, as the integral of its g_ds from V_DS = 0.
+
+        The table's I_D is read on a log scale, and at V_DS = 0 it holds only the junction
+        leakage (under 1 pA), so between 0 and the first V_DS step it reads up to 97 % low.
+        g_ds falls about as exp(-V_DS/U_T) there and reads within 1 % on a log scale, so each
+        step of the integral is taken as an exponential.
+        """
+        table = self.table(group)
+        axis = table.axes["VDS"]
+        edges = np.concatenate([axis[axis < vds], [vds]])
+        if len(edges) < 2:
+            return 0.0
+        conductance = table.quantity("GDS", group.length, edges, vsb, vgs)
+        if np.any(conductance <= 0):
+            raise DesignError(f"{group.model} reads g_ds <= 0 below V_DS = {vds:.4g} V at V_GS = {vgs:.4g} V")
+        low, high = conductance[:-1], conductance[1:]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            mean = np.where(np.isclose(high, low, rtol=1e-9, atol=0.0), low, (high - low) / np.log(high / low))
+        return group.width / table.width * float(np.sum(mean * np.diff(edges)))
+
+    def linear_point(self, group, vgs, vds, vsb, current):
+        """Small-signal point of one unit near V_DS = 0 that carries a known current.
+
+        g_m and g_mb are read as ratios to I_D, because both vanish at V_DS = 0 and read up to
+        17 % low between the first V_DS steps, while their ratios to I_D barely move (g_m/I_D
+        of the R_FED unit at tt is 30.0 /V at 10, 20 and 30 mV). The ratios are read no lower
+        than the first step, because the table holds 0 / 0 at V_DS = 0.
+        """
+        table = self.table(group)
+        point = self.point(group, vgs, vds, vsb, count=1, noise=False)
+        ratio_vds = max(vds, table.axes["VDS"][1])
+        for name in ("GM", "GMB"):
+            point[name] = current * float(table.quantity(f"{name}_ID", group.length, ratio_vds, vsb, vgs))
+        point["ID"] = current
+        point["GDS0"] = group.width / table.width * float(table.quantity("GDS", group.length, 0.0, vsb, vgs))
+        return point
+
 
 def _nmos_stack(devices, input_group, cascode_group, current, vcn, output_of):
     """Input gate and cascode source voltages of an NMOS pair at a current per unit of each."""
@@ -132,6 +173,20 @@ def solve_core(devices, design, prefix, vdd, vcn, vbp, header_gate, output_of, e
     return {"current": total, "input": gate, "source": source, "output": output, "header_drain": top}
 
 
+def solve_string(devices, group, top, gate, current):
+    """Node voltages of a string of equal units in series, walked down from its top.
+
+    Every unit is taken to carry the same current, although each one loses about 1 pA to its
+    junctions (the R_FED string's last unit passes 7 % less than its first in ngspice).
+    """
+    nodes = [top]
+    for index in range(group.count):
+        drain = nodes[-1]
+        carried = lambda vds: devices.linear_current(group, gate - drain + vds, vds, drain - vds) - current
+        nodes.append(drain - bisect(carried, 0.0, min(drain, STRING_STEP), f"string unit {index}"))
+    return nodes
+
+
 def solve(devices, design, bench):
     """Operating point of every node and group at one corner."""
     vdd = bench.vdd
@@ -163,41 +218,37 @@ def solve(devices, design, bench):
     rfed_replica = design.group("rfed_replica")
     replica = solve_core(devices, design, "rep", vdd, bench.vcn, vbp, source_gate, lambda gate: gate,
                          extra=bench.iref_fb)
-    volts["rc"] = replica["input"]
+    volts.update({"rc": replica["input"], "n1r": replica["source"], "vxr": replica["header_drain"]})
     feedback_gate = devices.diode(rfed_replica, bench.iref_fb / rfed_replica.count, vsb=volts["rc"],
                                   what="R_FED replica")
     volts["ifb"] = volts["rc"] + feedback_gate
 
     # CSA core, with the leakage's drop across R_FED at its output
-    rfed = design.group("rfed")
+    top, feedback, bottom, substrate = STRING_TERMINALS
+    rfed = design.group(STRING_ROLE)
     drop = 0.0
     for _ in range(PASSES):
         csa = solve_core(devices, design, "csa", vdd, bench.vcn, vbp, source_gate, lambda gate: gate - drop)
         if bench.leakage <= 0:
             break
-        gate = csa["input"]
-
-        def string_drop(total):
-            low = gate - total
-            step = bisect(lambda volts_ds: devices.current(rfed, volts["ifb"] - low, volts_ds, low) - bench.leakage,
-                          0.0, 0.5, "R_FED drop")
-            return rfed.count * step - total
-
         settled = drop
-        drop = bisect(string_drop, 0.0, 0.4, "leakage drop across R_FED")
+        string = solve_string(devices, rfed, csa["input"], volts[feedback], bench.leakage)
+        drop = string[0] - string[-1]
         if abs(drop - settled) < SETTLED:
             break
     else:
         raise DesignError(f"the leakage's drop across R_FED did not settle in {PASSES} passes")
     csa = solve_core(devices, design, "csa", vdd, bench.vcn, vbp, source_gate, lambda gate: gate - drop)
     volts.update({"IN": csa["input"], "n1c": csa["source"], "csa_out": csa["output"], "vxc": csa["header_drain"]})
+    string = solve_string(devices, rfed, volts[top], volts[feedback], bench.leakage)
+    inner = [f"{STRING_ROLE}.{index}" for index in range(1, rfed.count)]
+    volts.update(zip(inner, string[1:-1]))
 
     # Shaper core, its input and output at one level through R_SH
     shaper = solve_core(devices, design, "sh", vdd, bench.vcn, vbp, vdd - volts["hgs"], lambda gate: gate)
     volts.update({"x": shaper["input"], "n1s": shaper["source"], "OUT": shaper["output"], "vxs": shaper["header_drain"]})
 
     # Branch currents drawn from VDDA
-    rep_header = design.group("rep_header")
     result.currents = {
         "csa core": csa["current"],
         "shaper core": shaper["current"],
@@ -209,8 +260,6 @@ def solve(devices, design, bench):
         "IREF_FB": bench.iref_fb,
     }
     result.drop = drop
-    result.replica = replica
-    result.rep_header = rep_header
 
     # Small-signal points of every group
     points = result.points
@@ -224,11 +273,10 @@ def solve(devices, design, bench):
             vgs, vds, vsb = level[gate] - level[source], level[drain] - level[source], level[source] - level[body]
         points[role] = devices.point(group, vgs, max(vds, 0.0), max(vsb, 0.0))
 
-    # R_FED as a conductance at V_DS = 0, with its thermal noise
-    string = devices.point(rfed, volts["ifb"] - volts["IN"], 0.0, volts["IN"], count=1, noise=False)
-    result.rfed = rfed.count / string["GDS"]
-    result.rfed_gate = string["CGG"] * rfed.count
-    result.noise_rfed = 4 * BOLTZMANN * bench.kelvin / result.rfed
+    # Each unit of the string at its own gate, drain and source levels
+    nodes = [top] + inner + [bottom]
+    for drain, source in zip(nodes[:-1], nodes[1:]):
+        vgs, vds, vsb = (level[feedback] - level[source], level[drain] - level[source],
+                         level[source] - level[substrate])
+        result.string.append((drain, source, devices.linear_point(rfed, vgs, vds, vsb, bench.leakage)))
     return result
-
-

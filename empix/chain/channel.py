@@ -3,7 +3,7 @@
 import numpy as np
 
 from empix.chain.bias import Devices, solve
-from empix.chain.design import BOLTZMANN, ELECTRON, TRANSISTORS, Passive
+from empix.chain.design import BOLTZMANN, ELECTRON, STRING_TERMINALS, TRANSISTORS, Passive
 from empix.chain.network import Network, Response, integrate, noise_density, transfer
 
 # Time and frequency grids, by count
@@ -36,7 +36,7 @@ def build(design, operating, bench, strip=False):
     With strip set, the reference lines carry their capacitance and VCN its source resistance,
     as in the supply bench.
     """
-    grounds = ("0",) if strip else ("0", "vcn")
+    grounds = ("0", "ifb") if strip else ("0", "vcn", "ifb")
     network = Network(grounds=grounds, driven=("vdd",))
 
     # Transistors, each with its white and flicker noise
@@ -49,10 +49,7 @@ def build(design, operating, bench, strip=False):
     network.noise_source("IN", "0", 2 * ELECTRON * bench.leakage, 0.0, 1.0, "leakage", "parallel")
     cf = design.passive("cf")
     network.capacitor("IN", "csa_out", cf.count * cf.value)
-    network.conductance("IN", "csa_out", 1 / operating.rfed)
-    network.noise_source("IN", "csa_out", operating.noise_rfed, 0.0, 1.0, "R_FED", "parallel")
-    for node in ("IN", "csa_out"):
-        network.capacitor(node, "0", operating.rfed_gate / 2)
+    _string(network, operating, bench)
 
     # Shaper input, feedback and integrating pole
     for role, a, b in (("cdiff", "csa_out", "x"), ("csh", "x", "OUT"), ("ci", "OUT", "0")):
@@ -71,6 +68,41 @@ def build(design, operating, bench, strip=False):
     if strip:
         network.conductance("vcn", "0", 1 / bench.bias_resistance)
     return network
+
+
+def _string(network, operating, bench):
+    """R_FED unit by unit, each with the white noise of its conductance at V_DS = 0.
+
+    The noise tables start at V_DS = 0.1 V, so each unit takes 4kT g_ds0. At the units' few mV
+    ngspice gives 6 % (top unit) to 23 % (bottom unit) less at tt.
+    """
+    _, gate, _, body = STRING_TERMINALS
+    thermal = 4 * BOLTZMANN * bench.kelvin
+    for index, (drain, source, point) in enumerate(operating.string):
+        network.mosfet(drain, gate, source, body, point, f"R_FED {index}", noise=False)
+        network.noise_source(drain, source, thermal * point["GDS0"], 0.0, 1.0, f"R_FED {index}", "parallel")
+
+
+def feedback(operating, bench):
+    """R_FED at DC from either end with the other end held, and the noise current it drives into a held IN.
+
+    The string is not reciprocal: each unit's g_m and g_mb act on its source, so the resistance
+    seen from csa_out, which sets tau_F and the CSA's gain at DC, is several times lower than
+    the one seen from IN.
+    """
+    top, gate, bottom, _ = STRING_TERMINALS
+    resistance = {}
+    for driven, held in ((bottom, top), (top, bottom)):
+        network = Network(grounds=("0", gate, held))
+        _string(network, operating, bench)
+        resistance[driven] = float(transfer(network, driven, driven, [LOOP_FREQUENCY])[0].real)
+
+    # Hold IN through 1 S, far below every unit's resistance, and read the noise across it
+    network = Network(grounds=("0", gate, bottom))
+    _string(network, operating, bench)
+    network.conductance(top, "0", 1.0)
+    noise = sum(float(density[0]) for density in noise_density(network, top, [LOOP_FREQUENCY]).values())
+    return resistance[bottom], resistance[top], noise
 
 
 def _strips(network, strips, start, end, label, group):
@@ -168,9 +200,9 @@ def figures(design, tables, bench):
         terms[group] += integrate(frequencies, density)
     enc_terms = {name: np.sqrt(value) / per_electron for name, value in terms.items()}
     enc = np.sqrt(sum(terms.values())) / per_electron
-    thermal = 4 * BOLTZMANN * bench.kelvin / operating.rfed
-    parallel_formula = np.sqrt(0.92 * peaking * (2 * ELECTRON * bench.leakage + thermal)) / ELECTRON
-    parallel_shape = np.sqrt(weight * peaking * (2 * ELECTRON * bench.leakage + thermal)) / ELECTRON
+    rfed, rfed_from_input, rfed_noise = feedback(operating, bench)
+    parallel_formula = np.sqrt(0.92 * peaking * (2 * ELECTRON * bench.leakage + rfed_noise)) / ELECTRON
+    parallel_shape = np.sqrt(weight * peaking * (2 * ELECTRON * bench.leakage + rfed_noise)) / ELECTRON
 
     # Core gain, bandwidth and charge collection
     sweep = np.logspace(0, 10, LOOP_POINTS)
@@ -210,8 +242,10 @@ def figures(design, tables, bench):
         "enc_parallel_formula_e": parallel_formula,
         "enc_parallel_shape_e": parallel_shape,
         "shape_weight": weight,
-        "rfed_mohm": operating.rfed * 1e-6,
-        "tau_f_us": operating.rfed * c_f * 1e6,
+        "rfed_mohm": rfed * 1e-6,
+        "rfed_from_input_mohm": rfed_from_input * 1e-6,
+        "rfed_drop_mv": operating.drop * 1e3,
+        "tau_f_us": rfed * c_f * 1e6,
         "area_um2": area(design)["estimate"],
         "currents_ua": {name: value * 1e6 for name, value in operating.currents.items()},
         "voltages": dict(operating.voltages),

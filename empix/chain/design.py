@@ -25,7 +25,11 @@ TRANSISTORS = {
 
 # Groups solved for their bias but left out of the small-signal network, because the replica
 # only sets the gate of R_FED, which the network holds at AC ground
-BIAS_ONLY = ("rep_n1", "rep_n2", "rep_p4", "rep_header", "rfed", "rfed_replica")
+BIAS_ONLY = ("rep_n1", "rep_n2", "rep_p4", "rep_header", "rfed_replica")
+
+# R_FED: equal units in series from IN down to csa_out, with their gates on ifb and bodies on VSS
+STRING_ROLE = "rfed"
+STRING_TERMINALS = ("IN", "ifb", "csa_out", "0")
 
 CAPACITORS = ("cf", "cdiff", "csh", "ci", "csa_filter_c", "sh_filter_c")
 RESISTORS = ("rsh", "csa_filter_r", "sh_filter_r")
@@ -109,3 +113,5 @@ class Operating:
     voltages: dict = field(default_factory=dict)
     currents: dict = field(default_factory=dict)
     points: dict = field(default_factory=dict)
+    string: list = field(default_factory=list)
+    drop: float = 0.0
