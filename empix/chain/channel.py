@@ -3,7 +3,7 @@
 import numpy as np
 
 from empix.chain.bias import Devices, solve
-from empix.chain.design import BOLTZMANN, ELECTRON, STRING_TERMINALS, TRANSISTORS, Passive
+from empix.chain.design import BOLTZMANN, ELECTRON, REPLICA, STRING_TERMINALS, TRANSISTORS, Passive
 from empix.chain.network import Network, Response, integrate, noise_density, transfer
 
 # Time and frequency grids, by count
@@ -34,14 +34,16 @@ def build(design, operating, bench, strip=False):
     """The small-signal network of the channel with the bench's loads.
 
     With strip set, the reference lines carry their capacitance and VCN its source resistance,
-    as in the supply bench.
+    as in the supply bench. IREF_FB is an ideal source from VDDA and takes no stamp, so the
+    replica diode and the string's gates alone hold ifb.
     """
-    grounds = ("0", "ifb") if strip else ("0", "vcn", "ifb")
+    grounds = ("0",) if strip else ("0", "vcn")
     network = Network(grounds=grounds, driven=("vdd",))
 
     # Transistors, each with its white and flicker noise
     for role, (drain, gate, source, body) in TRANSISTORS.items():
-        network.mosfet(drain, gate, source, body, operating.points[role], role)
+        white = "parallel" if role in REPLICA else "series"
+        network.mosfet(drain, gate, source, body, operating.points[role], role, white=white)
 
     # Detector, load and charge-sensitive feedback
     network.capacitor("IN", "0", bench.c_det)
@@ -66,6 +68,7 @@ def build(design, operating, bench, strip=False):
         if strip:
             network.capacitor(line, "0", bench.line_capacitance)
     if strip:
+        network.capacitor("ifb", "0", bench.line_capacitance)
         network.conductance("vcn", "0", 1 / bench.bias_resistance)
     return network
 

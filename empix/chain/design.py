@@ -21,11 +21,15 @@ TRANSISTORS = {
     "bias_diode": ("nbias", "nbias", "0", "0"),
     "bias_n": ("vbp", "nbias", "0", "0"),
     "vbp_diode": ("vbp", "vbp", "vdd", "vdd"),
+    "rep_n1": ("n1r", "rc", "0", "0"),
+    "rep_n2": ("rc", "vcn", "n1r", "0"),
+    "rep_p4": ("rc", "vbp", "vxr", "vxr"),
+    "rep_header": ("vxr", "hgc", "vdd", "vdd"),
+    "rfed_replica": ("ifb", "ifb", "rc", "0"),
 }
 
-# Groups solved for their bias but left out of the small-signal network, because the replica
-# only sets the gate of R_FED, which the network holds at AC ground
-BIAS_ONLY = ("rep_n1", "rep_n2", "rep_p4", "rep_header", "rfed_replica")
+# Groups whose white noise reaches IN as a current, through the gates of R_FED
+REPLICA = ("rep_n1", "rep_n2", "rep_p4", "rep_header", "rfed_replica")
 
 # R_FED: equal units in series from IN down to csa_out, with their gates on ifb and bodies on VSS
 STRING_ROLE = "rfed"

@@ -59,7 +59,7 @@ class Network:
             self._stamp("C", row, plus, sign * value)
             self._stamp("C", row, minus, -sign * value)
 
-    def mosfet(self, drain, gate, source, body, point, label, noise=True):
+    def mosfet(self, drain, gate, source, body, point, label, noise=True, white="series"):
         """A transistor group from its operating point: gm, gds, gmb, capacitances and noise.
 
         The capacitances are the model's full matrix, each terminal's charge against the voltage
@@ -77,7 +77,7 @@ class Network:
             for other, value in zip((gate, drain, source), row):
                 self.transcapacitance(terminal, body, other, body, value)
         if noise:
-            self.noise_source(drain, source, point["STH"], 0.0, 1.0, label, "series")
+            self.noise_source(drain, source, point["STH"], 0.0, 1.0, label, white)
             self.noise_source(drain, source, 0.0, point["SFL"], point["EF"], label, "flicker")
 
     def noise_source(self, a, b, white, flicker, slope, label, group=None):
