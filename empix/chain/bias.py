@@ -120,7 +120,7 @@ class Devices:
         """Small-signal point of one unit near V_DS = 0 that carries a known current.
 
         g_m and g_mb are read as ratios to I_D, because both vanish at V_DS = 0 and read up to
-        17 % low between the first V_DS steps, while their ratios to I_D barely move (g_m/I_D
+        20 % low between the first V_DS steps, while their ratios to I_D barely move (g_m/I_D
         of the R_FED unit at tt is 30.0 /V at 10, 20 and 30 mV). The ratios are read no lower
         than the first step, because the table holds 0 / 0 at V_DS = 0.
         """

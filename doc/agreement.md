@@ -19,17 +19,30 @@ The operating point is solved in the order the bias flows:
 4. The CSA core through its header and the node VX, with the leakage's drop across the R_FED string.
 5. The shaper core, with its input and output at one level through R_SH.
 
-Each core current is found where the header's current equals what the NMOS stack and the biased input PMOS pass. R_FED is the string's small-signal resistance at V_DS = 0, taken from the tables at the replica's gate voltage and the input's level.
+Each core current is found where the header's current equals what the NMOS stack and the biased input PMOS pass. The R_FED string is walked down from IN one unit at a time, each unit at its own V_GS, V_DS and V_SB and at the leakage current, and the CSA core and the string are solved in turn until csa_out settles. Every unit is taken to carry the whole leakage. In ngspice each unit loses about 1 pA to its junctions, and the last one passes 7 % less than the first.
 
-Every transistor group then enters a nodal network with its g_m, g_ds, g_mb, its capacitance matrix and its white and flicker noise. The network also holds C_DET, the 50 fF load, C_F, R_FED, C_DIFF, C_SH, C_I, each poly strip of R_SH and of the header filters with half its substrate capacitance at either end, and the filter capacitors to VDDA. The figures come from that one network:
+The units sit at 3 mV to 13 mV at tt, inside the first two 10 mV steps of the tables' V_DS grid, where a plain lookup fails. The table holds only the junction leakage (under 1 pA) as I_D at V_DS = 0, and I_D is read on a log scale, so it reads 41 % to 97 % low in the first step and 5 % low in the second. g_m and g_mb vanish at V_DS = 0 and read 9 % to 15 % low at the units. Each unit is therefore read as follows, and `tests/test_chain.py` holds every unit within 2 % of its own direct .op:
+
+| Quantity | How it is read | Against a direct .op at tt |
+| --- | --- | --- |
+| I_D | Integral of g_ds from V_DS = 0, taken as an exponential over each step | within 1.0 % |
+| g_ds | Table, on a log scale | within 0.7 % |
+| g_m, g_mb | I_D times g_m/I_D and g_mb/I_D, read no lower than the first step | within 1.1 % |
+| Capacitances | Table | within 1.2 % |
+| White noise | 4kT g_ds0, with g_ds0 at V_DS = 0 and the unit's own gate and source levels | 6 % to 23 % above ngspice |
+
+The white noise cannot come from the noise tables, because they start at V_DS = 0.1 V. The error is greatest for the bottom unit, whose noise barely reaches IN in the shaping band.
+
+Every transistor group then enters a nodal network with its g_m, g_ds, g_mb, its capacitance matrix and its white and flicker noise. The replica core and the R_FED replica are part of it, and each unit of R_FED is a transistor on its own node with its gate on ifb. IREF_FB is an ideal source from VDDA and has no stamp, so only the replica diode and the string's gates hold ifb. The network also holds C_DET, the 50 fF load, C_F, C_DIFF, C_SH, C_I, each poly strip of R_SH and of the header filters with half its substrate capacitance at either end, and the filter capacitors to VDDA. The figures come from that one network:
 
 | Figure | How it is found |
 | --- | --- |
 | Peak and peaking time | Response to 1/3 fC landing on IN, stepped by the matrix exponential |
-| ENC | Output noise over 100 Hz to 1 GHz (the noise bench's band) by the adjoint method, over the output per electron, in three terms: parallel (leakage shot noise, R_FED and R_SH), series white and 1/f |
+| ENC | Output noise over 100 Hz to 1 GHz (the noise bench's band) by the adjoint method, over the output per electron, in three terms: parallel (leakage shot noise, R_FED, its replica and R_SH), series white and 1/f |
 | Power | VDDA times the sum of the branch currents of the solved bias |
-| Supply step | Response at OUT to a 10 mV step on VDDA, with 1 pF on each reference line and VCN fed through 20 kOhm, over the output per electron |
+| Supply step | Response at OUT to a 10 mV step on VDDA, with 1 pF on each reference line (IREF_FB included) and VCN fed through 20 kOhm, over the output per electron |
 | Input DC level | The solved voltage of IN at 100 pA |
+| R_FED and tau_F | The string's resistance at DC from csa_out with IN held, and R_FED C_F |
 | K_v | \|v(csa_out)/v(IN)\| at 10 Hz for a current into IN, with the feedback in place |
 | GBW | K_v times the -3 dB frequency of that gain |
 | Unity-gain frequency | Where that gain falls through 1 |
@@ -38,13 +51,15 @@ Every transistor group then enters a nodal network with its g_m, g_ds, g_mb, its
 
 The capacitance matrix is stamped whole, as the charge of gate, drain and source against the voltage of each over the body (`doc/tables.md`). It is not symmetric, and plain capacitors between terminals would lose its charge split. With plain capacitors the node between the CSA's input device and its cascode (n1c) fell to 0.40 of v(IN) at 10 GHz, where ngspice holds it near 1.14, and the unity-gain frequency came out 19 % to 25 % low. With the whole matrix n1c follows ngspice within 0.5 % from 10 MHz to 10 GHz at tt.
 
-The core's gain still reads about 7 % low above 300 MHz (0.657 against 0.709 at 1 GHz at tt), so the unity-gain frequency is 9 % to 12 % low. The chain places R_FED's gate capacitance (10 fF at tt) half on IN and half on csa_out. In the string, only the end units' share reaches those nodes at these frequencies, because the inner units sit behind about 170 MOhm each.
+The string is not reciprocal, because each unit's g_m and g_mb act on its source. Seen from csa_out with IN held, R_FED is 233 MOhm at tt. This is the resistance that sets the CSA's transimpedance at DC and tau_F (3.5 us), and a .ac of the channel deck gives a transimpedance of 240 MOhm. Seen from IN with csa_out held, it is 1250 MOhm. `empix predict` prints both, with the leakage's drop (49.0 mV at tt, where ngspice puts csa_out 48.0 mV below IN in the channel deck). Note that the sum of the units' 1/g_ds (551 MOhm in ngspice) is neither of the two.
 
-Beside the parallel term, `empix predict` prints the formula 0.92 t_p (2 q I_det + 4kT/R_FED) and the weight of the real shape that takes the place of 0.92. That weight is 0.924 for two equal poles and 0.96 for the built shaper at tt, whose poles are unequal.
+Because the string is spread over its units and ifb is free, the core's gain follows ngspice at high frequency (0.709 at 1 GHz at tt). Each unit has 30 MOhm to 150 MOhm between its ends, so at these frequencies only the end units' share of the string's 11 fF of gate capacitance reaches IN and csa_out. The replica header's gate (60 fF at tt) loads hgc. With the replica left out of the network, the supply step read 119 e- at tt rather than 106 e-.
+
+Beside the parallel term, `empix predict` prints the formula 0.92 t_p (2 q I_det + i_n^2), with i_n^2 the string's noise current into a held IN at DC, and the weight of the real shape that takes the place of 0.92. That weight is 0.924 for two equal poles and 1.01 for the built shaper at tt, whose poles are unequal and whose CSA output decays with tau_F. With the real weight the formula gives 16.5 e- at tt against the network's 19.6 e-, because the string's noise current into IN is not white. It rises from 4.4e-29 A^2/Hz at DC to 8.6e-29 A^2/Hz at 1 MHz, where the gate capacitance holds the inner nodes and the top unit's noise reaches IN undivided. The replica's white noise reaches IN through the string's gates and is counted in the parallel term, of which the R_FED replica alone adds 4.5 e- in quadrature at tt.
 
 The area's routing factor, 1.18, comes from the SKY130 layout (2030 um2 against 1721 um2 of device and strip footprints), so the SKY130 estimate agrees by construction. The estimate's stated tolerance is 25 %, and the SG13G2 layout will be its first independent test.
 
-The pulse uses R_FED as a linear resistor. A 22 mV CSA step is not small against U_T, so the string's large-signal discharge of C_F is faster than the linear one. The discharge takes microseconds (tau_F is 15 us to 27 us) while the peak comes after about 100 ns, and the predicted peak agrees with ngspice's large-signal pulse within 0.5 % at every corner (table below). The tail and the undershoot are not predicted.
+The pulse is linear. The charge bench at tt with a tenth of the charge peaks at 90.31 ns with 9.941 mV in ngspice, where the chain gives 90.25 ns and 9.945 mV. At the full 1/3 fC the CSA output steps by 21 mV and OUT by 99 mV, which are not small against U_T, and ngspice peaks 1.5 ns later and 0.5 % lower. The tail and the undershoot are not predicted.
 
 ## Hand figures
 
@@ -55,10 +70,20 @@ The pulse uses R_FED as a linear resistor. A 22 mV CSA step is not small against
 | Ideal CR-RC, two equal poles of 100 ns | peak 1/e of the ideal step at 100 ns | 1/e at tau |
 | Ideal CR-RC, 100 ns and 25 ns, in both orders | peak at 46.21 ns | ln(4) tau_1 tau_2 / (tau_1 - tau_2) |
 | Shot noise of 100 pA on the ideal CR-RC | 10.738 e- | sqrt(e^2/8 t_p 2qI) = 10.738 e- |
-| CSA output for 1/3 fC at tt | -21.47 mV | -Q/C_F = -22.04 mV with the 15.12 fF unit |
+| Leakage term of the channel's ENC at tt | 10.67 e- | sqrt(w t_p 2qI) = 10.67 e- with the real weight w |
+| CSA output for 1/3 fC at tt | -21.38 mV | -Q/C_F = -22.04 mV with the 15.12 fF unit |
 | Power at tt | 17.09 uW | 17.40 uW from the mirror ratios |
+| R_FED from csa_out at tt | 233 MOhm | U_T (1 - exp(-V_drop/U_T)) / I = 220 MOhm |
 
-The CSA output falls 2.6 % short of Q/C_F, because it settles over about 200 ns while R_FED discharges C_F with tau_F near 21 us, and C_IN collects 99.4 % of the charge. The branch currents differ from their mirror ratios because each mirror's output sits at another V_DS than its diode.
+The CSA output falls 3.0 % short of Q/C_F, because it settles over about 200 ns while R_FED discharges C_F with tau_F near 3.5 us, and C_IN collects 99.4 % of the charge. The branch currents differ from their mirror ratios because each mirror's output sits at another V_DS than its diode. The hand figure of R_FED treats the string as one long device in weak inversion, whose source passes I_F = I / (1 - exp(-V_DS/U_T)) with g_ms = I_F / U_T, and the chain must agree with it within 10 %. The leakage is the one white source at IN, so only its term is held to the formula.
+
+The same test runs the string alone in ngspice, with its top held at the chain's IN as the CSA holds it, its gates on the chain's ifb and 100 pA drawn from its bottom. With the bottom held instead, the drop would move by 4.4 mV for every mV of csa_out. Each figure must be within 10 %:
+
+| Figure at tt | Chain | ngspice, string alone |
+| --- | --- | --- |
+| Drop at 100 pA | 49.0 mV | 49.8 mV |
+| R_FED from csa_out, IN held | 233 MOhm | 225 MOhm |
+| R_FED from IN, csa_out held | 1250 MOhm | 1240 MOhm |
 
 ## Tolerances
 
