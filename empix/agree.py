@@ -47,20 +47,17 @@ class Tolerance:
 
 # Tolerances of the tool
 # A relative tolerance is taken on the simulated figure. The DC level of the input is judged
-# in millivolts, because a relative figure on a level near half the supply says little. The
-# unity-gain frequency and the supply step keep the widest tolerance, because the first lies
-# where the gain has flattened, so a small error in gain moves it far, and the second rests on
-# the fast coupling paths of a 1 ns edge.
+# in millivolts, because a relative figure on a level near half the supply says little.
 TOLERANCES = {
     "peak_mv": Tolerance(5, "%"),
     "peaking_ns": Tolerance(5, "%"),
     "power_uw": Tolerance(3, "%"),
     "enc_e": Tolerance(10, "%"),
-    "excursion_e": Tolerance(20, "%"),
+    "excursion_e": Tolerance(10, "%"),
     "input_dc_mv": Tolerance(10, "mV"),
     "kv": Tolerance(10, "%"),
     "gbw_mhz": Tolerance(10, "%"),
-    "unity_mhz": Tolerance(20, "%"),
+    "unity_mhz": Tolerance(10, "%"),
 }
 LOOSEST = {"%": 20, "mV": 30}
 

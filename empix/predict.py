@@ -173,6 +173,7 @@ def report(results):
     corners = list(results["corners"])
     labels = [("peak_mv", "peak (mV)", "{:.1f}"), ("peaking_ns", "peaking time (ns)", "{:.1f}"),
               ("power_uw", "power (uW)", "{:.2f}"), ("enc_e", "ENC (e-)", "{:.1f}"),
+              ("enc_strip_thermal_e", "  with the strips' 4kT/R noise (e-)", "{:.1f}"),
               ("enc_parallel_e", "  parallel term (e-)", "{:.1f}"), ("enc_series_e", "  series white term (e-)", "{:.1f}"),
               ("enc_flicker_e", "  1/f term (e-)", "{:.1f}"),
               ("enc_parallel_formula_e", "  0.92 t_p (2qI + R_FED's i_n^2 at DC) (e-)", "{:.1f}"),
@@ -191,6 +192,6 @@ def report(results):
     lines.append("")
     lines.append("published chain on the same core, bias, R_FED and C_I (C_F 15 fF, C_DIFF 165 fF, C_SH 15 fF, "
                  "R_SH 10 MOhm):")
-    for key, label, form in labels[:2] + [labels[3], labels[12]]:
+    for key, label, form in (entry for entry in labels if entry[0] in results["published"][corners[0]]):
         lines.append(f"{label:<44}" + "".join(f"{form.format(results['published'][name][key]):>12}" for name in corners))
     return lines

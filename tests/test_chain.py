@@ -10,10 +10,11 @@ from empix.chain.bias import Devices, bisect, solve
 from empix.chain.channel import build, falling_crossing, feedback, pulse, shape_factor
 from empix.chain.design import BOLTZMANN, ELECTRON, STRING_ROLE, DesignError
 from empix.chain.network import Network, NetworkError, Response, integrate, noise_density, transfer
+from empix.judge import verdict
 from empix.kit import load_corners, load_kit
 from empix.predict import configuration, inputs, table_devices
 from empix.tables.build import ROOT, run_ngspice
-from study_pool import say
+from study_pool import pending, say
 
 # Ideal CR-RC: a charge on IN decays through its own RC, and a transconductance feeds an RC on OUT
 CHARGE = 333.33e-18
@@ -132,6 +133,24 @@ def test_channel_leakage_term_by_its_weight(channel, capsys):
                 f"gives {hand:.2f} e-; whole parallel term {np.sqrt(parallel) / (peak / bench.charge) / ELECTRON:.2f} e-, "
                 f"{dc:.2f} e- with R_FED's noise at DC")
     assert enc == pytest.approx(hand, rel=SHAPE_SHARE)
+
+
+def test_channel_parallel_term_by_the_dc_formula(channel, capsys):
+    design, bench, operating, network = channel
+    response = Response(network)
+    peak, at, _, _ = pulse(response, bench.charge, bench.window)
+    weight = shape_factor(response, at, peak / bench.charge)
+    low, high = bench.noise_band
+    frequencies = np.logspace(np.log10(low), np.log10(high), 351)
+    densities = noise_density(network, "OUT", frequencies)
+    parallel = sum(integrate(frequencies, density) for (label, group), density in densities.items()
+                   if group == "parallel")
+    enc = np.sqrt(parallel) / (peak / bench.charge) / ELECTRON
+    hand = np.sqrt(weight * at * (2 * ELECTRON * bench.leakage + feedback(operating, bench)[2])) / ELECTRON
+    met = abs(enc / hand - 1) <= SHAPE_SHARE
+    summary = f"{enc:.2f} e- against {hand:.2f} e- by the weight times t_p (2qI + R_FED's noise at DC)"
+    say(capsys, f"channel at tt: whole parallel term {summary}: "
+                f"{verdict(pending(), 'chain_parallel_formula', 'chain', met, summary)}")
 
 
 # CSA step and power

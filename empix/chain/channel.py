@@ -1,5 +1,7 @@
 """Channel figures"""
 
+from dataclasses import replace
+
 import numpy as np
 
 from empix.chain.bias import Devices, solve
@@ -182,6 +184,16 @@ def area(design):
     return parts
 
 
+def with_strip_thermal_noise(design, kelvin):
+    """The design with each poly strip given its 4kT/R.
+
+    ngspice runs the kit's res_xhigh_po as a behavioural resistor whose body is noiseless, so the
+    measured strips carry about a thousandth of it, as the benches do.
+    """
+    return design.with_passives(**{role: replace(part, noise=4 * BOLTZMANN * kelvin / part.value)
+                                   for role, part in design.passives.items() if part.kind == "resistor"})
+
+
 def figures(design, tables, bench):
     """Every predicted figure of the channel at one corner, with the parts behind them."""
     devices = Devices(tables)
@@ -204,6 +216,9 @@ def figures(design, tables, bench):
     enc_terms = {name: np.sqrt(value) / per_electron for name, value in terms.items()}
     enc = np.sqrt(sum(terms.values())) / per_electron
     rfed, rfed_from_input, rfed_noise = feedback(operating, bench)
+    thermal = build(with_strip_thermal_noise(design, bench.kelvin), operating, bench)
+    enc_thermal = np.sqrt(sum(integrate(frequencies, density)
+                              for density in noise_density(thermal, "OUT", frequencies).values())) / per_electron
     parallel_formula = np.sqrt(0.92 * peaking * (2 * ELECTRON * bench.leakage + rfed_noise)) / ELECTRON
     parallel_shape = np.sqrt(weight * peaking * (2 * ELECTRON * bench.leakage + rfed_noise)) / ELECTRON
 
@@ -239,6 +254,7 @@ def figures(design, tables, bench):
         "unity_mhz": unity * 1e-6,
         "cin_ff": c_in * 1e15,
         "collection": c_in / (c_in + bench.c_det),
+        "enc_strip_thermal_e": enc_thermal,
         "enc_parallel_e": enc_terms["parallel"],
         "enc_series_e": enc_terms["series"],
         "enc_flicker_e": enc_terms["flicker"],
