@@ -75,7 +75,7 @@ The pulse is linear. The charge bench at tt with a tenth of the charge peaks at 
 | Power at tt | 17.09 uW | 17.40 uW from the mirror ratios |
 | R_FED from csa_out at tt | 233 MOhm | U_T (1 - exp(-V_drop/U_T)) / I = 220 MOhm |
 
-The CSA output falls 3.0 % short of Q/C_F, because it settles over about 200 ns while R_FED discharges C_F with tau_F near 3.5 us, and C_IN collects 99.4 % of the charge. The branch currents differ from their mirror ratios because each mirror's output sits at another V_DS than its diode. The hand figure of R_FED treats the string as one long device in weak inversion, whose source passes I_F = I / (1 - exp(-V_DS/U_T)) with g_ms = I_F / U_T, and the chain must agree with it within 10 %. The leakage is the one white source at IN, so only its term is held to the formula.
+The CSA output falls 3.0 % short of Q/C_F, because it settles over about 200 ns while R_FED discharges C_F with tau_F near 3.5 us, and C_IN collects 99.4 % of the charge. The branch currents differ from their mirror ratios because each mirror's output sits at another V_DS than its diode. The hand figure of R_FED treats the string as one long device in weak inversion, whose source passes I_F = I / (1 - exp(-V_DS/U_T)) with g_ms = I_F / U_T, and the chain must agree with it within 10 %. The leakage is the one white source at IN, so only its term is held to the formula. The whole parallel term is held to the same formula with R_FED's noise current at DC as well, and misses it by 19 % (19.6 e- against 16.5 e- at tt) for the reason given above. That case is listed on `signoff/pending` as `empix:study:chain_parallel_formula`.
 
 The same test runs the string alone in ngspice, with its top held at the chain's IN as the CSA holds it, its gates on the chain's ifb and 100 pA drawn from its bottom. With the bottom held instead, the drop would move by 4.4 mV for every mV of csa_out. Each figure must be within 10 %:
 
@@ -87,24 +87,27 @@ The same test runs the string alone in ngspice, with its top held at the chain's
 
 ## Tolerances
 
-The tolerances are the tool's own and `empix agree` prints them with every table. A relative tolerance is taken on the simulated figure.
+The tolerances are the tool's own and `empix agree` prints them with every table. A relative tolerance is taken on the simulated figure, and the input's DC level is judged in millivolts.
 
 | Figure | Tolerance |
 | --- | --- |
 | Peak, peaking time | 5 % |
 | Power | 3 % |
-| ENC | 10 % |
-| Supply step | 20 % |
+| ENC, supply step, K_v, GBW, unity-gain frequency | 10 % |
 | Input DC level | 10 mV |
-| K_v, GBW | 10 % |
-| Unity-gain frequency | 20 % |
 
-The unity-gain frequency keeps 20 % because the gain has flattened where it crosses 1. Above about 10 MHz the shaper's input stops being a virtual ground, so the CSA's load falls from C_DIFF to C_DIFF in series with the shaper's input, and the gain crosses 1 near 566 MHz at tt rather than near the 78 MHz of K_v f_-3dB. On that flat slope a gain error of 10 % moves the crossing by 20 % or more.
+GBW is K_v f_-3dB rather than the unity-gain frequency, because the two lie far apart in this channel. From a few MHz up the shaper's input stops being a virtual ground, so the CSA's load falls from C_DIFF to C_DIFF in series with the shaper's input. The gain flattens and crosses 1 near 566 MHz at tt, far above the 78 MHz of K_v f_-3dB. On that flat slope a small error in gain moves the crossing far, so the crossing is compared as a row of its own.
 
-A figure that misses its tolerance fails `empix agree`, unless it is listed on `signoff/pending` as `empix:agree:FIGURE` with both figures. A listed row whose figure agrees at every corner fails it as well, so the list cannot go stale.
+A figure that misses its tolerance fails `empix agree`, unless it is listed on `signoff/pending` as `empix:agree:FIGURE` with both figures. A listed row whose figure agrees at every corner fails it as well, so the list cannot go stale. When a bench misses a row of the specification, `signoff sim` exits with 1, and `empix agree` still reads that bench's figures as long as nothing else went wrong, because the row is for the sign-off to judge.
+
+## Noise of the poly strips
+
+ngspice runs the kit's res_xhigh_po as a behavioural resistor whose body is noiseless, so a measured strip carries about a thousandth of its 4kT/R, and the benches do the same. The prediction keeps the measured noise, so that it can agree with the benches, and prints beside it the ENC with each strip given its 4kT/R. At tt that is 51.1 e- against 48.5 e-, from R_SH and the header filters together.
 
 ## Planted fault
 
-`tests/faults/tables_swap.patch` swaps the nmos and pmos tables inside the table lookup. `signoff run` plants it in a copy and runs `python3 -m empix agree sky130 --jobs 1` there, which must print `AGREE FAIL: the prediction failed`. With the swapped tables the channel's operating point leaves the tables' grid, so the prediction is refused before any bench runs, and the tolerances are never reached.
+`tests/faults/tables_swap.patch` swaps the nmos and pmos tables inside the table lookup. `signoff run` plants it in a copy and runs `python3 -m empix agree sky130 --jobs 1` there, which must print the prediction's refusal: a table read for a model must have the model's polarity, and a swapped table has the other. The refusal comes before any bench runs.
+
+The rows would catch the swap as well. `tests/test_predict.py` hands each model its partner's table under the model's own polarity and predicts tt. The input DC level comes out at 444 mV against 508 mV simulated, K_v at 27 against 1122 and GBW at 22 MHz against 78 MHz, each far beyond its tolerance.
 
 ## Agreement on SKY130
