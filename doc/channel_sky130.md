@@ -50,6 +50,15 @@ R_SH is a poly string instead of five linear-region MOS devices on one replica g
 
 C_DIFF/C_SH is 20 over 3 units instead of 11, because real poles give a shape factor near 0.8 rather than 1/e. One unit of C_SH would need three times the poly. The twentieth unit lifts the gain by about 5 %, so that the peak stays inside its row at both crossed passive corners with the poly's temperature coefficient counted. The margin is not even: the poly study below gives 71.4 mV and 121.7 mV there on the extracted netlist, 2 % above the low limit and 6 % below the high one.
 
+The chain of "The design of readout front-end electronics for pixel detectors based on inverters" (section 1) has C_F = 15 fF, C_DIFF = 165 fF, C_SH = 15 fF and R_SH = 10 MOhm, a stage gain of 11. `empix predict sky130` puts that chain on this channel's core, bias, R_FED and C_I, with R_SH as a plain resistor with its 4kT/R, and prints it beside the built channel. These are its figures at tt, ss_hot and ff_cold from commit 1b91a5b. The built channel's ENC is taken with its strips' 4kT/R as well, so that both chains count their resistor noise alike.
+
+| Chain | Peak for 1/3 fC | Peaking time | ENC |
+| --- | --- | --- | --- |
+| Built, C_DIFF/C_SH = 20/3 | 99.5, 85.2, 115.8 mV | 90.2, 115.8, 68.9 ns | 51.1, 57.1, 44.2 e- |
+| Published, C_DIFF/C_SH = 11 | 160.0, 152.3, 167.2 mV | 78.0, 88.1, 68.4 ns | 50.8, 57.0, 43.5 e- |
+
+The published ratio puts the peak at 152 mV to 167 mV, above the row's 130 mV at every corner, while its ENC is within 1.5 % of the built channel's. Its R_SH would also take 39 of the 258 kOhm strips, where the built R_SH takes 16.
+
 The plan's PMOS cascode on VCP is left out. With the gate biased, the input PMOS is already a common-gate stage over the header, and three PMOS above an output at the input's DC level (0.43 V to 0.59 V) do not fit under 1.14 V at every corner with a fixed VCP.
 
 ## Sign-off figures
