@@ -57,7 +57,7 @@ The chain of "The design of readout front-end electronics for pixel detectors ba
 | Built, C_DIFF/C_SH = 20/3 | 99.5, 85.2, 115.8 mV | 90.2, 115.8, 68.9 ns | 51.1, 57.1, 44.2 e- |
 | Published, C_DIFF/C_SH = 11 | 160.0, 152.3, 167.2 mV | 78.0, 88.1, 68.4 ns | 50.8, 57.0, 43.5 e- |
 
-The published ratio puts the peak at 152 mV to 167 mV, above the row's 130 mV at every corner, while its ENC is within 1.5 % of the built channel's. Its R_SH would also take 39 of the 258 kOhm strips, where the built R_SH takes 16.
+The published ratio puts the peak at 152 mV to 167 mV, above the row's 130 mV at every corner, while its ENC is within 2 % of the built channel's. Its R_SH would also take 39 of the 258 kOhm strips, where the built R_SH takes 16.
 
 The plan's PMOS cascode on VCP is left out. With the gate biased, the input PMOS is already a common-gate stage over the header, and three PMOS above an output at the input's DC level (0.43 V to 0.59 V) do not fit under 1.14 V at every corner with a fixed VCP.
 
