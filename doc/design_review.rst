@@ -241,3 +241,53 @@ The review ran the signed-off channel's benches at more corners and with the pol
      - Moderate
      - The runner refuses such a run.
      - The operating point case of ``tests/test_study_units.py``.
+
+Findings of the review of the prediction
+----------------------------------------
+
+The tables' width files, their capacitance matrix, the chain, ``empix predict`` and ``empix agree`` were reviewed before they landed, on the branch that brought them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Test or run
+   * - 27
+     - The tables swap was caught by an accident of the noise grid: only ff_cold left the grid, by 2.4 mV, and the fault's words matched any failed prediction, a missing table too.
+     - Serious
+     - The prediction refuses a table whose polarity differs from its model's, the fault's words quote that refusal, and the fault names the tables that its copy needs.
+     - The tables_swap fault in ``signoff run``, and ``tests/test_predict.py``, where the swapped tables under their models' polarity miss the input DC level, K_v and GBW far beyond their tolerances.
+   * - 28
+     - R_FED was one lumped conductance at V_DS = 0, 1363 MOhm at tt against 233 MOhm in ngspice at 100 pA, so tau_F was six times too long.
+     - Serious
+     - The string is solved and stamped unit by unit at the leakage, and the replica core and the R_FED replica are in the network.
+     - ``tests/test_chain.py`` against one long device by hand, the string alone in ngspice and each unit's own .op, and every row of ``empix agree sky130``.
+   * - 29
+     - ``empix agree`` refused every bench that missed a row of the specification, so a design under work had no agreement table.
+     - Moderate
+     - A bench whose only fault is a missed row is read.
+     - ``tests/test_agree.py``.
+   * - 30
+     - The prediction took the poly strips' noise from ngspice's behavioural model, about a thousandth of 4kT/R, so a search on ENC would leave out R_SH's noise.
+     - Moderate
+     - ``empix predict`` prints the ENC with the strips' 4kT/R beside the one that agrees with the benches, and the published chain's R_SH carries its 4kT/R.
+     - ``empix predict sky130`` (51.1 e- against 48.5 e- at tt).
+   * - 31
+     - The bench values in the chain were copies of the decks' values and could drift apart.
+     - Minor
+     - None in the code.
+     - ``tests/test_predict.py`` reads the decks and compares.
+   * - 32
+     - The chain took the last fall of the gain through a level and the core bench the first, a singular network gave a traceback, and a test left a one-corner prediction in the build folder.
+     - Minor
+     - Both take the first fall, a singular network fails with one line, and ``empix predict --out`` writes where the test asks.
+     - ``tests/test_chain.py`` and ``tests/test_predict.py``. The CLI case of ``tests/test_agree.py`` still removes ``build/sky130/agreement.md`` of the working tree.
+   * - 33
+     - The area estimate agrees with the SKY130 layout by construction and is no row of ``empix agree``.
+     - Minor
+     - The routing factor and its 25 % tolerance are stated in ``doc/agreement.md``.
+     - Open: the SG13G2 layout is the first independent test.
