@@ -21,6 +21,20 @@ def logical_lines(text):
     return lines
 
 
+def instances(text, cell):
+    """Subcircuit instance lines of one cell, each with its words."""
+    inside = False
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x"):
+            yield line, words
+
+
 def transistors(text, models, cell="channel", skip_gate=None):
     """Transistor instances of a cell as (name, model, drain, gate), skipping triode chains.
 
@@ -30,19 +44,7 @@ def transistors(text, models, cell="channel", skip_gate=None):
     """
     models = {model.lower() for model in models}
     found = []
-    inside = False
-    for line in logical_lines(text):
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell.lower()
-            continue
-        if head == ".ends":
-            inside = False
-            continue
-        if not inside or not head.startswith("x"):
-            continue
-
+    for _, words in instances(text, cell):
         plain = [word for word in words if "=" not in word]
         if len(plain) < 6 or plain[-1].lower() not in models:
             continue

@@ -9,7 +9,7 @@ import numpy as np
 from empix.chain.channel import AREA_TOLERANCE, figures, published
 from empix.chain.design import CAPACITORS, RESISTORS, Bench, Design, DesignError, Group, Passive
 from empix.chain.network import NetworkError
-from empix.headroom import logical_lines
+from empix.headroom import instances
 from empix.kit import KitError, load_corners, load_kit
 from empix.passives import measure
 from empix.tables.build import BuildError, ROOT
@@ -55,18 +55,7 @@ def role_of(name):
 def read_units(text, cell="channel"):
     """Every instance of the cell as (role, model, width, length), grouped and checked for equal units."""
     groups = {}
-    inside = False
-    for line in logical_lines(text):
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell
-            continue
-        if head == ".ends":
-            inside = False
-            continue
-        if not inside or not head.startswith("x"):
-            continue
+    for line, words in instances(text, cell):
         plain = [word for word in words if "=" not in word]
         values = dict((key.lower(), value) for key, value in PARAMETER.findall(line))
         try:

@@ -110,14 +110,19 @@ def test_parallel_enc_by_the_formula(capsys):
     assert weight == pytest.approx(np.e ** 2 / 8, rel=0.01)
 
 
-def test_channel_leakage_term_by_its_weight(channel, capsys):
-    design, bench, operating, network = channel
+def parallel_parts(network, bench):
+    """Peak, peaking time, shape weight and noise densities at OUT over the noise bench's band."""
     response = Response(network)
     peak, at, _, _ = pulse(response, bench.charge, bench.window)
     weight = shape_factor(response, at, peak / bench.charge)
     low, high = bench.noise_band
     frequencies = np.logspace(np.log10(low), np.log10(high), 351)
-    densities = noise_density(network, "OUT", frequencies)
+    return peak, at, weight, frequencies, noise_density(network, "OUT", frequencies)
+
+
+def test_channel_leakage_term_by_its_weight(channel, capsys):
+    design, bench, operating, network = channel
+    peak, at, weight, frequencies, densities = parallel_parts(network, bench)
 
     # Hold the leakage alone to the formula, because it is the one white source at IN. R_FED's
     # noise current into IN rises from DC into the shaping band, where the gate capacitance
@@ -125,24 +130,14 @@ def test_channel_leakage_term_by_its_weight(channel, capsys):
     leakage = integrate(frequencies, densities[("leakage", "parallel")])
     enc = np.sqrt(leakage) / (peak / bench.charge) / ELECTRON
     hand = np.sqrt(weight * at * 2 * ELECTRON * bench.leakage) / ELECTRON
-    parallel = sum(integrate(frequencies, density) for (label, group), density in densities.items()
-                   if group == "parallel")
-    string_noise = feedback(operating, bench)[2]
-    dc = np.sqrt(weight * at * (2 * ELECTRON * bench.leakage + string_noise)) / ELECTRON
     say(capsys, f"channel at tt: leakage term {enc:.2f} e-, weight {weight:.3f} times t_p {at * 1e9:.1f} ns "
-                f"gives {hand:.2f} e-; whole parallel term {np.sqrt(parallel) / (peak / bench.charge) / ELECTRON:.2f} e-, "
-                f"{dc:.2f} e- with R_FED's noise at DC")
+                f"gives {hand:.2f} e-")
     assert enc == pytest.approx(hand, rel=SHAPE_SHARE)
 
 
 def test_channel_parallel_term_by_the_dc_formula(channel, capsys):
     design, bench, operating, network = channel
-    response = Response(network)
-    peak, at, _, _ = pulse(response, bench.charge, bench.window)
-    weight = shape_factor(response, at, peak / bench.charge)
-    low, high = bench.noise_band
-    frequencies = np.logspace(np.log10(low), np.log10(high), 351)
-    densities = noise_density(network, "OUT", frequencies)
+    peak, at, weight, frequencies, densities = parallel_parts(network, bench)
     parallel = sum(integrate(frequencies, density) for (label, group), density in densities.items()
                    if group == "parallel")
     enc = np.sqrt(parallel) / (peak / bench.charge) / ELECTRON

@@ -90,6 +90,19 @@ def random_points(table, seed):
                          f"{POINT_COUNT} needed")
 
 
+def op_misses(table, direct, points, what, capsys):
+    """Quantities whose worst error over the points exceeds its limit, each printed as it is taken."""
+    misses = []
+    for quantity, limit in OP_LIMITS.items():
+        looked = [lookup(table, quantity, point) for point in points]
+        error, point, scale = worst(quantity, looked, direct, points)
+        say(capsys, f"{what}: worst {quantity} error {error * 100:.3f} %{scale} at {where(point)} "
+                    f"(at most {limit * 100:g} %)")
+        if not within(error, limit):
+            misses.append(f"{quantity} {error * 100:.2f} % at {where(point)} (at most {limit * 100:g} %)")
+    return misses
+
+
 @pytest.mark.parametrize("pair", DEVICES, ids=ids)
 def test_lookup_against_direct_op(pair, capsys):
     kit, device = pair
@@ -100,16 +113,7 @@ def test_lookup_against_direct_op(pair, capsys):
                 "one direct .op run")
     direct = operating_points(kit, device, PROCESS, TEMP, points, label="random")
 
-    # Take the worst error of each quantity
-    misses = []
-    for quantity, limit in OP_LIMITS.items():
-        looked = [lookup(table, quantity, point) for point in points]
-        error, point, scale = worst(quantity, looked, direct, points)
-        say(capsys, f"{kit} {device}: worst {quantity} error {error * 100:.3f} %{scale} at {where(point)} "
-                    f"(at most {limit * 100:g} %)")
-        if not within(error, limit):
-            misses.append(f"{quantity} {error * 100:.2f} % at {where(point)} (at most {limit * 100:g} %)")
-
+    misses = op_misses(table, direct, points, f"{kit} {device}", capsys)
     summary = "; ".join(misses) or "every quantity within its limit"
     say(capsys, f"{kit} {device} op: {summary}: "
                 f"{verdict(pending(), 'tables_op', f'{kit}_{device}', not misses, summary)}")

@@ -7,12 +7,12 @@ import pytest
 
 from empix.cli import main
 from empix.judge import verdict
-from empix.tables.checks import saturated, within
+from empix.tables.checks import saturated
 from empix.tables.direct import operating_points
 from empix.tables.lookup import TableError, load_table
 from empix.tables.sweep import table_name
 from study_pool import pending, say
-from test_tables_direct import OP_LIMITS, PROCESS, SATURATION_MARGIN, TEMP, lookup, where, worst
+from test_tables_direct import PROCESS, SATURATION_MARGIN, TEMP, lookup, op_misses, where
 
 KIT = "sky130"
 DEVICE = "nfet_01v8_lvt"
@@ -94,16 +94,7 @@ def test_width_table_against_direct_op(pair, capsys):
     say(capsys, f"{KIT} {device} at W = {width:g} um: {len(POINTS)} fixed points in saturation, one direct .op run")
     direct = operating_points(KIT, device, PROCESS, TEMP, POINTS, label=f"w{width:g}", width=width)
 
-    # Take the worst error of each quantity
-    misses = []
-    for quantity, limit in OP_LIMITS.items():
-        looked = [lookup(table, quantity, point) for point in POINTS]
-        error, point, scale = worst(quantity, looked, direct, POINTS)
-        say(capsys, f"{KIT} {device} at W = {width:g} um: worst {quantity} error {error * 100:.3f} %{scale} "
-                    f"at {where(point)} (at most {limit * 100:g} %)")
-        if not within(error, limit):
-            misses.append(f"{quantity} {error * 100:.2f} % at {where(point)} (at most {limit * 100:g} %)")
-
+    misses = op_misses(table, direct, POINTS, f"{KIT} {device} at W = {width:g} um", capsys)
     summary = "; ".join(misses) or "every quantity within its limit"
     label = f"{KIT}_{device}_w{width:g}"
     say(capsys, f"{KIT} {device} at W = {width:g} um op: {summary}: "
