@@ -2,7 +2,7 @@
 
 empix sizes the analog readout channel of a pixel detector and carries it to a signed-off layout on open PDKs. The channel is a charge-sensitive amplifier followed by a CR-RC shaper, both built on cascoded inverter cores fed from the supply through a current-source header, so that the channel keeps working when the pixel counters move the shared digital supply.
 
-The first block is the SKY130 channel, sized before the tool existed (`cells/sky130/channel.spice`) and drawn by Python that writes a Magic script (`empix/layout`). Its datasheet is `doc/channel_sky130.md`, and the review of its plan is `doc/design_review.rst`. The sizing tool has its gm/ID tables for both kits (`doc/tables.md`). Particle swarm sizing, the netlist templates and the SG13G2 channel follow.
+The first block is the SKY130 channel, sized before the tool existed (`cells/sky130/channel.spice`) and drawn by Python that writes a Magic script (`empix/layout`). Its datasheet is `doc/channel_sky130.md`, and the review of its plan is `doc/design_review.rst`. The sizing tool has its gm/ID tables for both kits (`doc/tables.md`) and predicts every row of the SKY130 channel from them, in agreement with ngspice (`doc/agreement.md`). Particle swarm sizing, the netlist templates and the SG13G2 channel follow.
 
 ## Sign-off
 
@@ -18,7 +18,7 @@ Run the tests, which build the gm/ID tables of both kits, draw and extract the l
 
     make test
 
-`.ci/run` does both on a clean clone. On a clean clone of commit 66fe16c it took 20 min 33 s on 8 cores and ended in SIGNOFF PASS. The tables took 2 min 9 s (68.2 s for SKY130, 60.8 s for SG13G2), the tests 12 min 53 s, and then came the sign-off at five corners with its five planted faults. Other simulations shared the machine during that run, and the tests alone took 9 min 6 s in the work tree.
+`.ci/run` does both on a clean clone and then runs `make agree`, which compares the tool's predictions with ngspice. On a clean clone of commit 13ab738 it took 18 min 15 s on 8 cores, ended in SIGNOFF PASS with its six planted faults caught, and then in AGREE PASS. The tables took 3 min 2 s (137.2 s for SKY130's 90 tables, 44.6 s for SG13G2's 18) and the 593 tests 571.8 s.
 
 ## The tool
 

@@ -111,3 +111,41 @@ ngspice runs the kit's res_xhigh_po as a behavioural resistor whose body is nois
 The rows would catch the swap as well. `tests/test_predict.py` hands each model its partner's table under the model's own polarity and predicts tt. The input DC level comes out at 444 mV against 508 mV simulated, K_v at 27 against 1122 and GBW at 22 MHz against 78 MHz, each far beyond its tolerance.
 
 ## Agreement on SKY130
+
+The table below was written by `empix agree sky130` to `build/sky130/agreement.md` in the run of `.ci/run` on a clean clone of commit 13ab738, which ran it as `make agree` after `make signoff` had ended in SIGNOFF PASS, and is copied here unchanged. Every row agrees at every corner. The peaking time is 1.3 % to 2.0 % early, because the chain's pulse is linear, and ENC is 0.6 % to 1.2 % low.
+
+Made by `empix agree sky130` at commit 13ab738. The simulated figures come from `signoff sim signoff/frontend_sky130.toml BENCH --corner tt,ss_hot,ff_cold --schematic --samples 0 -j 1 --out build/sky130/agree/BENCH` for the benches charge, noise, supply, core. A difference is the prediction less the simulated figure, in % of the simulated figure, or in mV for the input DC level.
+
+| Row | Corner | Predicted | Simulated | Difference | Tolerance | Verdict |
+| --- | --- | --- | --- | --- | --- | --- |
+| peak_mv | tt | 99.451 | 98.951 | +0.51 % | 5 % | agrees |
+| peak_mv | ss_hot | 85.18 | 84.827 | +0.42 % | 5 % | agrees |
+| peak_mv | ff_cold | 115.8 | 115.04 | +0.66 % | 5 % | agrees |
+| peaking_ns | tt | 90.246 | 91.709 | -1.60 % | 5 % | agrees |
+| peaking_ns | ss_hot | 115.83 | 117.31 | -1.26 % | 5 % | agrees |
+| peaking_ns | ff_cold | 68.927 | 70.309 | -1.97 % | 5 % | agrees |
+| power_uw | tt | 17.086 | 17.088 | -0.01 % | 3 % | agrees |
+| power_uw | ss_hot | 16.238 | 16.244 | -0.04 % | 3 % | agrees |
+| power_uw | ff_cold | 17.869 | 17.879 | -0.06 % | 3 % | agrees |
+| enc_e | tt | 48.511 | 49.005 | -1.01 % | 10 % | agrees |
+| enc_e | ss_hot | 53.64 | 53.95 | -0.58 % | 10 % | agrees |
+| enc_e | ff_cold | 42.369 | 42.897 | -1.23 % | 10 % | agrees |
+| excursion_e | tt | 106.05 | 105.74 | +0.29 % | 10 % | agrees |
+| excursion_e | ss_hot | 106.14 | 105.78 | +0.34 % | 10 % | agrees |
+| excursion_e | ff_cold | 107.25 | 107 | +0.24 % | 10 % | agrees |
+| input_dc_mv | tt | 508.45 | 508.44 | +0.01 mV | 10 mV | agrees |
+| input_dc_mv | ss_hot | 498.84 | 498.86 | -0.02 mV | 10 mV | agrees |
+| input_dc_mv | ff_cold | 527.31 | 527.31 | -0.00 mV | 10 mV | agrees |
+| kv | tt | 1112.4 | 1122.1 | -0.86 % | 10 % | agrees |
+| kv | ss_hot | 847.97 | 863.96 | -1.85 % | 10 % | agrees |
+| kv | ff_cold | 1259.5 | 1275.6 | -1.26 % | 10 % | agrees |
+| gbw_mhz | tt | 78.037 | 78.039 | -0.00 % | 10 % | agrees |
+| gbw_mhz | ss_hot | 56.675 | 56.718 | -0.08 % | 10 % | agrees |
+| gbw_mhz | ff_cold | 109.61 | 109.69 | -0.07 % | 10 % | agrees |
+| unity_mhz | tt | 565.87 | 565.91 | -0.01 % | 10 % | agrees |
+| unity_mhz | ss_hot | 429.99 | 430.4 | -0.10 % | 10 % | agrees |
+| unity_mhz | ff_cold | 761.55 | 761.97 | -0.06 % | 10 % | agrees |
+
+Tolerances of empix: peak_mv 5 %, peaking_ns 5 %, power_uw 3 %, enc_e 10 %, excursion_e 10 %, input_dc_mv 10 mV, kv 10 %, gbw_mhz 10 %, unity_mhz 10 %
+
+AGREE PASS
