@@ -85,6 +85,15 @@ The same test runs the string alone in ngspice, with its top held at the chain's
 | R_FED from csa_out, IN held | 233 MOhm | 225 MOhm |
 | R_FED from IN, csa_out held | 1250 MOhm | 1240 MOhm |
 
+`tests/test_chain_noise.py` splits ngspice's integrated output noise of the enc study deck at tt on the schematic by generator, groups the generators as the chain groups its sources, and refers each group to the input with ngspice's own gain. The ENC with the strips' 4kT/R is compared with the same deck run on the poly substitute of `tests/test_poly.py`. Each term must be within 10 % of ngspice's:
+
+| Term at tt | Chain | ngspice |
+| --- | --- | --- |
+| Parallel | 19.61 e- | 19.10 e- |
+| Series white | 44.32 e- | 45.08 e- |
+| 1/f | 2.09 e- | 2.15 e- |
+| ENC with the strips' 4kT/R | 51.06 e- | 51.57 e- |
+
 ## Tolerances
 
 The tolerances are the tool's own and `empix agree` prints them with every table. A relative tolerance is taken on the simulated figure, and the input's DC level is judged in millivolts.
