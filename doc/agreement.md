@@ -85,7 +85,7 @@ The same test runs the string alone in ngspice, with its top held at the chain's
 | R_FED from csa_out, IN held | 233 MOhm | 225 MOhm |
 | R_FED from IN, csa_out held | 1250 MOhm | 1240 MOhm |
 
-`tests/test_chain_noise.py` splits ngspice's integrated output noise of the enc study deck at tt on the schematic by generator, groups the generators as the chain groups its sources, and refers each group to the input with ngspice's own gain. The ENC with the strips' 4kT/R is compared with the same deck run on the poly substitute of `tests/test_poly.py`. Each term must be within 10 % of ngspice's:
+`tests/test_chain_noise.py` splits ngspice's integrated output noise of the enc study deck at tt on the schematic by generator, groups the generators as the chain groups its sources, and refers each group to the input with ngspice's own gain. The ENC with the strips' 4kT/R is compared with the same deck run on the poly substitute of `tests/test_poly.py`. Each term must be within 10 % of ngspice's. The figures below come from `python3 -m pytest tests/test_chain_noise.py` at commit 74e0f85.
 
 | Term at tt | Chain | ngspice |
 | --- | --- | --- |
