@@ -63,7 +63,7 @@ The pulse is linear. The charge bench at tt with a tenth of the charge peaks at 
 
 ## Hand figures
 
-`tests/test_chain.py` compares each kind of figure with a hand calculation:
+`tests/test_chain.py` compares each kind of figure with a hand calculation. The figures below are from `make test` in the clean-clone run of `.ci/run` on commit 13ab738.
 
 | Case | Chain | By hand |
 | --- | --- | --- |
