@@ -108,15 +108,27 @@ def setting(kit, corner, units, devices):
     return design, tables, Bench(vdd=corner.vdd, temp=corner.temp)
 
 
+def load_channel(kit_name, netlist=None):
+    """Kit, corners, netlist path, units and table devices of a channel."""
+    kit = load_kit(kit_name)
+    known = load_corners(configuration(kit.name), ROOT)[1]
+    path = Path(netlist or netlist_path(kit.name))
+    if not path.is_file():
+        raise PredictError(f"netlist {path} is missing")
+    return kit, known, path, read_units(path.read_text()), table_devices(kit)
+
+
+def corner_of(kit, known, name):
+    if name not in known:
+        raise PredictError(f"corner {name} is not in {configuration(kit.name).name}")
+    return known[name]
+
+
 def inputs(kit_name, corner_name, netlist=None):
     """Design, tables and bench of the committed channel at one corner, for the tests and the shell."""
     try:
-        kit = load_kit(kit_name)
-        known = load_corners(configuration(kit.name), ROOT)[1]
-        if corner_name not in known:
-            raise PredictError(f"corner {corner_name} is not in {configuration(kit.name).name}")
-        units = read_units(Path(netlist or netlist_path(kit.name)).read_text())
-        return setting(kit, known[corner_name], units, table_devices(kit))
+        kit, known, _, units, devices = load_channel(kit_name, netlist)
+        return setting(kit, corner_of(kit, known, corner_name), units, devices)
     except (KitError, TableError, BuildError, OSError) as error:
         raise PredictError(str(error)) from error
 
@@ -124,20 +136,11 @@ def inputs(kit_name, corner_name, netlist=None):
 def predict(kit_name, corners=CORNERS, netlist=None, write=True):
     """Every row at each corner, and the published chain beside it."""
     try:
-        kit = load_kit(kit_name)
-        known = load_corners(configuration(kit.name), ROOT)[1]
-        path = Path(netlist or netlist_path(kit.name))
-        if not path.is_file():
-            raise PredictError(f"netlist {path} is missing")
-        units = read_units(path.read_text())
-        devices = table_devices(kit)
-
+        kit, known, path, units, devices = load_channel(kit_name, netlist)
         results = {"kit": kit.name, "netlist": str(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path),
                    "corners": {}, "published": {}}
         for name in corners:
-            if name not in known:
-                raise PredictError(f"corner {name} is not in {configuration(kit.name).name}")
-            design, tables, bench = setting(kit, known[name], units, devices)
+            design, tables, bench = setting(kit, corner_of(kit, known, name), units, devices)
             results["corners"][name] = figures(design, tables, bench)
             chain = figures(published(design, bench.kelvin), tables, bench)
             results["published"][name] = {key: chain[key] for key in ("peak_mv", "peaking_ns", "enc_e", "gbw_mhz")}

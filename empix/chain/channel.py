@@ -6,7 +6,7 @@ import numpy as np
 
 from empix.chain.bias import Devices, solve
 from empix.chain.design import BOLTZMANN, ELECTRON, REPLICA, STRING_TERMINALS, TRANSISTORS, Passive
-from empix.chain.network import Network, Response, integrate, noise_density, transfer
+from empix.chain.network import Network, Response, integrate, noise_density, transfer, transfers
 
 # Time and frequency grids, by count
 PULSE_POINTS = 6001
@@ -152,8 +152,7 @@ def shape_factor(response, peaking, peak_per_coulomb):
 
 def loop(network, frequencies):
     """Voltage gain of the CSA core, v(csa_out) / v(IN), with the feedback in place."""
-    output = transfer(network, "IN", "csa_out", frequencies)
-    source = transfer(network, "IN", "IN", frequencies)
+    output, source = transfers(network, "IN", ["csa_out", "IN"], frequencies).T
     return np.abs(output / source)
 
 

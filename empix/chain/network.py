@@ -187,13 +187,18 @@ class Response:
         return vector @ final + self._evolve(start - final, times, vector)
 
 
-def transfer(network, node, output, frequencies):
-    """Output voltage for a unit current into a node, at each frequency."""
+def transfers(network, node, outputs, frequencies):
+    """Voltage of each output node for a unit current into a node, by frequency and output, from one solve each."""
     conductance, capacitance, _, _ = network.matrices()
     source = network.vector(node)
-    probe = network.vector(output)
-    return np.array([probe @ np.linalg.solve(conductance + 2j * np.pi * frequency * capacitance, source)
+    probes = np.array([network.vector(output) for output in outputs])
+    return np.array([probes @ np.linalg.solve(conductance + 2j * np.pi * frequency * capacitance, source)
                      for frequency in frequencies])
+
+
+def transfer(network, node, output, frequencies):
+    """Output voltage for a unit current into a node, at each frequency."""
+    return transfers(network, node, [output], frequencies)[:, 0]
 
 
 def noise_density(network, output, frequencies):
