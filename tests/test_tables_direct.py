@@ -90,6 +90,12 @@ def random_points(table, seed):
                          f"{POINT_COUNT} needed")
 
 
+def judge(capsys, what, study, key, misses, clean="every quantity within its limit"):
+    """Print the misses of one comparison and its verdict against the pending list."""
+    summary = "; ".join(misses) or clean
+    say(capsys, f"{what}: {summary}: {verdict(pending(), study, key, not misses, summary)}")
+
+
 def op_misses(table, direct, points, what, capsys):
     """Quantities whose worst error over the points exceeds its limit, each printed as it is taken."""
     misses = []
@@ -114,9 +120,7 @@ def test_lookup_against_direct_op(pair, capsys):
     direct = operating_points(kit, device, PROCESS, TEMP, points, label="random")
 
     misses = op_misses(table, direct, points, f"{kit} {device}", capsys)
-    summary = "; ".join(misses) or "every quantity within its limit"
-    say(capsys, f"{kit} {device} op: {summary}: "
-                f"{verdict(pending(), 'tables_op', f'{kit}_{device}', not misses, summary)}")
+    judge(capsys, f"{kit} {device} op", "tables_op", f"{kit}_{device}", misses)
 
 
 @pytest.mark.parametrize("pair", AC_DEVICES, ids=ids)
@@ -137,9 +141,7 @@ def test_formulas_against_an_ac_run(pair, capsys):
         if not within(error, AC_LIMIT):
             misses.append(f"{quantity} {error * 100:.2f} % ({looked:.4g} against {measured[quantity]:.4g})")
 
-    summary = "; ".join(misses) or "every quantity within its limit"
-    say(capsys, f"{kit} {device} ac: {summary}: "
-                f"{verdict(pending(), 'tables_ac', f'{kit}_{device}', not misses, summary)}")
+    judge(capsys, f"{kit} {device} ac", "tables_ac", f"{kit}_{device}", misses)
 
 
 @pytest.mark.parametrize("pair", NOISE_DEVICES, ids=ids)
@@ -162,6 +164,5 @@ def test_noise_against_a_direct_noise_run(pair, capsys):
         if not within(error, NOISE_LIMIT):
             misses.append(f"{error * 100:.2f} % at {frequency:g} Hz")
 
-    summary = "; ".join(misses) or "both frequencies within the limit"
-    say(capsys, f"{kit} {device} noise: {summary}: "
-                f"{verdict(pending(), 'tables_noise', f'{kit}_{device}', not misses, summary)}")
+    judge(capsys, f"{kit} {device} noise", "tables_noise", f"{kit}_{device}", misses,
+          "both frequencies within the limit")

@@ -6,13 +6,12 @@ import shutil
 import pytest
 
 from empix.cli import main
-from empix.judge import verdict
 from empix.tables.checks import saturated
 from empix.tables.direct import operating_points
 from empix.tables.lookup import TableError, load_table
 from empix.tables.sweep import table_name
-from study_pool import pending, say
-from test_tables_direct import PROCESS, SATURATION_MARGIN, TEMP, lookup, op_misses, where
+from study_pool import say
+from test_tables_direct import PROCESS, SATURATION_MARGIN, TEMP, judge, lookup, op_misses, where
 
 KIT = "sky130"
 DEVICE = "nfet_01v8_lvt"
@@ -95,7 +94,4 @@ def test_width_table_against_direct_op(pair, capsys):
     direct = operating_points(KIT, device, PROCESS, TEMP, POINTS, label=f"w{width:g}", width=width)
 
     misses = op_misses(table, direct, POINTS, f"{KIT} {device} at W = {width:g} um", capsys)
-    summary = "; ".join(misses) or "every quantity within its limit"
-    label = f"{KIT}_{device}_w{width:g}"
-    say(capsys, f"{KIT} {device} at W = {width:g} um op: {summary}: "
-                f"{verdict(pending(), 'tables_op_width', label, not misses, summary)}")
+    judge(capsys, f"{KIT} {device} at W = {width:g} um op", "tables_op_width", f"{KIT}_{device}_w{width:g}", misses)
