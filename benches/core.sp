@@ -2,20 +2,26 @@
 
 .param ileak=100e-12
 
-* strip bias, every reference drawn from VDDA
+* strip bias, every reference sunk from the channel
 Vdd VDDA 0 {vdd}
 Vss VSS 0 0
 Icsa IREF_CSA 0 2u
 Ish IREF_SH 0 0.5u
-Ifb VDDA IREF_FB 1.5n
+Ifb IREF_FB 0 1.5n
 Vcn VCN 0 0.77
 Vcp VCP 0 0.1
 
-* detector and discriminator load
+* detector
 Cdet IN 0 100f
 Ileak 0 IN {ileak}
 Iac 0 IN dc 0 ac 1
-Cout OUT 0 50f
+
+* discriminator input: 50 fF coupling capacitor into a 10 fF node, held at the
+* 0.65 V baseline by a 1 GOhm restorer (60 us, far above the peaking time)
+Cac OUT din 50f
+Cdin din 0 10f
+Rbl din vbl 1g
+Vbl vbl 0 0.65
 
 Xdut IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP channel
 

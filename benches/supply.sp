@@ -9,7 +9,7 @@ Vdd VDDA 0 pwl(0 {vdd} 1u {vdd} 1.001u {vdd+dstep})
 Vss VSS 0 0
 Icsa IREF_CSA 0 2u
 Ish IREF_SH 0 0.5u
-Ifb VDDA IREF_FB 1.5n
+Ifb IREF_FB 0 1.5n
 Cline_csa IREF_CSA 0 1p
 Cline_sh IREF_SH 0 1p
 Cline_fb IREF_FB 0 1p
@@ -18,12 +18,18 @@ Vcp vcp_dac 0 0.1
 Rcn vcn_dac VCN 20k
 Rcp vcp_dac VCP 20k
 
-* detector and discriminator load
+* detector
 Cdet IN 0 100f
 Ileak 0 IN 100p
 * the 990 ps top and two 10 ps edges carry exactly qin
 Iq 0 IN pulse(0 {qin/1n} 20n 10p 10p 990p 1)
-Cout OUT 0 50f
+
+* discriminator input: 50 fF coupling capacitor into a 10 fF node, held at the
+* 0.65 V baseline by a 1 GOhm restorer (60 us, far above the peaking time)
+Cac OUT din 50f
+Cdin din 0 10f
+Rbl din vbl 1g
+Vbl vbl 0 0.65
 
 Xdut IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP channel
 

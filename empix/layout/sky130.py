@@ -27,24 +27,24 @@ ROWS = [
      "order": ["XMN1_*", "XMRF*", "XMRR*", "XMN2_*", "XMP4_*", "XMP4R", "XMN2R", "XMN1R",
                "XMNBD", "XMNB", "XMN1S*", "XMN2S*", "XMP4S*"]},
     {"name": "upper", "facing": "down", "default": "pfet", "finger": 4.0, "height": 10.0,
-     "order": ["XMP6_*", "XMP5_*", "XMP5R*", "XMPS", "XMPB", "XMP8", "XMP5S*"]},
+     "order": ["XMP6_*", "XMP5_*", "XMP5R*", "XMPS*", "XMPB", "XMP8_*", "XMP5S*", "XMPF*"]},
 ]
 
 # Poly resistors stand in a column right of the rows, as tall as the cell
-COLUMN = {"order": ["XRSH*", "XRFC*", "XRFS*"]}
+COLUMN = {"order": ["XRSH*", "XRI*", "XRFC*", "XRFS*"]}
 
 # MIM units fill the band below the channel, then the band above it.  The
 # supply filters sit above the channel over the devices named, and never over
 # the shaper string or the nets that couple into the input.
 MIM = {
     "below": ["XCF*", "XCD*"],
-    "above": ["XCD*", "XCSH*", "XCI*"],
+    "above": ["XCD*", "XCSH*"],
     "anchors": {"XCFC*": ["XMP5_*", "XMP5R*"], "XCFS*": ["XRFC*", "XRFS*"]},
-    "shun": {"chains": ["XRSH*"], "nets": ["IN", "x", "csa_out"]},
+    "shun": {"chains": ["XRSH*", "XRI*"], "nets": ["IN", "x", "xd", "csa_out"]},
 }
 
 # Nets kept at least one free track apart in the channel
-APART = [("IN", "VDDA"), ("IN", "OUT"), ("x", "VDDA")]
+APART = [("IN", "VDDA"), ("IN", "OUT"), ("x", "VDDA"), ("xd", "VDDA")]
 
 REFERENCE_STRIP = 10.0
 

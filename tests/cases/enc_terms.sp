@@ -8,17 +8,23 @@ Vdd VDDA 0 {vdd}
 Vss VSS 0 0
 Icsa IREF_CSA 0 2u
 Ish IREF_SH 0 0.5u
-Ifb VDDA IREF_FB 1.5n
+Ifb IREF_FB 0 1.5n
 Vcn VCN 0 0.77
 Vcp VCP 0 0.1
 
-* detector, charge and discriminator load
+* detector and charge
 Cdet IN 0 100f
 Vdet det 0 {vdd}
 Dleak IN det leakage
 .model leakage d is={ileak} xti=0 eg=0
 Iq 0 IN pulse(0 {qin/1n} 20n 10p 10p 990p 1) ac 1
-Cout OUT 0 50f
+
+* discriminator input: 50 fF coupling capacitor into a 10 fF node, held at the
+* 0.65 V baseline by a 1 GOhm restorer (60 us, far above the peaking time)
+Cac OUT din 50f
+Cdin din 0 10f
+Rbl din vbl 1g
+Vbl vbl 0 0.65
 
 Xdut IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP channel
 

@@ -8,7 +8,7 @@ Vdd VDDA 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 Vss VSS 0 0
 Icsa IREF_CSA 0 dc 2u pwl(0 0 {ramp} 2u)
 Ish IREF_SH 0 dc 0.5u pwl(0 0 {ramp} 0.5u)
-Ifb VDDA IREF_FB dc 1.5n pwl(0 0 {ramp} 1.5n)
+Ifb IREF_FB 0 dc 1.5n pwl(0 0 {ramp} 1.5n)
 Vcn VCN 0 dc 0.77 pwl(0 0 {ramp} 0.77)
 Vcp VCP 0 dc 0.1 pwl(0 0 {ramp} 0.1)
 
@@ -17,11 +17,17 @@ Cline_csa IREF_CSA 0 1p
 Cline_sh IREF_SH 0 1p
 Cline_fb IREF_FB 0 1p
 
-* detector, a charge after settling, and discriminator load
+* detector and a charge after settling
 Cdet IN 0 100f
 Ileak 0 IN dc {ileak} pwl(0 0 {ramp} {ileak})
 Iq 0 IN pulse(0 {qin/1n} {tpulse} 10p 10p 990p 1)
-Cout OUT 0 50f
+
+* discriminator input: 50 fF coupling capacitor into a 10 fF node, held at the
+* 0.65 V baseline by a 1 GOhm restorer (60 us, far above the peaking time)
+Cac OUT din 50f
+Cdin din 0 10f
+Rbl din vbl 1g
+Vbl vbl 0 0.65
 
 * Edges every 0.1 ns over the 600 ns around the charge hold the time step to that of the
 * charge bench, so that the peak is read as finely
