@@ -20,12 +20,14 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 ROWS = ("peak_mv", "peaking_ns", "power_uw", "enc_e", "excursion_e", "input_dc_mv", "kv", "gbw_mhz", "unity_mhz")
 
 # Instance names of the channel by role; a name with a unit index ends in _N or N
+# The IREF_FB mirror's two devices are told apart by their whole names, because both end in a digit.
 ROLES = {
     "XMN1": "csa_n1", "XMN2": "csa_n2", "XMP4": "csa_p4", "XMP5": "csa_header", "XMP6": "csa_diode",
     "XRFC": "csa_filter_r", "XCFC": "csa_filter_c", "XCF": "cf", "XMRF": "rfed",
     "XMN1R": "rep_n1", "XMN2R": "rep_n2", "XMP4R": "rep_p4", "XMP5R": "rep_header", "XMRR": "rfed_replica",
+    "XMPF0": "fb_diode", "XMPF1": "fb_mirror",
     "XMPS": "bias_p", "XMNBD": "bias_diode", "XMNB": "bias_n", "XMPB": "vbp_diode",
-    "XRSH": "rsh", "XCD": "cdiff", "XCSH": "csh", "XCI": "ci",
+    "XRI": "ri", "XRSH": "rsh", "XCD": "cdiff", "XCSH": "csh",
     "XMN1S": "sh_n1", "XMN2S": "sh_n2", "XMP4S": "sh_p4", "XMP5S": "sh_header", "XMP8": "sh_diode",
     "XRFS": "sh_filter_r", "XCFS": "sh_filter_c",
 }
@@ -182,7 +184,7 @@ def report(results):
     for key, label, form in labels:
         lines.append(f"{label:<44}" + "".join(f"{form.format(results['corners'][name][key]):>12}" for name in corners))
     lines.append("")
-    lines.append("published chain on the same core, bias, R_FED and C_I (C_F 15 fF, C_DIFF 165 fF, C_SH 15 fF, "
+    lines.append("published chain on the same core, bias, R_FED and R_I (C_F 15 fF, C_DIFF 165 fF, C_SH 15 fF, "
                  "R_SH 10 MOhm):")
     for key, label, form in (entry for entry in labels if entry[0] in results["published"][corners[0]]):
         lines.append(f"{label:<44}" + "".join(f"{form.format(results['published'][name][key]):>12}" for name in corners))

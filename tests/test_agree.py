@@ -14,31 +14,32 @@ from empix.agree import (AGREE_PREFIX, BENCH_FIGURES, CORNERS, FIGURES, LOOSEST,
 from empix.cli import main
 from empix.study import ROOT
 
-# signoff sim output; the charge bench as printed at commit 66fe16c, the core bench with its GBW taken as K_v f_-3dB
+# signoff sim output of the charge and core benches on the schematic at commit 599a1a6, and every
+# bench's figures from the same run
 CHARGE_OUTPUT = """\
-charge tt: out_base=0.5084, out_peak=0.098952, out_peak_at=1.1221e-07, quiet_power=1.7088e-05, peak_mv=98.951, peaking_ns=91.709, power_uw=17.088
-charge ss_hot: out_base=0.4988, out_peak=0.084827, out_peak_at=1.3781e-07, quiet_power=1.6244e-05, peak_mv=84.827, peaking_ns=117.31, power_uw=16.244
-charge ff_cold: out_base=0.52728, out_peak=0.11504, out_peak_at=9.0814e-08, quiet_power=1.7879e-05, peak_mv=115.04, peaking_ns=70.309, power_uw=17.879
-row peak, met on the schematic: 84.8268 mV (at least 70, at most 130) at ss_hot; 3 values from 84.827 to 115.04
-row peaking, met on the schematic: 70.309 ns (at least 50, at most 150) at ff_cold; 3 values from 70.309 to 117.31
-row power, met on the schematic: 17.879 uW (at most 25) at ff_cold; 3 values from 16.244 to 17.879
-Not a sign-off. Schematic of channel; runs in build/signoff/frontend_sky130.sim.charge/spec
+charge tt: out_base=0.50886, out_peak=0.099363, out_peak_at=1.0941e-07, quiet_power=1.759e-05, peak_mv=99.363, peaking_ns=88.909, power_uw=17.59
+charge ss_hot: out_base=0.49941, out_peak=0.084721, out_peak_at=1.3701e-07, quiet_power=1.6732e-05, peak_mv=84.721, peaking_ns=116.51, power_uw=16.732
+charge ff_cold: out_base=0.5276, out_peak=0.11626, out_peak_at=8.7014e-08, quiet_power=1.8391e-05, peak_mv=116.26, peaking_ns=66.509, power_uw=18.391
+row peak, met on the schematic: 116.258 mV (at least 70, at most 130) at ff_cold; 3 values from 84.721 to 116.26
+row peaking, met on the schematic: 66.509 ns (at least 50, at most 150) at ff_cold; 3 values from 66.509 to 116.51
+row power, met on the schematic: 18.3912 uW (at most 25) at ff_cold; 3 values from 16.732 to 18.391
+Not a sign-off. Schematic of channel; runs in build/sky130/agree/charge/spec
 """
 
 CORE_OUTPUT = """\
-core tt: input_dc_mv=508.44, kv=1122.1, corner_hz=69547, unity_hz=5.6592e+08, gbw_mhz=78.039, unity_mhz=565.91
-core ss_hot: input_dc_mv=498.86, kv=863.96, corner_hz=65649, unity_hz=4.304e+08, gbw_mhz=56.718, unity_mhz=430.4
-core ff_cold: input_dc_mv=527.31, kv=1275.6, corner_hz=85996, unity_hz=7.6197e+08, gbw_mhz=109.69, unity_mhz=761.97
-Not a sign-off. Schematic of channel; runs in build/signoff/frontend_sky130.sim.core/spec
+core tt: input_dc_mv=508.83, kv=1375.5, corner_hz=54561, unity_hz=2.7098e+09, gbw_mhz=75.051, unity_mhz=2709.8
+core ss_hot: input_dc_mv=499.37, kv=1027.5, corner_hz=52912, unity_hz=2.0985e+09, gbw_mhz=54.365, unity_mhz=2098.5
+core ff_cold: input_dc_mv=527.58, kv=1614.7, corner_hz=65467, unity_hz=3.564e+09, gbw_mhz=105.71, unity_mhz=3564
+Not a sign-off. Schematic of channel; runs in build/sky130/agree/core/spec
 """
 
 SIMULATED = {
-    "tt": {"peak_mv": 98.951, "peaking_ns": 91.709, "power_uw": 17.088, "enc_e": 49.005, "excursion_e": 105.74,
-           "input_dc_mv": 508.44, "kv": 1122.1, "gbw_mhz": 78.039, "unity_mhz": 565.91},
-    "ss_hot": {"peak_mv": 84.827, "peaking_ns": 117.31, "power_uw": 16.244, "enc_e": 53.95, "excursion_e": 105.78,
-               "input_dc_mv": 498.86, "kv": 863.96, "gbw_mhz": 56.718, "unity_mhz": 430.4},
-    "ff_cold": {"peak_mv": 115.04, "peaking_ns": 70.309, "power_uw": 17.879, "enc_e": 42.897, "excursion_e": 107.0,
-                "input_dc_mv": 527.31, "kv": 1275.6, "gbw_mhz": 109.69, "unity_mhz": 761.97},
+    "tt": {"peak_mv": 99.363, "peaking_ns": 88.909, "power_uw": 17.59, "enc_e": 51.912, "excursion_e": 101.28,
+           "input_dc_mv": 508.83, "kv": 1375.5, "gbw_mhz": 75.051, "unity_mhz": 2709.8},
+    "ss_hot": {"peak_mv": 84.721, "peaking_ns": 116.51, "power_uw": 16.732, "enc_e": 57.22, "excursion_e": 97.717,
+               "input_dc_mv": 499.37, "kv": 1027.5, "gbw_mhz": 54.365, "unity_mhz": 2098.5},
+    "ff_cold": {"peak_mv": 116.26, "peaking_ns": 66.509, "power_uw": 18.391, "enc_e": 45.527, "excursion_e": 106.28,
+                "input_dc_mv": 527.58, "kv": 1614.7, "gbw_mhz": 105.71, "unity_mhz": 3564.0},
 }
 
 
@@ -81,27 +82,27 @@ def test_good_output_is_read():
     figures = parse_sim("charge", CHARGE_OUTPUT)
     print(f"charge: {figures}")
     assert set(figures) == set(CORNERS)
-    assert figures["ss_hot"] == {"peak_mv": 84.827, "peaking_ns": 117.31, "power_uw": 16.244}
+    assert figures["ss_hot"] == {"peak_mv": 84.721, "peaking_ns": 116.51, "power_uw": 16.732}
     core = parse_sim("core", CORE_OUTPUT)
     print(f"core: {core}")
-    assert core["ff_cold"]["gbw_mhz"] == 109.69
-    assert core["ff_cold"]["unity_mhz"] == 761.97
+    assert core["ff_cold"]["gbw_mhz"] == 105.71
+    assert core["ff_cold"]["unity_mhz"] == 3564
 
 
 @pytest.mark.parametrize("damage, words", [
-    (lambda text: text.replace("peak_mv=98.951", "peak_mv 98.951"), "cannot be read"),
-    (lambda text: text.replace("peak_mv=98.951", "peak_mv=98.9x"), "not a number"),
+    (lambda text: text.replace("peak_mv=99.363", "peak_mv 99.363"), "cannot be read"),
+    (lambda text: text.replace("peak_mv=99.363", "peak_mv=99.3x"), "not a number"),
     (lambda text: text + "charge tt peak_mv=3\n", "cannot be read"),
     (lambda text: text + "something else entirely\n", "cannot be read"),
     (lambda text: text.replace("charge ss_hot:", "chargeX ss_hot:"), "from bench chargeX"),
     (lambda text: text.replace("charge ss_hot:", "charge ss_cold:"), "from corner ss_cold"),
-    (lambda text: text.replace(", peaking_ns=117.31", ""), "printed no peaking_ns at ss_hot"),
+    (lambda text: text.replace(", peaking_ns=116.51", ""), "printed no peaking_ns at ss_hot"),
     (lambda text: text.replace("charge ff_cold:", "charge tt:"), "printed no peak_mv at ff_cold|twice"),
-    (lambda text: text.replace("power_uw=17.088", "power_uw=17.088, power_uw=17.1"), "prints power_uw twice"),
+    (lambda text: text.replace("power_uw=17.59", "power_uw=17.59, power_uw=17.6"), "prints power_uw twice"),
     (lambda text: text + "charge tt: peak_mv=99.1\n", "prints peak_mv twice"),
-    (lambda text: text.replace("peak_mv=84.827", "peak_mv=nan"), "peak_mv is nan"),
-    (lambda text: text.replace("out_base=0.4988", "out_base=inf"), "out_base is inf"),
-    (lambda text: text.replace("power_uw=16.244", "power_uw=none"), "power_uw=none is not a number"),
+    (lambda text: text.replace("peak_mv=84.721", "peak_mv=nan"), "peak_mv is nan"),
+    (lambda text: text.replace("out_base=0.49941", "out_base=inf"), "out_base is inf"),
+    (lambda text: text.replace("power_uw=16.732", "power_uw=none"), "power_uw=none is not a number"),
     (lambda text: text.replace("charge tt: out_base", "charge tt: ngspice: Error: RHS \"v(x)\" invalid; out_base"),
      "reports an error: charge tt: ngspice: Error"),
     (lambda text: "", "printed no peak_mv at tt"),
@@ -119,9 +120,9 @@ def test_exit_and_stderr_are_refused():
     with pytest.raises(AgreeError, match="exited with 2: signoff: no bench 'core'"):
         parse_sim("core", CORE_OUTPUT, "signoff: no bench 'core'\n", 2)
     with pytest.raises(AgreeError, match="exited with 1: core ss_hot: ngspice: Error: timestep too small"):
-        parse_sim("core", CORE_OUTPUT.replace("core ss_hot: input_dc_mv=498.86, kv=863.96, corner_hz=65649, unity_hz=4.304e+08, gbw_mhz=56.718, unity_mhz=430.4",
+        parse_sim("core", CORE_OUTPUT.replace("core ss_hot: input_dc_mv=499.37, kv=1027.5, corner_hz=52912, unity_hz=2.0985e+09, gbw_mhz=54.365, unity_mhz=2098.5",
                                               "core ss_hot: ngspice: Error: timestep too small"), "", 1)
-    missed = CORE_OUTPUT.replace("Not a sign-off", "row kv, missed on the schematic: 863.96 (at least 5000) at "
+    missed = CORE_OUTPUT.replace("Not a sign-off", "row kv, missed on the schematic: 1027.5 (at least 5000) at "
                                  "ss_hot\nNot a sign-off")
     with pytest.raises(AgreeError, match="exited with 1: core tt: ngspice: Error: singular matrix"):
         parse_sim("core", missed.replace("core tt: input_dc_mv", "core tt: ngspice: Error: singular matrix\n"
@@ -137,11 +138,11 @@ def test_exit_and_stderr_are_refused():
 
 
 def test_missed_rows_alone_leave_the_figures_readable():
-    missed = CORE_OUTPUT.replace("Not a sign-off", "row kv, missed on the schematic: 863.96 (at least 5000) at "
+    missed = CORE_OUTPUT.replace("Not a sign-off", "row kv, missed on the schematic: 1027.5 (at least 5000) at "
                                  "ss_hot\nNot a sign-off")
     figures = parse_sim("core", missed, "", 1)
     print(f"core with a missed row: kv at ss_hot {figures['ss_hot']['kv']}")
-    assert figures["ss_hot"]["kv"] == 863.96
+    assert figures["ss_hot"]["kv"] == 1027.5
 
 
 def fake_signoff(tmp_path, monkeypatch, script):
@@ -158,7 +159,7 @@ def test_runs_read_the_command_output(tmp_path, monkeypatch):
     fake_signoff(tmp_path, monkeypatch, f"cat <<'EOF'\n{CORE_OUTPUT}EOF\n")
     figures = run_bench("sky130", "core")
     print(f"core through a stand-in signoff: {figures}")
-    assert figures["tt"]["kv"] == 1122.1
+    assert figures["tt"]["kv"] == 1375.5
 
 
 def test_failing_command_is_refused(tmp_path, monkeypatch):

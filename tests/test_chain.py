@@ -6,15 +6,15 @@ import numpy as np
 import pytest
 
 import empix.tables.direct as direct
-from empix.chain.bias import Devices, bisect, solve
+from empix.chain.bias import Devices, bisect, replica_gate, solve
 from empix.chain.channel import build, falling_crossing, feedback, pulse, shape_factor
 from empix.chain.design import BOLTZMANN, ELECTRON, STRING_ROLE, DesignError
 from empix.chain.network import Network, NetworkError, Response, integrate, noise_density, transfer
 from empix.judge import verdict
 from empix.kit import load_corners, load_kit
-from empix.predict import configuration, inputs, table_devices
+from empix.predict import configuration, inputs, load_channel, setting, table_devices
 from empix.tables.build import ROOT, run_ngspice
-from study_pool import pending, say
+from study_pool import STUDY_CORNERS, pending, say
 
 # Ideal CR-RC: a charge on IN decays through its own RC, and a transconductance feeds an RC on OUT
 CHARGE = 333.33e-18
@@ -23,14 +23,16 @@ TRANSCONDUCTANCE = 10e-6
 SHOT = 2 * ELECTRON * 100e-12
 
 # Hand figures of the committed channel at tt
-# Mirror ratios by unit count: CSA header 16 over a diode of 4, shaper 4 over 1, replica 2 over 4,
-# the VBP bias branch 1 over 4, and its sink 1:1.
-BRANCHES_UA = {"csa core": 2 * 16 / 4, "shaper core": 0.5 * 4 / 1, "replica core": 2 * 2 / 4,
-               "bias branch": 2 * 1 / 4, "VBP branch": 2 * 1 / 4, "IREF_CSA": 2, "IREF_SH": 0.5, "IREF_FB": 0.0015}
+# Mirror ratios by unit count: CSA header 24 over a diode of 6, shaper 8 over 2, replica 3 over 6,
+# the VBP bias branch 2 over 6, and its sink 1:1. IREF_FB flows from VDDA through its diode, and
+# its 1:1 mirror draws as much again into the replica core.
+BRANCHES_UA = {"csa core": 2 * 24 / 6, "shaper core": 0.5 * 8 / 2, "replica core": 2 * 3 / 6,
+               "bias branch": 2 * 2 / 6, "VBP branch": 2 * 2 / 6, "IREF_CSA": 2, "IREF_SH": 0.5, "IREF_FB": 0.0015,
+               "IREF_FB mirror": 0.0015}
 POWER_SHARE = 0.03
 
 # The CSA output takes about 200 ns to settle, while R_FED discharges C_F with tau_F near 3.5 us,
-# and C_IN collects 99.4 % of the charge, so the step sits about 3 % short of Q/C_F
+# and C_IN collects 99.5 % of the charge, so the step sits about 3 % short of Q/C_F
 STEP_SHARE = 0.05
 STEP_WINDOW = 400e-9
 SHAPE_SHARE = 0.03
@@ -41,6 +43,12 @@ WEAK_INVERSION_SHARE = 0.10
 STRING_SHARE = 0.10
 UNIT_SHARE = 0.02
 FIGURE = re.compile(r"^(s_\w+)\s*=\s*(\S+)$", re.M)
+
+# IREF_FB mirror against the channel's own .op, at tt and where its output has the least and the
+# most V_DS (0.12 V at ss_cold_low, 0.48 V at ff_hot), which move its current about -9 % and +14 %
+MIRROR_CORNERS = ("tt", "ss_cold_low", "ff_hot")
+MIRROR_SHARE = 0.02
+MIRROR_LEVEL = 2e-3
 
 
 def cr_rc(first, second):
@@ -188,11 +196,11 @@ def test_rfed_as_one_long_device_in_weak_inversion(channel, capsys):
 
 
 def string_deck(kit, corner, group, voltages, leakage):
-    """The string alone, twice, each top held at the chain's IN, the gates on its ifb and 100 pA
+    """The string alone, twice, each top held at the chain's IN, the gates on its fbg and 100 pA
     drawn from each bottom. The first copy takes an AC current at its bottom, and the second an
     AC voltage at its top, with its bottom held at AC ground by 1 F."""
     lines = [f"* R_FED string alone at {corner.name}"] + kit.header(corner)
-    lines.append(f"vgate gate 0 dc {voltages['ifb']:.9g}")
+    lines.append(f"vgate gate 0 dc {voltages['fbg']:.9g}")
     for copy, (top, bottom) in (("a", ("", " ac 1")), ("b", (" ac 1", ""))):
         nodes = [f"top{copy}"] + [f"{copy}{index}" for index in range(1, group.count)] + [f"bottom{copy}"]
         lines += [f"vtop{copy} top{copy} 0 dc {voltages['IN']:.9g}{top}",
@@ -245,6 +253,69 @@ def test_string_units_against_their_own_op(channel, tmp_path, monkeypatch, capsy
                     + f", plain I_D lookup {plain / reference['ID'] - 1:+.1%}")
         misses += [f"unit {index} {name} {error:+.2%}" for name, error in errors.items() if abs(error) > UNIT_SHARE]
     assert not misses, "; ".join(misses)
+
+
+# IREF_FB mirror
+
+def mirror_deck(kit, corner, bench):
+    """The channel with the benches' references and no charge, for its .op."""
+    lines = [f"* channel .op at {corner.name}"] + kit.header(corner)
+    lines += [f".include {ROOT / 'cells' / 'sky130' / 'channel.spice'}",
+              f"vdd VDDA 0 {corner.vdd:g}", "vss VSS 0 0", f"icsa IREF_CSA 0 {bench.iref_csa:g}",
+              f"ish IREF_SH 0 {bench.iref_sh:g}", f"ifb IREF_FB 0 {bench.iref_fb:g}", f"vcn VCN 0 {bench.vcn:g}",
+              "vcp VCP 0 0.1", f"cdet IN 0 {bench.c_det:g}", f"ileak 0 IN {bench.leakage:g}",
+              "xdut IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP channel",
+              ".control", "op", "let s_pin = v(IREF_FB)", "let s_fbg = v(xdut.fbg)", "let s_rc = v(xdut.rc)",
+              "let s_mirror = abs(@m.xdut.xmpf1.msky130_fd_pr__pfet_01v8_lvt[id])",
+              "print s_pin s_fbg s_rc s_mirror", "echo empix-tables-done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def mirror_misses(chain, found):
+    """Levels more than MIRROR_LEVEL and the mirror's current more than MIRROR_SHARE from ngspice's."""
+    misses = [f"{name} {(chain[name] - found[name]) * 1e3:+.2f} mV" for name in ("s_pin", "s_fbg")
+              if abs(chain[name] - found[name]) > MIRROR_LEVEL]
+    error = chain["s_mirror"] / found["s_mirror"] - 1
+    if abs(error) > MIRROR_SHARE:
+        misses.append(f"s_mirror {error:+.2%}")
+    return misses
+
+
+@pytest.mark.parametrize("corner_name", MIRROR_CORNERS)
+def test_feedback_mirror_against_ngspice(corner_name, tmp_path, capsys):
+    kit, _, _, units, devices = load_channel("sky130")
+    corner = STUDY_CORNERS[corner_name]
+    design, tables, bench = setting(kit, corner, units, devices)
+    log = run_ngspice(kit, mirror_deck(kit, corner, bench), tmp_path / "mirror")
+    found = {name: float(value) for name, value in FIGURE.findall(log)}
+    assert set(found) == {"s_pin", "s_fbg", "s_rc", "s_mirror"}, f"the channel's log lacks figures: {found}"
+
+    # Hold the mirror on ngspice's replica level, because at ss_cold_low the CSA input device
+    # sits below the noise tables' 0.1 V and the whole bias cannot be solved there
+    chain_devices = Devices(tables)
+    diode, mirror = design.group("fb_diode"), design.group("fb_mirror")
+    pin = corner.vdd - chain_devices.diode(diode, bench.iref_fb / diode.count)
+    level = replica_gate(chain_devices, design, corner.vdd, pin, found["s_rc"])
+    current = mirror.count * chain_devices.current(mirror, corner.vdd - pin, corner.vdd - level)
+    chain = {"s_pin": pin, "s_fbg": level, "s_mirror": current}
+    say(capsys, f"IREF_FB mirror at {corner_name}: pin {pin:.4f} V (ngspice {found['s_pin']:.4f} V), "
+                f"fbg {level:.4f} V ({found['s_fbg']:.4f} V), V_DS {corner.vdd - level:.3f} V, "
+                f"{current * 1e9:.4f} nA ({found['s_mirror'] * 1e9:.4f} nA)")
+    misses = mirror_misses(chain, found)
+    assert not misses, "; ".join(misses)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_mirror_limits_are_sharp(sign):
+    found = {"s_pin": 0.9, "s_fbg": 0.8, "s_mirror": 1.5e-9}
+    inside = {"s_pin": 0.9 + sign * 0.999 * MIRROR_LEVEL, "s_fbg": 0.8 + sign * 0.999 * MIRROR_LEVEL,
+              "s_mirror": 1.5e-9 * (1 + sign * 0.999 * MIRROR_SHARE)}
+    assert mirror_misses(inside, found) == []
+    for name in ("s_pin", "s_fbg"):
+        past = {**inside, name: found[name] + sign * 1.001 * MIRROR_LEVEL}
+        assert [miss.split()[0] for miss in mirror_misses(past, found)] == [name]
+    past = {**inside, "s_mirror": 1.5e-9 * (1 + sign * 1.001 * MIRROR_SHARE)}
+    assert [miss.split()[0] for miss in mirror_misses(past, found)] == ["s_mirror"]
 
 
 # Building blocks

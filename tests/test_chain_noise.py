@@ -24,6 +24,9 @@ GENERATOR = re.compile(r"^onoise_total[._](?P<path>.+?)[._](?P<generator>id|1ove
 WRAPPER = re.compile(r"^[vi]\((.*)\)$")
 PARALLEL_ROLES = set(REPLICA) | {STRING_ROLE, "rsh"}
 
+# Bench elements with noise of their own: the leakage's junction and the discriminator's restorer
+BENCH_SOURCES = {"dleak": "parallel", "rbl": "parallel"}
+
 
 @pytest.fixture(scope="module")
 def predicted():
@@ -42,8 +45,8 @@ def group_of(path, generator):
     """The chain's ENC term of one ngspice generator."""
     if generator == "1overf":
         return "flicker"
-    if path == "dleak":
-        return "parallel"
+    if path in BENCH_SOURCES:
+        return BENCH_SOURCES[path]
     instance = next((word for word in path.split(".") if word.startswith("x") and word != "xdut"), None)
     if instance is None:
         raise StudyError(f"noise generator {path}.{generator} names no instance of the channel")

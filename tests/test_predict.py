@@ -1,6 +1,7 @@
 """Prediction of the committed channel"""
 
 import json
+from dataclasses import replace
 
 import pytest
 
@@ -62,6 +63,27 @@ def test_unit_index_forms_share_a_role():
     assert role_of("XMN1_3") == role_of("XMN1") == "csa_n1"
     assert role_of("XCD17") == "cdiff"
     assert role_of("XMN1R") == "rep_n1"
+    assert role_of("XRI0") == "ri"
+
+
+def test_feedback_mirror_sides_have_roles_of_their_own():
+    assert role_of("XMPF0") == "fb_diode"
+    assert role_of("XMPF1") == "fb_mirror"
+    for name in ("XMPF2", "XMPF", "XCI0"):
+        with pytest.raises(PredictError, match=f"{name} of the channel has no role"):
+            role_of(name)
+
+
+@pytest.mark.parametrize("kind, role, words", [
+    ("transistors", "fb_diode", "no transistors of role fb_diode"),
+    ("transistors", "fb_mirror", "no transistors of role fb_mirror"),
+    ("passives", "ri", "no passives of role ri"),
+])
+def test_design_without_a_new_role_is_refused(kind, role, words):
+    design, tables, bench = inputs("sky130", "tt")
+    parts = {name: value for name, value in getattr(design, kind).items() if name != role}
+    with pytest.raises(DesignError, match=words):
+        figures(replace(design, **{kind: parts}), tables, bench)
 
 
 def test_every_row_is_predicted_at_every_corner(results, capsys):
@@ -132,10 +154,35 @@ def deck_values(name):
     return values
 
 
+def deck_nodes(text):
+    """The two nodes of every element of a deck, by name in lower case."""
+    nodes = {}
+    for line in text.lower().splitlines():
+        words = line.split()
+        if words and words[0][0] in "vicr" and len(words) >= 4:
+            nodes[words[0]] = (words[1], words[2])
+    return nodes
+
+
+# Elements that the chain wires as the benches do: the strip sinks IREF_FB from its pin, and the
+# discriminator's restorer ends on a DC source
+WIRING = {"ifb": ("iref_fb", "0"), "cac": ("out", "din"), "cdin": ("din", "0"), "rbl": ("din", "vbl"),
+          "vbl": ("vbl", "0")}
+
+
+def wiring_misses(text):
+    nodes = deck_nodes(text)
+    misses = [f"{element} joins {nodes.get(element)}, not {ends}" for element, ends in WIRING.items()
+              if nodes.get(element) != ends]
+    if "cline_fb" in nodes and nodes["cline_fb"] != ("iref_fb", "0"):
+        misses.append(f"cline_fb joins {nodes['cline_fb']}, not the IREF_FB pin")
+    return misses
+
+
 def test_bench_values_match_the_decks(capsys):
     bench = Bench(vdd=1.2, temp=27)
     expected = {"icsa": bench.iref_csa, "ish": bench.iref_sh, "ifb": bench.iref_fb, "cdet": bench.c_det,
-                "cout": bench.c_load}
+                "cac": bench.c_coupling, "cdin": bench.c_discriminator, "rbl": bench.restorer}
     for name in ("charge", "noise", "supply", "core"):
         values = deck_values(name)
         for element, value in expected.items():
@@ -155,6 +202,27 @@ def test_bench_values_match_the_decks(capsys):
     assert spice_number(supply["rcn"]) == pytest.approx(bench.bias_resistance)
     band = deck_values("noise")["noise"]
     assert (spice_number(band[-2]), spice_number(band[-1])) == pytest.approx(bench.noise_band)
+
+
+def test_benches_connect_as_the_chain_does(capsys):
+    for name in ("charge", "noise", "supply", "core"):
+        assert wiring_misses((ROOT / "benches" / f"{name}.sp").read_text()) == [], f"{name}.sp"
+        assert spice_number(deck_values(name)["vbl"]) is not None, f"vbl in {name}.sp is not a plain DC level"
+        say(capsys, f"{name}.sp wires IREF_FB and the discriminator's input as the chain does")
+    assert "cline_fb" in deck_nodes((ROOT / "benches" / "supply.sp").read_text())
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("Ifb IREF_FB 0 1.5n", "Ifb VDDA IREF_FB 1.5n", "ifb joins ('vdda', 'iref_fb')"),
+    ("Cline_fb IREF_FB 0 1p", "Cline_fb fbg 0 1p", "cline_fb joins ('fbg', '0')"),
+    ("Rbl din vbl 1g", "Rbl din 0 1g", "rbl joins ('din', '0')"),
+    ("Cac OUT din 50f", "Cout OUT 0 50f", "cac joins None"),
+])
+def test_miswired_bench_is_caught(old, new, words):
+    text = (ROOT / "benches" / "supply.sp").read_text()
+    assert old in text
+    misses = wiring_misses(text.replace(old, new))
+    assert len(misses) == 1 and misses[0].startswith(words), misses
 
 
 # Swapped tables

@@ -10,8 +10,8 @@ STEPS = 80
 RESOLUTION = 1e-12
 TOLERANCE = 1e-9
 
-# Passes of the loops between the cascode, the input device and R_FED, which settle to
-# well under 1 uV in four
+# Passes of the loops between the cascode, the input device and R_FED, and between the replica
+# core and the IREF_FB mirror, which settle to well under 1 uV in four
 PASSES = 8
 SETTLED = 1e-7
 
@@ -193,6 +193,18 @@ def solve_string(devices, group, top, gate, current):
     return nodes
 
 
+def replica_gate(devices, design, vdd, pin, replica):
+    """Level of fbg, where the IREF_FB mirror's output meets the R_FED replica's diodes on the replica core.
+
+    The mirror's output runs at as little as 0.12 V source-drain, so its current is read at its own
+    V_DS rather than taken as IREF_FB.
+    """
+    mirror, diodes = design.group("fb_mirror"), design.group("rfed_replica")
+    balance = lambda level: (mirror.count * devices.current(mirror, vdd - pin, vdd - level)
+                             - diodes.count * devices.current(diodes, level - replica, level - replica, replica))
+    return bisect(balance, replica, vdd, "IREF_FB mirror output")
+
+
 def solve(devices, design, bench):
     """Operating point of every node and group at one corner."""
     vdd = bench.vdd
@@ -220,14 +232,25 @@ def solve(devices, design, bench):
     volts["vbp"] = vbp
     mirrored = bias_n.count * devices.current(bias_n, volts["nbias"], vbp)
 
-    # Replica core, its output tied to its input, and the R_FED replica on it
-    rfed_replica = design.group("rfed_replica")
-    replica = solve_core(devices, design, "rep", vdd, bench.vcn, vbp, source_gate, lambda gate: gate,
-                         extra=bench.iref_fb)
-    volts.update({"rc": replica["input"], "n1r": replica["source"], "vxr": replica["header_drain"]})
-    feedback_gate = devices.diode(rfed_replica, bench.iref_fb / rfed_replica.count, vsb=volts["rc"],
-                                  what="R_FED replica")
-    volts["ifb"] = volts["rc"] + feedback_gate
+    # IREF_FB diode on the pin
+    fb_diode, fb_mirror = design.group("fb_diode"), design.group("fb_mirror")
+    volts["iref_fb"] = vdd - devices.diode(fb_diode, bench.iref_fb / fb_diode.count, what="IREF_FB diode")
+
+    # Replica core, its output tied to its input, with the mirror's output and the R_FED replica on it
+    mirrored_fb = bench.iref_fb
+    feedback_gate = vdd
+    for _ in range(PASSES):
+        replica = solve_core(devices, design, "rep", vdd, bench.vcn, vbp, source_gate, lambda gate: gate,
+                             extra=mirrored_fb)
+        settled = feedback_gate
+        feedback_gate = replica_gate(devices, design, vdd, volts["iref_fb"], replica["input"])
+        mirrored_fb = fb_mirror.count * devices.current(fb_mirror, vdd - volts["iref_fb"], vdd - feedback_gate)
+        if abs(feedback_gate - settled) < SETTLED:
+            break
+    else:
+        raise DesignError(f"the IREF_FB mirror and the replica core did not settle in {PASSES} passes")
+    volts.update({"rc": replica["input"], "n1r": replica["source"], "vxr": replica["header_drain"],
+                  "fbg": feedback_gate})
 
     # CSA core, with the leakage's drop across R_FED at its output
     top, feedback, bottom, substrate = STRING_TERMINALS
@@ -264,6 +287,7 @@ def solve(devices, design, bench):
         "IREF_CSA": bench.iref_csa,
         "IREF_SH": bench.iref_sh,
         "IREF_FB": bench.iref_fb,
+        "IREF_FB mirror": mirrored_fb,
     }
     result.drop = drop
 

@@ -36,8 +36,8 @@ def build(design, operating, bench, strip=False):
     """The small-signal network of the channel with the bench's loads.
 
     With strip set, the reference lines carry their capacitance and VCN its source resistance,
-    as in the supply bench. IREF_FB is an ideal source from VDDA and takes no stamp, so the
-    replica diode and the string's gates alone hold ifb.
+    as in the supply bench. The strip sinks each reference as an ideal current, so the diodes
+    alone hold the pins iref_csa, iref_sh and iref_fb.
     """
     grounds = ("0",) if strip else ("0", "vcn")
     network = Network(grounds=grounds, driven=("vdd",))
@@ -47,16 +47,22 @@ def build(design, operating, bench, strip=False):
         white = "parallel" if role in REPLICA else "series"
         network.mosfet(drain, gate, source, body, operating.points[role], role, white=white)
 
-    # Detector, load and charge-sensitive feedback
+    # Detector and charge-sensitive feedback
     network.capacitor("IN", "0", bench.c_det)
-    network.capacitor("OUT", "0", bench.c_load)
     network.noise_source("IN", "0", 2 * ELECTRON * bench.leakage, 0.0, 1.0, "leakage", "parallel")
     cf = design.passive("cf")
     network.capacitor("IN", "csa_out", cf.count * cf.value)
     _string(network, operating, bench)
 
-    # Shaper input, feedback and integrating pole
-    for role, a, b in (("cdiff", "csa_out", "x"), ("csh", "x", "OUT"), ("ci", "OUT", "0")):
+    # Discriminator input, its restorer held at a DC level
+    network.capacitor("OUT", "din", bench.c_coupling)
+    network.capacitor("din", "0", bench.c_discriminator)
+    network.conductance("din", "0", 1 / bench.restorer)
+    network.noise_source("din", "0", 4 * BOLTZMANN * bench.kelvin / bench.restorer, 0.0, 1.0, "restorer", "parallel")
+
+    # Shaper input through R_I and C_DIFF, and its feedback
+    _strips(network, design.passive("ri"), "csa_out", "xd", "R_I", "series")
+    for role, a, b in (("cdiff", "xd", "x"), ("csh", "x", "OUT")):
         part = design.passive(role)
         network.capacitor(a, b, part.count * part.value)
     _strips(network, design.passive("rsh"), "x", "OUT", "R_SH", "parallel")
@@ -67,10 +73,9 @@ def build(design, operating, bench, strip=False):
         _strips(network, design.passive(f"{prefix}_filter_r"), line, gate, f"{prefix} filter", "series")
         filter_cap = design.passive(f"{prefix}_filter_c")
         network.capacitor(gate, "vdd", filter_cap.count * filter_cap.value)
-        if strip:
-            network.capacitor(line, "0", bench.line_capacitance)
     if strip:
-        network.capacitor("ifb", "0", bench.line_capacitance)
+        for line in ("iref_csa", "iref_sh", "iref_fb"):
+            network.capacitor(line, "0", bench.line_capacitance)
         network.conductance("vcn", "0", 1 / bench.bias_resistance)
     return network
 
@@ -275,7 +280,7 @@ def figures(design, tables, bench):
 def published(design, kelvin, capacitance=15e-15, c_diff=165e-15, c_sh=15e-15, r_sh=10e6):
     """The published chain on the same core: one C_F, C_DIFF, C_SH and a plain R_SH with its 4kT/R.
 
-    The core, the bias, R_FED and C_I stay as built.
+    The core, the bias, R_FED and R_I stay as built.
     """
     return design.with_passives(cf=Passive(1, capacitance),
                                 cdiff=Passive(1, c_diff),

@@ -25,18 +25,20 @@ TRANSISTORS = {
     "rep_n2": ("rc", "vcn", "n1r", "0"),
     "rep_p4": ("rc", "vbp", "vxr", "vxr"),
     "rep_header": ("vxr", "hgc", "vdd", "vdd"),
-    "rfed_replica": ("ifb", "ifb", "rc", "0"),
+    "fb_diode": ("iref_fb", "iref_fb", "vdd", "vdd"),
+    "fb_mirror": ("fbg", "iref_fb", "vdd", "vdd"),
+    "rfed_replica": ("fbg", "fbg", "rc", "0"),
 }
 
 # Groups whose white noise reaches IN as a current, through the gates of R_FED
-REPLICA = ("rep_n1", "rep_n2", "rep_p4", "rep_header", "rfed_replica")
+REPLICA = ("rep_n1", "rep_n2", "rep_p4", "rep_header", "fb_diode", "fb_mirror", "rfed_replica")
 
-# R_FED: equal units in series from IN down to csa_out, with their gates on ifb and bodies on VSS
+# R_FED: equal units in series from IN down to csa_out, with their gates on fbg and bodies on VSS
 STRING_ROLE = "rfed"
-STRING_TERMINALS = ("IN", "ifb", "csa_out", "0")
+STRING_TERMINALS = ("IN", "fbg", "csa_out", "0")
 
-CAPACITORS = ("cf", "cdiff", "csh", "ci", "csa_filter_c", "sh_filter_c")
-RESISTORS = ("rsh", "csa_filter_r", "sh_filter_r")
+CAPACITORS = ("cf", "cdiff", "csh", "csa_filter_c", "sh_filter_c")
+RESISTORS = ("ri", "rsh", "csa_filter_r", "sh_filter_r")
 
 
 class DesignError(Exception):
@@ -96,7 +98,9 @@ class Bench:
     iref_fb: float = 1.5e-9
     vcn: float = 0.77
     c_det: float = 100e-15
-    c_load: float = 50e-15
+    c_coupling: float = 50e-15
+    c_discriminator: float = 10e-15
+    restorer: float = 1e9
     leakage: float = 100e-12
     charge: float = 333.33e-18
     step: float = 0.01

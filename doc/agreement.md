@@ -9,17 +9,19 @@ once the tables are built (`make tables`). The prediction is written to `build/K
 
 ## The chain
 
-The prediction reads every instance of `cells/KIT/channel.spice`, groups the equal units by their role in the channel and refuses an instance that has no role or a group whose units differ. Each transistor group is read from the table of its own unit width, because SKY130's models are binned in W (`doc/tables.md`). The passives are measured once per corner by a short ngspice run of one unit each: the MIM unit's capacitance and the poly strip's resistance, its capacitance to substrate and its noise.
+The prediction reads every instance of `cells/KIT/channel.spice`, groups the equal units by their role in the channel and refuses an instance that has no role or a group whose units differ. Each transistor group is read from the table of its own unit width, because SKY130's models are binned in W (`doc/tables.md`). The passives are measured once per corner by a short ngspice run of one unit each. The MIM unit gives its capacitance, and each poly strip (the 35 um strips of R_SH and the header filters, and the 6 um strip of R_I) gives its resistance, its capacitance to substrate and its noise.
 
 The operating point is solved in the order the bias flows:
 
 1. The header gates from their diodes at IREF_CSA and IREF_SH.
 2. VBP from the header copy, the NMOS mirror and the long PMOS diode.
-3. The replica core with its input tied to its output, and the R_FED replica's gate on top of it at IREF_FB.
+3. The IREF_FB diode on its pin, and the replica core with its input tied to its output, fed by the IREF_FB mirror through the R_FED replica's diodes.
 4. The CSA core through its header and the node VX, with the leakage's drop across the R_FED string.
 5. The shaper core, with its input and output at one level through R_SH.
 
 Each core current is found where the header's current equals what the NMOS stack and the biased input PMOS pass. The R_FED string is walked down from IN one unit at a time, each unit at its own V_GS, V_DS and V_SB and at the leakage current, and the CSA core and the string are solved in turn until csa_out settles. Every unit is taken to carry the whole leakage. In ngspice each unit loses about 1 pA to its junctions, and the last one passes 7 % less than the first.
+
+The strip sinks IREF_FB from its pin, and a 1:1 PMOS mirror turns it around into the R_FED replica. The mirror's output (fbg) is found where its current, read from the table at its own V_DS, equals what the replica's diodes pass on top of the replica core. The replica core carries that current as well, so the two are solved in turn until fbg settles. The output sits 0.36 V to 0.37 V below VDDA at tt, ss_hot and ff_cold and carries 1.50 nA to 1.52 nA there. At ss_cold_low it sits only 0.12 V below VDDA and carries 1.36 nA, and at ff_hot it carries 1.71 nA. The chain therefore reads the mirror's current from the table rather than taking it as IREF_FB. `tests/test_chain.py` holds the pin and fbg within 2 mV, and the mirror's current within 2 %, of the channel's own .op at tt, ss_cold_low and ff_hot. The current agrees within 0.1 %. The test holds the mirror at ngspice's replica level, because at ss_cold_low the CSA input device sits below the noise tables' 0.1 V and the whole bias cannot be solved.
 
 The units sit at 3 mV to 13 mV at tt, inside the first two 10 mV steps of the tables' V_DS grid, where a plain lookup fails. The table holds only the junction leakage (under 1 pA) as I_D at V_DS = 0, and I_D is read on a log scale, so it reads 41 % to 97 % low in the first step and 5 % low in the second. g_m and g_mb vanish at V_DS = 0 and read 9 % to 15 % low at the units. Each unit is therefore read as follows, and `tests/test_chain.py` holds every unit within 2 % of its own direct .op:
 
@@ -33,14 +35,16 @@ The units sit at 3 mV to 13 mV at tt, inside the first two 10 mV steps of the ta
 
 The white noise cannot come from the noise tables, because they start at V_DS = 0.1 V. The error is greatest for the bottom unit, whose noise barely reaches IN in the shaping band.
 
-Every transistor group then enters a nodal network with its g_m, g_ds, g_mb, its capacitance matrix and its white and flicker noise. The replica core and the R_FED replica are part of it, and each unit of R_FED is a transistor on its own node with its gate on ifb. IREF_FB is an ideal source from VDDA and has no stamp, so only the replica diode and the string's gates hold ifb. The network also holds C_DET, the 50 fF load, C_F, C_DIFF, C_SH, C_I, each poly strip of R_SH and of the header filters with half its substrate capacitance at either end, and the filter capacitors to VDDA. The figures come from that one network:
+Every transistor group then enters a nodal network with its g_m, g_ds, g_mb, its capacitance matrix and its white and flicker noise. The replica core, the IREF_FB mirror and the R_FED replica are part of it, and each unit of R_FED is a transistor on its own node with its gate on fbg. The strip's sinks are ideal currents and have no stamp, so the IREF_FB pin is held by the mirror's diode alone, and fbg by the mirror's output, the replica's diodes and the string's gates. The network also holds C_DET, C_F, R_I in series with C_DIFF, C_SH, each poly strip of R_I, R_SH and the header filters with half its substrate capacitance at either end, and the filter capacitors to VDDA. R_I C_DIFF is the shaper's integrating pole, and the channel has no C_I on OUT.
+
+Every bench loads OUT with the discriminator's input, and the network holds it as the benches do: C_AC (50 fF) from OUT into C_DIN (10 fF), and the 1 GOhm restorer from that node to a DC level, which is AC ground, with its 4kT/R. The figures come from that one network:
 
 | Figure | How it is found |
 | --- | --- |
 | Peak and peaking time | Response to 1/3 fC landing on IN, stepped by the matrix exponential |
-| ENC | Output noise over 100 Hz to 1 GHz (the noise bench's band) by the adjoint method, over the output per electron, in three terms: parallel (leakage shot noise, R_FED, its replica and R_SH), series white and 1/f |
-| Power | VDDA times the sum of the branch currents of the solved bias |
-| Supply step | Response at OUT to a 10 mV step on VDDA, with 1 pF on each reference line (IREF_FB included) and VCN fed through 20 kOhm, over the output per electron |
+| ENC | Output noise over 100 Hz to 1 GHz (the noise bench's band) by the adjoint method, over the output per electron, in three terms: parallel (leakage shot noise, R_FED, the replica core, the IREF_FB mirror, the R_FED replica, R_SH and the restorer), series white (with R_I) and 1/f |
+| Power | VDDA times the sum of the branch currents of the solved bias, which include IREF_FB through its diode and the mirror's output current into the replica core |
+| Supply step | Response at OUT to a 10 mV step on VDDA, with 1 pF on each reference pin (on the IREF_FB pin, not on fbg) and VCN fed through 20 kOhm, over the output per electron |
 | Input DC level | The solved voltage of IN at 100 pA |
 | R_FED and tau_F | The string's resistance at DC from csa_out with IN held, and R_FED C_F |
 | K_v | \|v(csa_out)/v(IN)\| at 10 Hz for a current into IN, with the feedback in place |
@@ -53,9 +57,9 @@ The capacitance matrix is stamped whole, as the charge of gate, drain and source
 
 The string is not reciprocal, because each unit's g_m and g_mb act on its source. Seen from csa_out with IN held, R_FED is 233 MOhm at tt. This is the resistance that sets the CSA's transimpedance at DC and tau_F (3.5 us), and a .ac of the channel deck gives a transimpedance of 240 MOhm. Seen from IN with csa_out held, it is 1250 MOhm. `empix predict` prints both, with the leakage's drop (49.0 mV at tt, where ngspice puts csa_out 48.0 mV below IN in the channel deck). Note that the sum of the units' 1/g_ds (551 MOhm in ngspice) is neither of the two.
 
-Because the string is spread over its units and ifb is free, the core's gain follows ngspice at high frequency (0.709 at 1 GHz at tt). Each unit has 30 MOhm to 150 MOhm between its ends, so at these frequencies only the end units' share of the string's 11 fF of gate capacitance reaches IN and csa_out. The replica header's gate (60 fF at tt) loads hgc. With the replica left out of the network, the supply step read 119 e- at tt rather than 106 e-.
+Because the string is spread over its units and fbg is free, the core's gain follows ngspice at high frequency (0.709 at 1 GHz at tt). Each unit has 30 MOhm to 150 MOhm between its ends, so at these frequencies only the end units' share of the string's 11 fF of gate capacitance reaches IN and csa_out. The replica header's gate (60 fF at tt) loads hgc. With the replica left out of the network, the supply step read 119 e- at tt rather than 106 e-.
 
-Beside the parallel term, `empix predict` prints the formula 0.92 t_p (2 q I_det + i_n^2), with i_n^2 the string's noise current into a held IN at DC, and the weight of the real shape that takes the place of 0.92. That weight is 0.924 for two equal poles and 1.01 for the built shaper at tt, whose poles are unequal and whose CSA output decays with tau_F. With the real weight the formula gives 16.5 e- at tt against the network's 19.6 e-, because the string's noise current into IN is not white. It rises from 4.4e-29 A^2/Hz at DC to 8.6e-29 A^2/Hz at 1 MHz, where the gate capacitance holds the inner nodes and the top unit's noise reaches IN undivided. The replica's white noise reaches IN through the string's gates and is counted in the parallel term, of which the R_FED replica alone adds 4.5 e- in quadrature at tt.
+Beside the parallel term, `empix predict` prints the formula 0.92 t_p (2 q I_det + i_n^2), with i_n^2 the string's noise current into a held IN at DC, and the weight of the real shape that takes the place of 0.92. That weight is 0.924 for two equal poles and 1.01 for the built shaper at tt, whose poles are unequal and whose CSA output decays with tau_F. With the real weight the formula gives 16.5 e- at tt against the network's 19.6 e-, because the string's noise current into IN is not white. It rises from 4.4e-29 A^2/Hz at DC to 8.6e-29 A^2/Hz at 1 MHz, where the gate capacitance holds the inner nodes and the top unit's noise reaches IN undivided. The replica's white noise reaches IN through the string's gates and is counted in the parallel term, of which the R_FED replica alone adds 4.5 e- in quadrature at tt. The IREF_FB mirror's noise reaches fbg and is counted in the same term. Its output device adds 2.2 e- and its diode 1.3 e- in quadrature at tt.
 
 The area's routing factor, 1.18, comes from the SKY130 layout (2030 um2 against 1721 um2 of device and strip footprints), so the SKY130 estimate agrees by construction. The estimate's stated tolerance is 25 %, and the SG13G2 layout will be its first independent test.
 
@@ -105,19 +109,19 @@ The tolerances are the tool's own and `empix agree` prints them with every table
 | ENC, supply step, K_v, GBW, unity-gain frequency | 10 % |
 | Input DC level | 10 mV |
 
-GBW is K_v f_-3dB rather than the unity-gain frequency, because the two lie far apart in this channel. From a few MHz up the shaper's input stops being a virtual ground, so the CSA's load falls from C_DIFF to C_DIFF in series with the shaper's input. The gain flattens and crosses 1 near 566 MHz at tt, far above the 78 MHz of K_v f_-3dB. On that flat slope a small error in gain moves the crossing far, so the crossing is compared as a row of its own.
+GBW is K_v f_-3dB rather than the unity-gain frequency, because the two lie far apart in this channel. From a few MHz up the shaper's input stops being a virtual ground, and above the corner of R_I C_DIFF (11 MHz at tt) the CSA's load is little more than R_I. The gain falls slowly, through g_m R_I (7.6 at tt) near 100 MHz, and crosses 1 near 2.7 GHz, far above the 75 MHz of K_v f_-3dB. On that flat slope a small error in gain moves the crossing far, so the crossing is compared as a row of its own.
 
 A figure that misses its tolerance fails `empix agree`, unless it is listed on `signoff/pending` as `empix:agree:FIGURE` with both figures. A listed row whose figure agrees at every corner fails it as well, so the list cannot go stale. When a bench misses a row of the specification, `signoff sim` exits with 1, and `empix agree` still reads that bench's figures as long as nothing else went wrong, because the row is for the sign-off to judge.
 
 ## Noise of the poly strips
 
-ngspice runs the kit's res_xhigh_po as a behavioural resistor whose body is noiseless, so a measured strip carries about a thousandth of its 4kT/R, and the benches do the same. The prediction keeps the measured noise, so that it can agree with the benches, and prints beside it the ENC with each strip given its 4kT/R. At tt that is 51.1 e- against 48.5 e-, from R_SH and the header filters together.
+ngspice runs the kit's res_xhigh_po as a behavioural resistor whose body is noiseless, and only its heads carry their thermal noise. A measured 35 um strip therefore carries about a thousandth of its 4kT/R, and R_I, whose heads are a larger share, about a two-hundredth. The benches do the same. The prediction keeps the measured noise, so that it can agree with the benches, and prints beside it the ENC with each strip given its 4kT/R. At tt that is 56.3 e- against 51.5 e-, from R_I, R_SH and the header filters together. R_I alone adds 9.3 e- in quadrature with its 4kT/R.
 
 ## Planted fault
 
 `tests/faults/tables_swap.patch` swaps the nmos and pmos tables inside the table lookup. `signoff run` plants it in a copy and runs `python3 -m empix agree sky130 --jobs 1` there, which must print the prediction's refusal: a table read for a model must have the model's polarity, and a swapped table has the other. The refusal comes before any bench runs.
 
-The rows would catch the swap as well. `tests/test_predict.py` hands each model its partner's table under the model's own polarity and predicts tt. The input DC level comes out at 444 mV against 508 mV simulated, K_v at 27 against 1122 and GBW at 22 MHz against 78 MHz, each far beyond its tolerance.
+The rows would catch the swap as well. `tests/test_predict.py` hands each model its partner's table under the model's own polarity and predicts tt. The input DC level comes out at 447 mV against 509 mV simulated, K_v at 28 against 1376 and GBW at 25 MHz against 75 MHz, each far beyond its tolerance.
 
 ## Agreement on SKY130
 
