@@ -34,11 +34,12 @@ Vbl vbl 0 0.65
 
 Xdut IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP channel
 
-* Trapezoidal steps ring in the capacitor currents at the ramps' corners, so the second-order
-* Gear method is used. With the default reltol, Gear steps of 0.25 us to 1 us once jumped to a
-* spurious solution of the poly strips' voltage coefficient (thousands of volts on x and xd), so
-* reltol is tightened, which also lets the steps grow to 5 us once the channel is quiet.
-.option method=gear reltol=1e-4
+* Integrate by backward Euler with a tight reltol. Trapezoidal and second-order Gear steps of
+* 0.25 us to 5 us jumped, at some corners, from the falling csa_out to a spurious solution of
+* the poly strips' voltage coefficient, thousands of volts on x and xd, where the short R_I strip
+* turns negative. Backward Euler damps that, and the tight reltol lets the steps grow to 5 us
+* once the channel is quiet.
+.option method=gear maxord=1 reltol=1e-4
 
 .control
 set num_threads=1

@@ -25,6 +25,9 @@ _, STUDY_CORNERS = load_study_corners(CONFIG_FILE, STUDY_CORNERS_FILE, ROOT)
 STUDY_ONLY_CORNERS = tuple(name for name in STUDY_CORNERS if name not in CORNERS)
 LIMITS = load_limits(LIMITS_FILE)
 
+# Gate net of the R_FED string, whose devices work in their linear region
+FEEDBACK_GATE = "fbg"
+
 
 @dataclass(frozen=True)
 class Run:
@@ -63,6 +66,11 @@ ENC_FIGURES = ("peak_mv", "peaking_ns", "enc_e", "leak_e")
 def enc(netlist, corner="tt", swap=()):
     """A run of the enc deck, shared by the poly and leakage noise studies."""
     return Run("enc.sp", netlist, corner, expected=ENC_FIGURES, weight=3, swap=swap)
+
+
+def mirror(corner):
+    """A run of the IREF_FB mirror deck, on the schematic, whose device names it probes."""
+    return Run("fb_mirror.sp", "schematic", corner, expected=("mirror_na",))
 
 
 BENCH_FIGURES = {
@@ -133,7 +141,7 @@ class Pool:
         # Write a probe deck for the netlist's own transistors
         if run.probes and netlist.is_file():
             models = (self.kit.devices["nfet"], self.kit.devices["pfet"])
-            devices = transistors(netlist.read_text(), models, skip_gate="IREF_FB")
+            devices = transistors(netlist.read_text(), models, skip_gate=FEEDBACK_GATE)
             generated = STUDY_FOLDER / "probes" / f"{deck.stem}-{run.netlist}-{run.corner}.sp"
             generated.parent.mkdir(parents=True, exist_ok=True)
             generated.write_text(probe_deck(deck, devices))

@@ -5,7 +5,7 @@ import pytest
 from empix.headroom import PROBE_MARKER, figure_names, probe_deck, transistors
 from empix.judge import verdict, worst
 from empix.study import StudyError
-from study_pool import CASES, STUDY_CORNERS, Run, pending, pool, say
+from study_pool import CASES, FEEDBACK_GATE, STUDY_CORNERS, Run, pending, pool, say
 
 MODELS = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt")
 HEADROOM_CORNERS = tuple(STUDY_CORNERS)
@@ -79,10 +79,11 @@ XM9 a a b b sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 XMN1_0 n1c IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
 X7 csa_out VBP vxc
 + vxc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
-XMRF0 IN IREF_FB rf1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
-XMRR0 IREF_FB IREF_FB rc VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
-X8 rc IREF_FB IREF_FB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
-X59 rf1 IREF_FB IN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
+XMPF1 fbg IREF_FB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.8 l=4
+XMRF0 IN fbg rf1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
+XMRR0 fbg fbg rc VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
+X8 rc fbg fbg VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
+X59 rf1 fbg IN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
 XRSH0 x rs1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
 .ends channel
 """
@@ -90,8 +91,8 @@ XRSH0 x rs1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
 
 def test_transistors_skip_the_triode_chain():
     print("listing the demo channel's transistors")
-    devices = transistors(NETLIST, MODELS, skip_gate="IREF_FB")
-    assert [device[0] for device in devices] == ["xmn1_0", "x7", "xmrr0", "x8"]
+    devices = transistors(NETLIST, MODELS, skip_gate=FEEDBACK_GATE)
+    assert [device[0] for device in devices] == ["xmn1_0", "x7", "xmpf1", "xmrr0", "x8"]
     assert devices[1][1] == "sky130_fd_pr__pfet_01v8_lvt"
 
 
@@ -103,12 +104,12 @@ def test_transistors_refuse_an_empty_cell():
 
 
 def test_probe_deck_prints_one_margin_per_device(tmp_path):
-    devices = transistors(NETLIST, MODELS, skip_gate="IREF_FB")
+    devices = transistors(NETLIST, MODELS, skip_gate=FEEDBACK_GATE)
     text = probe_deck(CASES / "headroom.sp", devices)
     assert PROBE_MARKER not in text
     assert ("let margin_x7 = abs(@m.xdut.x7.msky130_fd_pr__pfet_01v8_lvt[vds]) - "
             "abs(@m.xdut.x7.msky130_fd_pr__pfet_01v8_lvt[vdsat])") in text
-    assert text.count("echo \"margin_") == 4
+    assert text.count("echo \"margin_") == 5
 
     plain = tmp_path / "plain.sp"
     plain.write_text("* no probes\n.end\n")

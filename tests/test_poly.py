@@ -23,9 +23,9 @@ HEAD_TC = (-4.3e-4, -1.3e-5)
 TNOM = 25.0
 
 
-def strip_by_hand(temp):
+def strip_by_hand(temp, length=LENGTH):
     body_width = WIDTH - 0.056 - 0.0672 * max(0.69 - WIDTH, 0)
-    body = SHEET * (LENGTH - 0.0592) / body_width
+    body = SHEET * (length - 0.0592) / body_width
     head = 188.2 / (body_width + 1.41)
     step = temp - TNOM
     return (body * (1 + BODY_TC[0] * step + BODY_TC[1] * step ** 2)

@@ -6,15 +6,15 @@ import pytest
 
 from empix.judge import read_waveform, relative_error, settling_time, verdict
 from empix.study import StudyError
-from study_pool import Run, bench, pending, pool, say
+from study_pool import LEAKAGE, NETLISTS, Run, bench, mirror, pending, pool, say
+from test_shaper_poles import capacitors, mim
 
-FIGURES = ("supply_ua", "out_v", "csa_v", "fb_v", "peak_mv", "peaking_ns")
+FIGURES = ("supply_ua", "out_v", "csa_v", "csa_high_v", "peak_mv", "peaking_ns")
 RAMP_CORNERS = ("tt", "ss_cold", "ff_hot")
 LIMIT = 5e-3
 PULSE_AT = 5.5e-3
-LINE_CAP = 1e-12
-IREF_FB = 1.5e-9
 PEAK_TOLERANCE = 0.01
+HAND_RATIO = (0.8, 1.6)
 
 
 def power_up(netlist, corner):
@@ -28,7 +28,10 @@ def lines(netlist, corner):
 def plan(netlist):
     runs = [power_up(netlist, corner) for corner in RAMP_CORNERS]
     runs += [bench("charge", netlist, corner) for corner in RAMP_CORNERS]
-    return runs + [lines(netlist, corner) for corner in RAMP_CORNERS]
+    runs += [lines(netlist, corner) for corner in RAMP_CORNERS]
+    if netlist == "schematic":
+        runs += [mirror(corner) for corner in RAMP_CORNERS]
+    return runs
 
 
 def settling(netlist, corner):
@@ -51,6 +54,22 @@ def settled_in_time(times, peak_error):
     return all(time is not None and time <= LIMIT for time in times.values()) and peak_error <= PEAK_TOLERANCE
 
 
+def slew_time(c_f, high, final, current):
+    """Time for a current into IN to bring csa_out down from a high level to its final level."""
+    if c_f <= 0:
+        raise StudyError(f"C_F of {c_f} F is not positive")
+    if current <= 0:
+        raise StudyError(f"current {current} A into IN is not positive")
+    if high <= final:
+        raise StudyError(f"csa_out never rose above its final {final:.3f} V (highest {high:.3f} V)")
+    return c_f * (high - final) / current
+
+
+def near_hand(ratio):
+    low, high = HAND_RATIO
+    return low <= ratio <= high
+
+
 def describe(time):
     return f"{time * 1e3:.3f} ms" if time is not None else f"not settled by {PULSE_AT * 1e3:g} ms"
 
@@ -68,9 +87,8 @@ def test_power_up(netlist, request, capsys):
         say(capsys, f"power_up {netlist} {corner}: " +
                     ", ".join(f"{name} {describe(time)}" for name, time in times.items()))
 
-        # Gate the settling, then compare a late charge with the charge bench. The 1 pF on the
-        # reference lines alone lifts the peak by 0.5 % to 1 %, so the gate compares with the
-        # charge bench's content on the same lines.
+        # Gate the settling, then compare a late charge with the charge bench on the same
+        # 1 pF reference lines, so that the lines' own effect on the peak is left out
         error = relative_error(figures["peak_mv"], settled["peak_mv"])
         bench_error = relative_error(figures["peak_mv"], charge["peak_mv"])
         say(capsys, f"power_up {netlist} {corner}: peak {figures['peak_mv']:.2f} mV after settling, "
@@ -95,13 +113,20 @@ def test_power_up_against_hand_figure(corner, request, capsys):
     figures, times = settling("schematic", corner)
     assert all(time is not None for time in times.values()), f"power-up does not settle at {corner}"
 
-    # The 1.5 nA reference charges the 1 pF line to the R_FED gate level, and csa_out follows
-    hand = LINE_CAP * figures["fb_v"] / IREF_FB
+    # The ramp leaves IN below the trip point, so csa_out rises near VDDA. Once IN reaches it,
+    # the leakage and the string's reverse current, the mirrored IREF_FB over 64, slew csa_out
+    # down on C_F. The time IN takes to get there is left out, and it is longest at ss_cold.
+    c_f = sum(mim(*size) for size in capacitors(NETLISTS["schematic"].read_text(), "IN", "csa_out"))
+    mirrored = pool.result(mirror(corner))["mirror_na"] * 1e-9
+    current = LEAKAGE + mirrored / 64
+    hand = slew_time(c_f, figures["csa_high_v"], figures["csa_v"], current)
     slowest = max(times.values())
     ratio = slowest / hand
-    say(capsys, f"power_up {corner}: slowest {slowest * 1e3:.3f} ms, C V / I {hand * 1e3:.3f} ms "
-                f"for {figures['fb_v']:.3f} V, ratio {ratio:.2f}")
-    assert 0.8 <= ratio <= 1.6, f"settling {slowest * 1e3:.3f} ms is far from C V / I {hand * 1e3:.3f} ms"
+    say(capsys, f"power_up {corner}: slowest {slowest * 1e3:.3f} ms, C_F {c_f * 1e15:.2f} fF from "
+                f"{figures['csa_high_v']:.3f} V to {figures['csa_v']:.3f} V at "
+                f"{LEAKAGE * 1e12:g} pA + {mirrored * 1e9:.3f} nA / 64 takes {hand * 1e3:.3f} ms, "
+                f"ratio {ratio:.2f}")
+    assert near_hand(ratio), f"settling {slowest * 1e3:.3f} ms is far from the slew {hand * 1e3:.3f} ms"
 
 
 # Limits of the study
@@ -116,6 +141,26 @@ def test_power_up_against_hand_figure(corner, request, capsys):
 def test_settling_and_peak_limits(times, peak_error, met):
     print(f"settling {times}, late peak off by {peak_error:.2%}")
     assert settled_in_time(times, peak_error) is met
+
+
+@pytest.mark.parametrize("ratio, met", [(0.8, True), (0.799, False), (1.6, True), (1.601, False)])
+def test_hand_ratio_limits(ratio, met):
+    print(f"settling over the slew by hand {ratio}")
+    assert near_hand(ratio) is met
+
+
+@pytest.mark.parametrize("c_f, high, final, current", [
+    (0.0, 1.1, 0.46, 1.2e-10), (15e-15, 1.1, 0.46, 0.0), (15e-15, 1.1, 0.46, -1e-10),
+    (15e-15, 0.46, 0.46, 1.2e-10), (15e-15, 0.4, 0.46, 1.2e-10),
+])
+def test_slew_refuses_bad_input(c_f, high, final, current):
+    print(f"slew of {c_f} F from {high} V to {final} V at {current} A")
+    with pytest.raises(StudyError):
+        slew_time(c_f, high, final, current)
+
+
+def test_slew_by_hand():
+    assert slew_time(15e-15, 1.1, 0.5, 120e-12) == pytest.approx(75e-6)
 
 
 # Settling of a waveform

@@ -4,13 +4,12 @@ import pytest
 
 from empix.judge import largest_passing, verdict, within
 from empix.study import StudyError
-from study_pool import STUDY_CORNERS, Run, limits_of, pending, pool, say
+from study_pool import STUDY_CORNERS, Run, limits_of, mirror, pending, pool, say
 
 FIGURES = ("csa_v", "in_v", "peak_mv", "peaking_ns")
 SIGNOFF_CORNERS = ("tt", "ss_hot", "ff_cold")
 MAGNITUDES = (10e-12, 12.5e-12, 15e-12, 17.5e-12, 20e-12, 25e-12, 30e-12, 100e-12)
 GATED = 10e-12
-IREF_FB = 1.5e-9
 
 # csa_out counts as railed within 0.3 V of either supply, where at tt the header and the
 # input pmos (V_DSAT 0.22 V and 0.08 V) leave saturation
@@ -22,7 +21,10 @@ def reverse(netlist, corner, magnitude):
 
 
 def plan(netlist):
-    return [reverse(netlist, corner, magnitude) for corner in SIGNOFF_CORNERS for magnitude in MAGNITUDES]
+    runs = [reverse(netlist, corner, magnitude) for corner in SIGNOFF_CORNERS for magnitude in MAGNITUDES]
+    if netlist == "schematic":
+        runs += [mirror(corner) for corner in SIGNOFF_CORNERS]
+    return runs
 
 
 def passes(figures, vdd):
@@ -70,12 +72,13 @@ def test_reverse_leakage_against_hand_figure(corner, request, capsys):
     assert largest is not None, f"no reverse leakage passes at {corner}"
 
     # Drawn backwards, R_FED is one saturated device of 8 L with its source on IN, biased as
-    # the eight parallel replica diodes of IREF_FB, so it carries at most IREF_FB / 64
-    hand = IREF_FB / 64
+    # the eight parallel replica diodes, so it carries at most the mirrored IREF_FB over 64
+    mirrored = pool.result(mirror(corner))["mirror_na"] * 1e-9
+    hand = mirrored / 64
     ratio = largest / hand
-    say(capsys, f"reverse_leakage {corner}: -{largest * 1e12:g} pA passes, IREF_FB / 64 is "
-                f"{hand * 1e12:.1f} pA, ratio {ratio:.2f}")
-    assert 0.6 <= ratio <= 1.2, f"largest reverse leakage is far from IREF_FB / 64"
+    say(capsys, f"reverse_leakage {corner}: -{largest * 1e12:g} pA passes, the mirror delivers "
+                f"{mirrored * 1e9:.3f} nA, over 64 {hand * 1e12:.1f} pA, ratio {ratio:.2f}")
+    assert 0.6 <= ratio <= 1.2, f"largest reverse leakage is far from the mirrored IREF_FB / 64"
 
 
 # Picking the largest passing magnitude

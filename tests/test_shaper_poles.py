@@ -7,14 +7,18 @@ import pytest
 from empix.headroom import logical_lines, transistors
 from empix.judge import relative_error, verdict
 from empix.kit import load_kit
-from empix.poles import fit_two_poles, read_response, time_constants
+from empix.poles import fit_two_poles, read_response
 from empix.study import StudyError
 from study_pool import KIT_NAME, NETLISTS, STUDY_CORNERS, Run, deck_path, pending, pool, say
-from test_poly import LENGTH, WIDTH, strip_by_hand
+from test_poly import WIDTH, strip_by_hand
 
 DECK = "shaper_ac.sp"
 FIGURES = ("gm_us", "cin_ff", "cout_ff")
-LOAD = 50e-15
+
+# Discriminator input on OUT, as the deck places it
+COUPLING = 50e-15
+INPUT_NODE = 10e-15
+RESTORER = 1e9
 
 # A factor of 2 is 50 % below or 100 % above a hand figure, and a swap is several times off
 TOLERANCE = 0.25
@@ -50,9 +54,11 @@ def plan(netlist):
 
 
 def measured(netlist):
+    """The deck's figures, its response and the two-pole fit of that response."""
     run = shaper_ac(netlist)
     figures = pool.result(run)
-    return figures, fit_two_poles(read_response(pool.folder(run) / "transfer.txt"))
+    rows = read_response(pool.folder(run) / "transfer.txt")
+    return figures, rows, fit_two_poles(rows)
 
 
 # Netlist counts
@@ -106,51 +112,61 @@ def mim(width, length):
     return area + perimeter + corner
 
 
-def closed_loop_tau(gm, c_in, c_f, c_load):
-    """Pole of a capacitive-feedback amplifier with its load."""
-    return (c_load * (c_in + c_f) + c_in * c_f) / (gm * c_f)
+def chain_by_hand(text, start, end, temp, name):
+    """Widths and lengths of a strip chain and its resistance by hand."""
+    chain = strips(text, start, end)
+    if any(width != WIDTH for width, _ in chain):
+        raise AssertionError(f"{name} strips {set(chain)} are not the {WIDTH} um strips "
+                             "that strip_by_hand describes")
+    return chain, sum(strip_by_hand(temp, length) for _, length in chain)
 
 
 def hand_figures(text, figures, temp):
     """tau_SH and tau_I by hand, with the parts they are built from."""
-    c_diff = [mim(*size) for size in capacitors(text, "x", "csa_out")]
+    c_diff = [mim(*size) for size in capacitors(text, "x", "xd")]
     c_sh = [mim(*size) for size in capacitors(text, "x", "OUT")]
-    c_i = [mim(*size) for size in capacitors(text, "OUT", "VSS")]
-    chain = strips(text, "x", "OUT")
-    if any(size != (WIDTH, LENGTH) for size in chain):
-        raise AssertionError(f"R_SH strips {set(chain)} differ from the {WIDTH}/{LENGTH} strip "
-                             "that strip_by_hand describes")
+    input_chain, r_i = chain_by_hand(text, "csa_out", "xd", temp, "R_I")
+    chain, r_sh = chain_by_hand(text, "x", "OUT", temp, "R_SH")
 
     parts = {
-        "c_diff_units": len(c_diff), "c_sh_units": len(c_sh), "c_i_units": len(c_i),
-        "strips": len(chain), "unit": c_sh[0],
-        "r_sh": len(chain) * strip_by_hand(temp),
-        "c_diff": sum(c_diff), "c_sh": sum(c_sh), "c_i": sum(c_i),
+        "c_diff_units": len(c_diff), "c_sh_units": len(c_sh), "unit": c_sh[0],
+        "input_strips": input_chain, "strips": len(chain),
+        "r_i": r_i, "r_sh": r_sh, "c_diff": sum(c_diff), "c_sh": sum(c_sh),
         "gm": figures["gm_us"] * 1e-6,
         "c_in_core": figures["cin_ff"] * 1e-15, "c_out_core": figures["cout_ff"] * 1e-15,
         "c_poly": sum(POLY_AREA * (width - POLY_DW) * (length + POLY_DL) for width, length in chain),
     }
-    parts["c_in"] = parts["c_diff"] + parts["c_in_core"]
-    parts["c_load"] = parts["c_i"] + LOAD + parts["c_out_core"]
     parts["tau_SH"] = parts["r_sh"] * parts["c_sh"]
-    parts["tau_I"] = closed_loop_tau(parts["gm"], parts["c_in"], parts["c_sh"], parts["c_load"])
+    parts["tau_I"] = parts["r_i"] * parts["c_diff"]
     return parts
 
 
-def coupled_poles(parts):
-    """Both poles with R_SH and the core loop solved together and the strips' capacitance counted.
+def shaper_response(parts, frequency):
+    """OUT over csa_out from the node equations of the shaper with its core and load.
 
-    With R_SH in the loop the denominator is 1 + s (tau_SH + (C_in + C_L)/g_m) + s^2 tau_SH tau_I,
-    so the poles draw together. The strips' capacitance to substrate is taken to first order in
-    s R_SH C, as half of it on each end and a sixth of it taken off C_SH.
+    The core is a transconductance from x to OUT with its gate and drain capacitance, and the
+    discriminator input is its 50 fF into 10 fF held by 1 GOhm. The R_SH strips' capacitance
+    to substrate is taken to first order in s R_SH C, as half of it on each end and a sixth of
+    it taken off C_SH.
     """
+    s = 2j * math.pi * frequency
     c_poly = parts["c_poly"]
-    c_in = parts["c_in"] + c_poly / 2
-    c_load = parts["c_load"] + c_poly / 2
-    c_f = parts["c_sh"] - c_poly / 6
-    tau_sh = parts["r_sh"] * c_f
-    tau_i = closed_loop_tau(parts["gm"], c_in, c_f, c_load)
-    return time_constants(tau_sh + (c_in + c_load) / parts["gm"], tau_sh * tau_i)
+
+    # Branch admittances
+    into_x = 1 / (parts["r_i"] + 1 / (s * parts["c_diff"]))
+    feedback = 1 / parts["r_sh"] + s * (parts["c_sh"] - c_poly / 6)
+    restored = s * INPUT_NODE + 1 / RESTORER
+    load = s * (parts["c_out_core"] + c_poly / 2) + s * COUPLING * restored / (s * COUPLING + restored)
+    gate = s * (parts["c_in_core"] + c_poly / 2)
+
+    # Solve OUT for x, then x for csa_out
+    gain = -(parts["gm"] - feedback) / (feedback + load)
+    return gain * into_x / (into_x + feedback + gate - feedback * gain)
+
+
+def coupled_poles(parts, frequencies):
+    """Two-pole fit of the hand response over the band of the .ac."""
+    return fit_two_poles([(frequency, shaper_response(parts, frequency)) for frequency in frequencies])
 
 
 def pole_errors(tau_long, tau_short, tau_sh, tau_i):
@@ -190,7 +206,7 @@ def test_deck_probes_every_core_device(netlist, capsys):
 @pytest.mark.parametrize("netlist", ["schematic"])
 def test_shaper_fit_holds(netlist, request, capsys):
     pool.prepare(request.session)
-    _, poles = measured(netlist)
+    _, _, poles = measured(netlist)
 
     say(capsys, f"shaper {netlist} tt: tau_SH {poles.tau_long * 1e9:.1f} ns, "
                 f"tau_I {poles.tau_short * 1e9:.1f} ns, ratio {poles.ratio:.2f}, gain {poles.gain:.2f}")
@@ -204,7 +220,7 @@ def test_shaper_fit_holds(netlist, request, capsys):
 @pytest.mark.parametrize("pole", ["tau_SH", "tau_I"])
 def test_shaper_pole_against_hand_figure(netlist, pole, request, capsys):
     pool.prepare(request.session)
-    figures, poles = measured(netlist)
+    figures, _, poles = measured(netlist)
     parts = hand_figures(NETLISTS[netlist].read_text(), figures, STUDY_CORNERS["tt"].temp)
 
     # Show what each hand figure counts
@@ -213,12 +229,10 @@ def test_shaper_pole_against_hand_figure(netlist, pole, request, capsys):
                     f"times C_SH {parts['c_sh_units']} units of {parts['unit'] * 1e15:.3f} fF, "
                     f"{parts['c_sh'] * 1e15:.2f} fF")
     else:
-        say(capsys, f"hand tau_I: g_m {parts['gm'] * 1e6:.2f} uS, "
-                    f"C_in {parts['c_in'] * 1e15:.2f} fF (C_DIFF {parts['c_diff_units']} units "
-                    f"{parts['c_diff'] * 1e15:.2f} fF, gates {parts['c_in_core'] * 1e15:.2f} fF), "
-                    f"C_f {parts['c_sh'] * 1e15:.2f} fF, C_L {parts['c_load'] * 1e15:.2f} fF "
-                    f"(C_I {parts['c_i_units']} units {parts['c_i'] * 1e15:.2f} fF, load "
-                    f"{LOAD * 1e15:g} fF, drains {parts['c_out_core'] * 1e15:.2f} fF)")
+        sizes = ", ".join(f"{width:g}/{length:g}" for width, length in parts["input_strips"])
+        say(capsys, f"hand tau_I: R_I {len(parts['input_strips'])} strip ({sizes}), "
+                    f"{parts['r_i'] / 1e3:.2f} kOhm, times C_DIFF {parts['c_diff_units']} units, "
+                    f"{parts['c_diff'] * 1e15:.2f} fF")
 
     # Compare the pole with its hand figure
     errors = pole_errors(poles.tau_long, poles.tau_short, parts["tau_SH"], parts["tau_I"])
@@ -235,14 +249,19 @@ def test_shaper_pole_against_hand_figure(netlist, pole, request, capsys):
 @pytest.mark.parametrize("netlist", ["schematic"])
 def test_shaper_poles_against_coupled_hand_figure(netlist, request, capsys):
     pool.prepare(request.session)
-    figures, poles = measured(netlist)
+    figures, rows, poles = measured(netlist)
     parts = hand_figures(NETLISTS[netlist].read_text(), figures, STUDY_CORNERS["tt"].temp)
 
-    # Solve the coupled poles with the strips' capacitance counted
-    tau_long, tau_short = coupled_poles(parts)
+    # Fit the hand response over the same band as the .ac
+    hand = coupled_poles(parts, [frequency for frequency, _ in rows])
+    tau_long, tau_short = hand.tau_long, hand.tau_short
     errors = pole_errors(poles.tau_long, poles.tau_short, tau_long, tau_short)
-    say(capsys, f"coupled hand poles: strips {parts['c_poly'] * 1e15:.2f} fF to substrate, "
-                f"{tau_long * 1e9:.1f} ns and {tau_short * 1e9:.1f} ns")
+    say(capsys, f"coupled hand response: g_m {parts['gm'] * 1e6:.2f} uS, gates "
+                f"{parts['c_in_core'] * 1e15:.2f} fF, drains {parts['c_out_core'] * 1e15:.2f} fF, "
+                f"strips {parts['c_poly'] * 1e15:.2f} fF to substrate, discriminator input "
+                f"{COUPLING * 1e15:g} fF into {INPUT_NODE * 1e15:g} fF")
+    say(capsys, f"coupled hand poles: {tau_long * 1e9:.1f} ns and {tau_short * 1e9:.1f} ns, "
+                f"fit residual {hand.residual:.2%}")
     say(capsys, f"shaper {netlist} tt: {poles.tau_long * 1e9:.1f} ns off by {errors['tau_SH']:.1%}, "
                 f"{poles.tau_short * 1e9:.1f} ns off by {errors['tau_I']:.1%} (at most {TOLERANCE:.0%})")
     assert all(agrees(error) for error in errors.values())
@@ -251,8 +270,9 @@ def test_shaper_poles_against_coupled_hand_figure(netlist, request, capsys):
 # Netlist counts on a small cell
 
 CELL = """.subckt channel csa_out OUT VSS
-XCD0 x csa_out sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-XCD1 csa_out x sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XRI0 csa_out xd VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
+XCD0 x xd sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCD1 xd x sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XCSH0 x OUT sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XR0 x r1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
 XR1 OUT r1 VSS
@@ -264,10 +284,19 @@ XRF0 hg VDDA VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
 
 def test_counts_follow_the_netlist():
     print("counting units and strips on a small cell")
-    assert len(capacitors(CELL, "x", "csa_out")) == 2
+    assert len(capacitors(CELL, "x", "xd")) == 2
     assert len(capacitors(CELL, "x", "OUT")) == 1
-    assert capacitors(CELL, "OUT", "VSS") == []
+    assert capacitors(CELL, "x", "csa_out") == []
     assert strips(CELL, "x", "OUT") == [(0.35, 35.0), (0.35, 35.0)]
+    assert strips(CELL, "csa_out", "xd") == [(0.35, 6.0)]
+
+
+def test_strip_of_another_width_fails():
+    print("an R_I strip 0.7 um wide must fail")
+    chain, _ = chain_by_hand(CELL, "csa_out", "xd", 27.0, "R_I")
+    assert chain == [(0.35, 6.0)]
+    with pytest.raises(AssertionError, match="R_I strips"):
+        chain_by_hand(CELL.replace("w=0.35 l=6", "w=0.7 l=6"), "csa_out", "xd", 27.0, "R_I")
 
 
 def test_mim_unit_terms():
@@ -280,6 +309,30 @@ def test_strip_chain_must_be_one_chain():
     print("a node that joins two strips must fail")
     with pytest.raises(AssertionError, match="not one chain"):
         strips(CELL.replace("XRF0 hg VDDA", "XRF0 r1 VDDA"), "x", "OUT")
+
+
+# Hand response
+
+IDEAL_PARTS = {"r_i": 30e3, "c_diff": 1e-12, "r_sh": 5e6, "c_sh": 30e-15, "gm": 1e3,
+               "c_in_core": 0.0, "c_out_core": 0.0, "c_poly": 0.0}
+
+
+def test_hand_response_with_an_ideal_core():
+    poles = coupled_poles(IDEAL_PARTS, [frequency for frequency, _ in response(TAU_SH, TAU_I)])
+    print(f"ideal core: {poles.tau_long * 1e9:.4f} ns and {poles.tau_short * 1e9:.4f} ns, "
+          f"gain {poles.gain:.4f}")
+    assert poles.tau_long == pytest.approx(150e-9, rel=1e-6)
+    assert poles.tau_short == pytest.approx(30e-9, rel=1e-6)
+    assert poles.gain == pytest.approx(-1e-12 / 30e-15, rel=1e-6)
+
+
+def test_slower_core_lengthens_the_short_pole():
+    frequencies = [frequency for frequency, _ in response(TAU_SH, TAU_I)]
+    fast = coupled_poles(IDEAL_PARTS, frequencies)
+    slow = coupled_poles({**IDEAL_PARTS, "gm": 40e-6}, frequencies)
+    print(f"g_m 40 uS: short pole {slow.tau_short * 1e9:.2f} ns against "
+          f"{fast.tau_short * 1e9:.2f} ns with an ideal core")
+    assert slow.tau_short > 1.1 * fast.tau_short
 
 
 # Fit on synthetic responses

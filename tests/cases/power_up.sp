@@ -48,11 +48,9 @@ op
 let supply_ua = -i(Vdd)*1e6
 let out_v = v(OUT)
 let csa_v = v(xdut.csa_out)
-let fb_v = v(IREF_FB)
 echo "supply_ua = $&supply_ua"
 echo "out_v = $&out_v"
 echo "csa_v = $&csa_v"
-echo "fb_v = $&fb_v"
 
 * ramp up from zero and watch the settling
 let tstop = tpulse + 600n
@@ -61,6 +59,11 @@ wrdata supply.txt -i(Vdd)
 wrdata out.txt v(OUT)
 wrdata csa.txt v(xdut.csa_out)
 wrdata fb.txt v(IREF_FB)
+
+* take the highest level of csa_out before the charge
+meas tran csa_top max v(xdut.csa_out) from=0 to=$&tpulse
+let csa_high_v = csa_top
+echo "csa_high_v = $&csa_high_v"
 
 * read the charge as the charge bench does, from a baseline just before it
 let base_from = tpulse - 10n

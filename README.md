@@ -6,7 +6,7 @@ The first block is the SKY130 channel, sized before the tool existed (`cells/sky
 
 ## Sign-off
 
-empix needs the `signoff` command on the PATH, together with ngspice, Magic, Netgen, KLayout and the sky130A and ihp-sg13g2 PDKs under `$PDK_ROOT`. `signoff` judges the drawn cell (DRC, LVS, extraction), runs the benches in `benches/` on the extracted netlist at every corner of the locked specification in `signoff/frontend_sky130.limits.toml` and at the two crossed passive corners of `signoff/frontend_sky130.toml`, and plants the faults in `tests/faults/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, each with its reason.
+empix needs the `signoff` command on the PATH, together with ngspice, Magic, Netgen, KLayout and the sky130A and ihp-sg13g2 PDKs under `$PDK_ROOT`. `signoff` judges the drawn cell (DRC, LVS, extraction), runs the benches in `benches/` on the extracted netlist at every corner of the locked specification in `signoff/frontend_sky130.limits.toml` and at the two crossed passive corners of `signoff/frontend_sky130.toml`, and plants the faults in `tests/faults/`. The project's own rows in that file add the start-up from zero and the reference pins' compliance, each at -40 C and 85 C and at 1.14 V and 1.26 V on every corner. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, each with its reason.
 
 ## Set-up
 
@@ -29,8 +29,8 @@ The package installs the `empix` command. `empix tables KIT` builds the gm/ID ta
 | Path | Contents |
 | --- | --- |
 | `cells/sky130/` | Channel netlist, the source of every size |
-| `benches/` | Sign-off benches (charge, noise, supply; `--at full=1` selects their long forms) and the core bench for `empix agree` |
+| `benches/` | Sign-off benches (charge, noise, supply, start-up, compliance; `--at full=1` selects the long forms of the first three) and the core bench for `empix agree` |
 | `empix/` | The Python package: kit descriptions (`kits/`), gm/ID tables (`tables/`), chain equations (`chain/`), prediction and agreement, layout generator, study runner, command line |
 | `signoff/` | Sign-off configuration, the crossings configuration for runs outside CI, the locked limits and the open items |
-| `tests/` | Tests, study decks (`tests/cases/`) and planted faults (`tests/faults/`) |
+| `tests/` | Tests, study decks (`tests/cases/`) and planted faults (`tests/faults/`), among them the search for the channel's DC states (`tests/test_dc_states.py`) |
 | `doc/` | Datasheet, design review, the tables' guide and the agreement of the prediction with ngspice |
