@@ -40,7 +40,7 @@ meas ac kv find core_gain at=10
 
 * take GBW as K_v times the -3 dB corner of the first slope
 * From a few MHz up the shaper input stops being a virtual ground, so the gain flattens and
-* crosses 1 far above K_v f_-3dB (566 MHz against 78 MHz at tt). That crossing is printed apart.
+* crosses 1 far above K_v f_-3dB (2710 MHz against 75 MHz at tt). That crossing is printed apart.
 let corner_gain = kv/sqrt(2)
 meas ac corner_hz when core_gain=$&corner_gain fall=1
 meas ac unity_hz when core_gain=1 fall=1

@@ -291,3 +291,98 @@ The tables' width files, their capacitance matrix, the chain, ``empix predict`` 
      - Minor
      - The routing factor and its 25 % tolerance are stated in ``doc/agreement.md``.
      - Open: the SG13G2 layout is the first independent test.
+
+Findings of the review of the start-up, OTA, discriminator and CI plans
+-----------------------------------------------------------------------
+
+The plan's parts for start-up and references, the reference buffer OTA, the paper sweep, the hand-over views, the CI budget and the discriminator were reviewed before they were built. The shared review numbers these findings 18 to 29, given here in brackets. Findings 46 to 49 were found while answering them on the SKY130 channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Test or run
+   * - 34 (18)
+     - A start-up row on the core currents would fail a channel that starts normally, because IN starts at 0 V and only R_FED and the leakage lift it (4.99 uA of 7.8 uA 10 us after a 10 us ramp), and the core currents cannot be probed on the extracted netlist.
+     - Serious
+     - ``benches/startup.sp`` ramps VDDA, the references and the cascode voltages from zero at 100 ns, 10 us and 1 ms, and once with the references 10 us after VDDA. It judges each case 5 ms after its sources arrive, from the supply current (within 1 %) and the levels of IN, csa_out and OUT (within 5 mV) against the operating point, and prints each case's settling time. The sinks of the bench have a strip DAC's compliance.
+     - The 16 startup rows of ``signoff/frontend_sky130.toml`` at every corner, each at -40 C and 85 C and at 1.14 V and 1.26 V.
+   * - 35 (19)
+     - The SKY130 OTA's NMOS pair cannot follow down to 0.55 V at ss and -40 C.
+     - Serious
+     - Baseline at 0.65 V, pair at least 20/1.
+     - Open: ``empix:ota``.
+   * - 36 (20)
+     - The DC-state search and the start-up rows never visited slow and cold, where the second DC state was reported, and where IREF_CSA and IREF_SH sat 0.286 V above VSS and IREF_FB 0.12 V below VDDA, under the strip's 0.3 V compliance.
+     - Serious
+     - The strip now sinks IREF_FB, and a 1:1 PMOS mirror (pfet_01v8_lvt 0.8/4) turns it into the R_FED replica's current on the inner net fbg. The header mirrors are built from 1.5/3 units at 1.5 times the count, so each diode carries 0.33 uA (0.25 uA in the shaper's) and the ratios stay 1:4. At ss, -40 C and 1.14 V the pins now sit 0.354 V (IREF_CSA), 0.377 V (IREF_SH) and 0.604 V (IREF_FB) above VSS. The DC-state study holds each core output, the replica, fbg, VBP and each reference pin low and high, releases it, and finds one state at every corner, with ideal sinks and with sinks that have a strip DAC's compliance.
+     - The three compliance rows at every corner, at -40 C and 85 C and at 1.14 V and 1.26 V, and ``tests/test_dc_states.py`` at the five sign-off corners and at ss with -40 C and ff with 85 C at 1.14 V. The study fails the two planted netlists ``tests/faults/vbp_latch.patch`` (two states) and ``tests/faults/vbp_held.patch`` (one state in which no core conducts).
+   * - 37 (21)
+     - A behavioural model fitted to the schematic would miss the extracted channel's peaking time and supply step.
+     - Serious
+     - Fit to the extracted netlist's benches.
+     - Open: ``empix:handover:model``.
+   * - 38 (22)
+     - CI would miss its 60 minutes on a 2-core machine.
+     - Serious
+     - A budget of 100 core-minutes.
+     - Open: ``empix:ci:two_cores``.
+   * - 39 (23)
+     - The prediction matches the schematic, not the signed-off layout.
+     - Serious
+     - A parasitic model from the layout's own extraction.
+     - Open: ``empix:tool:parasitics``.
+   * - 40 (24)
+     - The paper sweep had no tables at its widths.
+     - Moderate
+     - Tables at 2 um and 6 um at tt.
+     - Open: ``empix:tool:paper``.
+   * - 41 (25)
+     - Every channel bench loaded OUT with 50 fF to ground, while OUT drives the discriminator's 50 fF coupling capacitor in series with its input node. A 5 fF node gave 96.67 mV and 97.5 ns at tt on the extracted channel against 93.65 mV and 111.1 ns, and 120.73 mV at ff_cold_rhigh_clow.
+     - Serious
+     - Every bench and study deck loads OUT with C_AC = 50 fF into a 10 fF node held at 0.65 V through 1 GOhm (60 us). The channel was re-centred for it (finding 46).
+     - Every row in ``signoff run`` at the five corners, and ``tests/test_poly.py`` with the poly substitute on both netlists.
+   * - 42 (26)
+     - The discriminator's input node, trim range and trim step contradicted each other.
+     - Serious
+     - Pair of about 8/0.5 um, step from the tables' I_D/g_m.
+     - Open: ``discriminator:*``.
+   * - 43 (27)
+     - A 10 mV supply step moves the discriminator's input by 8.66 mV at tt, which fires the comparator at low thresholds.
+     - Serious
+     - A replica coupling path on the threshold side.
+     - Open: ``discriminator:*``.
+   * - 44 (28)
+     - The time-walk target was already spent by the shaper's rise.
+     - Serious
+     - Walk target of 40 ns at ss_hot with the shaper's share stated.
+     - Open: ``discriminator:*``.
+   * - 45 (29)
+     - A weak-inversion MOS restorer rectifies, and SG13G2's gate current was left out.
+     - Moderate
+     - A symmetric transconductor as restorer.
+     - Open: ``discriminator:*``.
+   * - 46
+     - With the discriminator's load, C_I on OUT (5 units) set the integrating pole, so tau_I followed the MIM corner and the shaper core's g_m, while tau_SH follows the poly and the MIM. The peak window then held the schematic with the poly substitute (129.7 mV at ff_cold_rhigh_clow) and the extracted netlist with it (70.0 mV at ss_hot_rlow_chigh) by a fraction of a percent, and no count of C_I units centred both.
+     - Serious
+     - A poly strip R_I (res_xhigh_po 0.35 x 6 um) lies in series with C_DIFF (21 units), and OUT carries no C_I. R_I C_DIFF (13.9 ns at tt) follows the passive corners as tau_SH does, and with the shaper core's own closed loop (about 10 ns) makes the integrating pole, fitted at 29.6 ns at tt on the schematic. Without C_I the extracted netlist also peaks nearer the schematic. The same two figures became 127.1 mV and 73.4 mV. This departs from the plan's integrator in the shaper core, and was reviewed before it landed.
+     - The peak and peaking rows at five corners in ``signoff run``, and ``tests/test_poly.py`` on both netlists.
+   * - 47
+     - Trapezoidal and second-order Gear steps of 0.25 us to 5 us in the start-up bench jumped, at some corners, to a spurious solution of the kit's res_xhigh_po model, whose voltage coefficient turns the 6 um R_I strip negative above about 90 V. The run then held x and xd at thousands of volts with 1.7 mA into VDDA, and the start-up rows failed (the late case at ss, -40 C, 1.14 V).
+     - Moderate
+     - The start-up bench integrates by backward Euler with reltol 1e-4.
+     - The startup rows at 20 combinations of corner, temperature and supply on both netlists with ``signoff sim`` (see the datasheet).
+   * - 48
+     - The second DC state reported at ss and -40 C (about 5 nA from the supply, from fixed source steps) was not reproduced. Holding and releasing every core output, replica and reference pin found one state on the channel before this change and after it. ngspice's fixed source-step ladders fail at that corner and fall back to its transient operating point, which is no DC solution (6.7 uA to 7.5 uA with IN still moving).
+     - Moderate
+     - No start-up path is drawn, because no second state is reachable. The study runner already refuses a run whose operating point came from the transient fallback (finding 26).
+     - ``tests/test_dc_states.py`` at seven corners.
+   * - 49
+     - A hold that does not take (a misnamed node) would leave a start free, so the search would look wider than it is.
+     - Minor
+     - The study deck prints how far each held node sat from its level at 1 S, and the study refuses a hold more than 5 mV off.
+     - The cases of ``tests/test_dc_states.py`` just inside and past 5 mV.

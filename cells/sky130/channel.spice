@@ -128,8 +128,9 @@ XMNB VBP nbias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5
 XMPB VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.8 l=4
 
 * shaper input: R_I in series with C_DIFF, 21 units
-* R_I C_DIFF is the integrating pole, so it tracks R_SH C_SH through both
-* passive corners.
+* R_I C_DIFF (14 ns) and the shaper core's own closed loop (about 10 ns) make
+* the integrating pole together. OUT carries no capacitor, and the R_I C_DIFF
+* part follows the passive corners as R_SH C_SH does.
 XRI0 csa_out xd VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6
 XCD0 x xd sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XCD1 x xd sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
@@ -173,7 +174,6 @@ XRSH12 rs12 rs13 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
 XRSH13 rs13 rs14 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
 XRSH14 rs14 rs15 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
 XRSH15 rs15 OUT VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
-
 
 * shaper core, 2 uA
 XMN1S0 n1s x VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
