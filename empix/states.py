@@ -6,12 +6,13 @@ from dataclasses import dataclass, field
 from empix.study import StudyError
 
 # Nodes that a start holds, in the order of the study deck, and the reference models
-NODES = ("csa_out", "out", "rc", "fbg", "vbp", "iref_csa", "iref_sh", "iref_fb")
+NODES = ("csa_out", "out", "rc", "fbg", "vbp", "iref_csa", "iref_sh", "iref_fb", "in")
 MODELS = ("ideal", "strip")
 SIDES = ("low", "high")
 STARTS = ("free",) + tuple(f"{node}_{side}" for node in NODES for side in SIDES) + ("all_low", "all_high")
 LEVELS = ("in_v", "csa_out_v", "out_v", "rc_v", "fbg_v", "vbp_v", "iref_csa_v", "iref_sh_v", "iref_fb_v")
 QUANTITIES = ("supply_ua",) + LEVELS
+CHECKS = ("held_mv", "drift_mv", "drift_pct")
 
 # Two operating points are one state when every level agrees within 10 mV and the supply
 # current within 1 % or 10 nA. Distinct states of a channel differ by tenths of a volt.
@@ -23,8 +24,18 @@ SAME_CURRENT_UA = 0.010
 CORES = ("csa_out_v", "out_v", "rc_v")
 RAIL_CLEARANCE = 0.2
 
+# A core conducts only while the channel draws its designed current. Every branch is a
+# mirror of the bench's references (14.30 uA to 14.90 uA over fourteen corners), and a core
+# that is off or starved takes at least 2 uA (the shaper's) out of it.
+SUPPLY_UA = (13.5, 15.5)
+
 # A hold took when its node sat within 5 mV of the level at 1 S
 HELD_MV = 5.0
+
+# A start has settled when no level moved by more than 1 mV, and the supply current by no more
+# than 0.5 %, over the last 1 ms of its release
+DRIFT_MV = 1.0
+DRIFT_PCT = 0.5
 
 
 def figure_names():
@@ -34,7 +45,7 @@ def figure_names():
         for start in STARTS:
             names += [f"{quantity}_{model}_{start}" for quantity in QUANTITIES]
             if start != "free":
-                names.append(f"held_mv_{model}_{start}")
+                names += [f"{check}_{model}_{start}" for check in CHECKS]
     return tuple(names)
 
 
@@ -53,21 +64,21 @@ class State:
 
 
 def read_points(figures):
-    """Operating points by reference model and start, with each hold's offset."""
-    points, held = {}, {}
+    """Operating points by reference model and start, with each start's hold and drift."""
+    points, checks = {}, {}
     for model in MODELS:
         for start in STARTS:
             try:
                 values = {quantity: figures[f"{quantity}_{model}_{start}"] for quantity in QUANTITIES}
                 if start != "free":
-                    held[(model, start)] = figures[f"held_mv_{model}_{start}"]
+                    checks[(model, start)] = {check: figures[f"{check}_{model}_{start}"] for check in CHECKS}
             except KeyError as error:
                 raise StudyError(f"dc states: figure {error.args[0]} is missing") from None
             for name, value in values.items():
                 if not math.isfinite(value):
                     raise StudyError(f"dc states: {name} of {model} {start} is not a number")
             points[(model, start)] = values
-    return points, held
+    return points, checks
 
 
 def same(a, b):
@@ -91,17 +102,25 @@ def distinct(points):
 
 
 def conducting(values, vdd):
-    """True when every core output sits at least the clearance from both rails."""
-    return all(RAIL_CLEARANCE <= values[core] <= vdd - RAIL_CLEARANCE for core in CORES)
+    """True when the supply current lies in its window and every core output sits at least the
+    clearance from both rails."""
+    low, high = SUPPLY_UA
+    return (low <= values["supply_ua"] <= high
+            and all(RAIL_CLEARANCE <= values[core] <= vdd - RAIL_CLEARANCE for core in CORES))
 
 
-def problems(points, held, vdd):
+def problems(points, checks, vdd):
     """Reasons why the channel does not have one conducting state with the strip's references."""
     found = []
-    loose = [f"{model} {start} ({offset:.3g} mV)" for (model, start), offset in held.items()
-             if not offset <= HELD_MV]
+    loose = [f"{model} {start} ({values['held_mv']:.3g} mV)" for (model, start), values in checks.items()
+             if not values["held_mv"] <= HELD_MV]
     if loose:
         found.append("holds that did not take: " + ", ".join(loose))
+    moving = [f"{model} {start} ({values['drift_mv']:.3g} mV, {values['drift_pct']:.3g} %)"
+              for (model, start), values in checks.items()
+              if not (values["drift_mv"] <= DRIFT_MV and values["drift_pct"] <= DRIFT_PCT)]
+    if moving:
+        found.append("starts still moving at the end of their release: " + ", ".join(moving))
 
     states = distinct(points)
     reachable = [state for state in states if state.reachable]
@@ -109,8 +128,7 @@ def problems(points, held, vdd):
         found.append(f"{len(reachable)} states are reachable with the strip's references")
     for state in reachable:
         if not conducting(state.values, vdd):
-            found.append("a reachable state has a core output within "
-                         f"{RAIL_CLEARANCE} V of a rail ({describe(state)})")
+            found.append(f"a reachable state draws no designed current ({describe(state)})")
     return found
 
 

@@ -2,13 +2,15 @@
 
 import shutil
 import subprocess
+import threading
 
 import pytest
 
 from empix.judge import verdict
 from empix.kit import load_kit
-from empix.states import (HELD_MV, LEVELS, MODELS, RAIL_CLEARANCE, SAME_CURRENT_UA, SAME_SHARE, SAME_VOLTS,
-                          STARTS, conducting, describe, distinct, figure_names, problems, read_points, same)
+from empix.states import (DRIFT_MV, DRIFT_PCT, HELD_MV, LEVELS, MODELS, RAIL_CLEARANCE, SAME_CURRENT_UA,
+                          SAME_SHARE, SAME_VOLTS, STARTS, SUPPLY_UA, conducting, describe, distinct, figure_names,
+                          problems, read_points, same)
 from empix.study import STUDY_FOLDER, StudyError, run_study
 from study_pool import CASES, CORNERS, KIT_NAME, NETLISTS, ROOT, STUDY_CORNERS, Run, pending, pool, say
 
@@ -17,11 +19,16 @@ DECK = "dc_states.sp"
 # The sign-off corners, and slow and cold and fast and hot, both on the low supply
 STATE_CORNERS = tuple(CORNERS) + ("ss_cold_low", "ff_hot")
 
-# Planted netlists that must fail, each with the reason it must give
+# Planted netlists that must fail, each at a corner, with the reason it must give
 PLANTED = {
-    "vbp_latch": "2 states are reachable",
-    "vbp_held": "within 0.2 V of a rail",
+    ("vbp_latch", "tt"): "states are reachable",
+    ("vbp_latch", "ss_cold_low"): "states are reachable",
+    ("vbp_held", "tt"): "draws no designed current",
 }
+
+
+# Two corners of one planted netlist share its copy
+PATCHING = threading.Lock()
 
 
 def states_run(corner):
@@ -64,33 +71,39 @@ def test_dc_states(netlist, request, capsys):
 def planted_netlist(name):
     """A copy of the channel's netlist with a deliberate test bug applied."""
     folder = STUDY_FOLDER / "planted" / name
-    if folder.exists():
-        shutil.rmtree(folder)
     target = folder / "cells" / KIT_NAME
-    target.mkdir(parents=True)
-    shutil.copy(NETLISTS["schematic"], target / "channel.spice")
-    patch = ROOT / "tests" / "faults" / f"{name}.patch"
-    result = subprocess.run(["patch", "-s", "-p1", "-d", str(folder), "-i", str(patch)],
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise StudyError(f"{patch} does not apply: {result.stdout}{result.stderr}")
-    return target / "channel.spice"
+    with PATCHING:
+        if (target / "channel.spice").is_file():
+            return target / "channel.spice"
+        if folder.exists():
+            shutil.rmtree(folder)
+        target.mkdir(parents=True)
+        shutil.copy(NETLISTS["schematic"], target / "spice.orig")
+        patch = ROOT / "tests" / "faults" / f"{name}.patch"
+        shutil.copy(target / "spice.orig", target / "channel.spice")
+        result = subprocess.run(["patch", "-s", "-p1", "-d", str(folder), "-i", str(patch)],
+                                capture_output=True, text=True)
+        if result.returncode != 0:
+            (target / "channel.spice").unlink()
+            raise StudyError(f"{patch} does not apply: {result.stdout}{result.stderr}")
+        return target / "channel.spice"
 
 
-def planted_figures(name):
-    corner = STUDY_CORNERS["tt"]
-    return run_study(CASES / DECK, planted_netlist(name), load_kit(KIT_NAME), corner,
-                     expected=figure_names(), folder=STUDY_FOLDER / DECK.split(".")[0] / f"planted-{name}")
+def planted_figures(name, corner):
+    folder = STUDY_FOLDER / DECK.split(".")[0] / f"planted-{name}-{corner}"
+    return run_study(CASES / DECK, planted_netlist(name), load_kit(KIT_NAME), STUDY_CORNERS[corner],
+                     expected=figure_names(), folder=folder)
 
 
-@pytest.mark.parametrize("name", sorted(PLANTED))
-def test_planted_state_fails(name, capsys):
-    figures = pool.call(("planted", name), lambda: planted_figures(name)).result()
-    states, reasons = judge(figures, STUDY_CORNERS["tt"].vdd)
+@pytest.mark.parametrize("name, corner", sorted(PLANTED))
+def test_planted_state_fails(name, corner, capsys):
+    figures = pool.call(("planted", name, corner), lambda: planted_figures(name, corner)).result()
+    states, reasons = judge(figures, STUDY_CORNERS[corner].vdd)
     for state in states:
-        say(capsys, f"dc_states planted {name}: {len(state.starts)} starts: {describe(state)}")
-    say(capsys, f"dc_states planted {name}: {'; '.join(reasons) or 'no reason given'}")
-    assert any(PLANTED[name] in reason for reason in reasons), f"the study passes the planted {name}"
+        say(capsys, f"dc_states planted {name} {corner}: {len(state.starts)} starts: {describe(state)}")
+    say(capsys, f"dc_states planted {name} {corner}: {'; '.join(reasons) or 'no reason given'}")
+    assert any(PLANTED[(name, corner)] in reason for reason in reasons), \
+        f"the study passes the planted {name} at {corner}"
 
 
 # Limits of the study
@@ -99,15 +112,16 @@ RUNNING = {"supply_ua": 14.6, "in_v": 0.509, "csa_out_v": 0.461, "out_v": 0.509,
            "fbg_v": 0.828, "vbp_v": 0.386, "iref_csa_v": 0.602, "iref_sh_v": 0.630, "iref_fb_v": 0.904}
 
 
-def figures_of(points, held=0.1):
-    """Study figures from points by model and start, every start held within held mV."""
+def figures_of(points, held=0.1, drift_mv=0.001, drift_pct=0.0001):
+    """Study figures from points by model and start, every start held and settled as given."""
     figures = {}
     for model in MODELS:
         for start in STARTS:
             values = points.get((model, start), RUNNING)
             figures.update({f"{name}_{model}_{start}": value for name, value in values.items()})
             if start != "free":
-                figures[f"held_mv_{model}_{start}"] = held
+                figures.update({f"held_mv_{model}_{start}": held, f"drift_mv_{model}_{start}": drift_mv,
+                                f"drift_pct_{model}_{start}": drift_pct})
     return figures
 
 
@@ -142,6 +156,23 @@ def test_conducting_window(level, runs):
     print(f"core outputs at {level:.3f} V on a 1.2 V supply")
     for core in ("csa_out_v", "out_v", "rc_v"):
         assert conducting(dict(RUNNING, **{core: level}), 1.2) is runs
+
+
+@pytest.mark.parametrize("supply, runs", [(SUPPLY_UA[0], True), (SUPPLY_UA[0] * 0.999, False),
+                                          (SUPPLY_UA[1], True), (SUPPLY_UA[1] * 1.001, False)])
+def test_supply_window(supply, runs):
+    print(f"supply current {supply:.4f} uA")
+    assert conducting(dict(RUNNING, supply_ua=supply), 1.2) is runs
+
+
+@pytest.mark.parametrize("drift_mv, drift_pct, settled", [
+    (DRIFT_MV * 0.99, 0.0001, True), (DRIFT_MV * 1.01, 0.0001, False),
+    (0.001, DRIFT_PCT * 0.99, True), (0.001, DRIFT_PCT * 1.01, False),
+])
+def test_start_still_moving_fails(drift_mv, drift_pct, settled):
+    _, reasons = judge(figures_of({}, drift_mv=drift_mv, drift_pct=drift_pct), 1.2)
+    print(f"drift {drift_mv} mV and {drift_pct} %: {reasons}")
+    assert (reasons == []) is settled
 
 
 def test_one_running_state_passes():
@@ -188,3 +219,11 @@ def test_missing_or_garbled_figure_fails():
     figures["held_mv_ideal_rc_low"] = float("nan")
     _, reasons = judge(figures, 1.2)
     assert any("holds that did not take" in reason for reason in reasons)
+    figures = figures_of({})
+    figures["drift_mv_strip_in_high"] = float("nan")
+    _, reasons = judge(figures, 1.2)
+    assert any("still moving" in reason for reason in reasons)
+    figures = figures_of({})
+    del figures["drift_pct_ideal_vbp_low"]
+    with pytest.raises(StudyError, match="drift_pct_ideal_vbp_low is missing"):
+        read_points(figures)
