@@ -386,3 +386,63 @@ The plan's parts for start-up and references, the reference buffer OTA, the pape
      - Minor
      - The study deck prints how far each held node sat from its level at 1 S, and the study refuses a hold more than 5 mV off.
      - The cases of ``tests/test_dc_states.py`` just inside and past 5 mV.
+
+Findings of the review of the start-up and reference change
+-----------------------------------------------------------
+
+The change above (the sunk IREF_FB and its mirror, the 1.5/3 header units, R_I in series with C_DIFF, the discriminator's load in every bench, the start-up and compliance benches and the DC-state study) was read by one more reviewer before it landed. The reviewer ran the benches with loop-gain probes, mismatch samples, added corners and the two planted netlists, and found no fault in the CSA's or the shaper's stability (phase margin at least 107 degrees and 96 degrees at five corners on both netlists), in the overload recovery or in the header change's core-current mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Test or run
+   * - 50
+     - The DC-state search released its holds through a chain of operating points, which fell back on gmin stepping at most release steps and could lose the held state. Holding VBP high in the planted latch ended in the running state, and at ss and -40 C the latched state was found only by chance.
+     - Serious
+     - Each start takes its operating point with its holds at 1 S and then lets them go in a transient, a decade each 6 us, and runs on to 3 ms. A start whose levels still move by more than 1 mV, or whose supply current moves by more than 0.5 %, over the last 1 ms fails the study. IN is held too.
+     - ``tests/test_dc_states.py`` at seven corners, with the planted latch at tt and at ss with -40 C and 1.14 V, and cases just past 1 mV and 0.5 %.
+   * - 51
+     - The start-up rows compare each case with the bench's own operating point, so a channel whose operating point is dead passed every one of them (3.95 uA with VBP held high).
+     - Serious
+     - The row startup_supply_op holds that operating point's supply current between 13.5 uA and 15.5 uA, since every branch mirrors the references (14.30 uA to 14.90 uA over fourteen corners) and a core that is off takes at least 2 uA out of it.
+     - The faults vbp_held and vbp_latch of ``signoff run``, which must fail that row.
+   * - 52
+     - The DC-state study judged a state by its core outputs alone, 0.2 V from both rails, which a self-biased core meets at any current, also with starved references.
+     - Moderate
+     - A reachable state must also draw 13.5 uA to 15.5 uA.
+     - Cases just past both ends in ``tests/test_dc_states.py``.
+   * - 53
+     - The 1:1 IREF_FB mirror of 0.8/4 units works in weak inversion, where its current spreads by 15 % (sigma) over mismatch, more than over corners (1.36 nA to 1.71 nA). Over 30 samples at tt, 2 fail the 10 pA drawn out of IN that the datasheet gates at the corners.
+     - Moderate
+     - Not fixed. Four units in series on each side halve the spread (6.3 % over 30 samples at tt), but the stacks widen the upper row to 2974 um2, past the 2500 um2 area row. The datasheet states the spread.
+     - Open: the reverse-leakage study runs at the corners only, and no case over mismatch is built.
+   * - 54
+     - The peaking time follows the poly's temperature coefficient, which the PDK's model leaves out, so its worst case is ss at -40 C with both passives high, which no sign-off corner holds: 145.1 ns extracted with the substitute, and past 150 ns with R_I 10 % high (about 3 sigma of its mismatch) and a 30 fF discriminator node.
+     - Moderate
+     - The poly study runs at that corner too. The channel is not re-centred, because a faster shaper costs the peak's margin at the crossed passive corners (finding 46).
+     - ``tests/test_poly.py`` at ss_cold_high_passives on both netlists.
+   * - 55
+     - With the poly strips' noise counted, the ENC sits nearer the 70 e- stretch row than sign-off shows: 65.6 e- extracted at ss_hot_rlow_chigh against 57.4 e- with the PDK's noiseless model.
+     - Minor
+     - None. The 120 e- row keeps its margin, and the stretch row is the locked specification's.
+     - ``tests/test_poly.py``, whose ENC figures the datasheet gives.
+   * - 56
+     - The PDK's res_xhigh_po model has a negative-resistance branch above about 87 V on a 6 um strip, a solver hazard that backward Euler hides rather than removes.
+     - Minor
+     - None beyond finding 47. Across R_I no more than 0.35 V appears, even after 100 fC.
+     - The startup rows on both netlists.
+   * - 57
+     - The strip sink model's 43 mV knee is optimistic near the rail for a microampere DAC output.
+     - Minor
+     - None. The pins sit at least 0.354 V above VSS, where every model gives the full current.
+     - The compliance rows.
+   * - 58
+     - Both planted netlists act on VBP, a held node, so they show the search's mechanism rather than its reach.
+     - Minor
+     - IN is held as well. A fault on a node that is not held is not planted.
+     - None.

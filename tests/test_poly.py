@@ -44,10 +44,15 @@ def strip(corner):
     return Run("strip.sp", "schematic", corner, expected=STRIP_FIGURES, swap=SWAP)
 
 
+# The sign-off corners, and ss at -40 C with both passives high, where the poly's temperature
+# coefficient, which the PDK's model leaves out, lengthens the peaking time most
+POLY_CORNERS = tuple(CORNERS) + ("ss_cold_high_passives",)
+
+
 def plan(netlist):
-    runs = [substituted(netlist, corner) for corner in CORNERS]
-    runs += [substituted_supply(netlist, corner) for corner in CORNERS]
-    runs += [pulse(netlist, corner) for corner in CORNERS]
+    runs = [substituted(netlist, corner) for corner in POLY_CORNERS]
+    runs += [substituted_supply(netlist, corner) for corner in POLY_CORNERS]
+    runs += [pulse(netlist, corner) for corner in POLY_CORNERS]
     if netlist == "schematic":
         runs += [enc(netlist, "tt")]
         runs += [strip(corner) for corner in ("tt", "tt_cold", "tt_hot")]
@@ -62,7 +67,7 @@ def test_poly(netlist, request, capsys):
 
     # Collect every corner with the substitute in place
     figures = {}
-    for corner in CORNERS:
+    for corner in POLY_CORNERS:
         figures[corner] = {**pool.result(substituted(netlist, corner)),
                            **pool.result(substituted_supply(netlist, corner))}
         plain = pool.result(pulse(netlist, corner))

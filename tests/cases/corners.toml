@@ -64,3 +64,13 @@ name = "ss_cold_low"
 process = "ss"
 vdd = 1.14
 temp = -40
+
+# Poly at its coldest with both passives high, where the poly's temperature coefficient
+# lengthens the peaking time most
+[[corner]]
+name = "ss_cold_high_passives"
+process = "ss"
+vdd = 1.14
+temp = -40
+res = "high"
+cap = "high"
