@@ -18,7 +18,7 @@ Run the tests, which build the gm/ID tables of both kits, draw and extract the l
 
     make test
 
-`.ci/run` does both on a clean clone and then runs `make agree`, which compares the tool's predictions with ngspice. On a clean clone of commit 13ab738 it took 18 min 15 s on 8 cores, ended in SIGNOFF PASS with its six planted faults caught, and then in AGREE PASS. The tables took 3 min 2 s (137.2 s for SKY130's 90 tables, 44.6 s for SG13G2's 18) and the 593 tests 571.8 s.
+`.ci/run` does both on a clean clone and then runs `make agree`, which compares the tool's predictions with ngspice. On a clean clone of commit 7d9bf96 it took 24 min 50 s on 8 cores, ended in SIGNOFF PASS with its eight planted faults caught, and then in AGREE PASS. The tables took 156.4 s (114.5 s for SKY130's 90 tables, 41.9 s for SG13G2's 18) and the 657 tests 785.1 s.
 
 ## The tool
 

@@ -55,48 +55,49 @@ Every bench loads OUT with the discriminator's input, and the network holds it a
 
 The capacitance matrix is stamped whole, as the charge of gate, drain and source against the voltage of each over the body (`doc/tables.md`). It is not symmetric, and plain capacitors between terminals would lose its charge split. With plain capacitors the node between the CSA's input device and its cascode (n1c) fell to 0.40 of v(IN) at 10 GHz, where ngspice holds it near 1.14, and the unity-gain frequency came out 19 % to 25 % low. With the whole matrix n1c follows ngspice within 0.5 % from 10 MHz to 10 GHz at tt.
 
-The string is not reciprocal, because each unit's g_m and g_mb act on its source. Seen from csa_out with IN held, R_FED is 233 MOhm at tt. This is the resistance that sets the CSA's transimpedance at DC and tau_F (3.5 us), and a .ac of the channel deck gives a transimpedance of 240 MOhm. Seen from IN with csa_out held, it is 1250 MOhm. `empix predict` prints both, with the leakage's drop (49.0 mV at tt, where ngspice puts csa_out 48.0 mV below IN in the channel deck). Note that the sum of the units' 1/g_ds (551 MOhm in ngspice) is neither of the two.
+The string is not reciprocal, because each unit's g_m and g_mb act on its source. Seen from csa_out with IN held, R_FED is 232.5 MOhm at tt. This is the resistance that sets the CSA's transimpedance at DC and tau_F (3.5 us). Seen from IN with csa_out held, it is 1236 MOhm. `empix predict` prints both, with the leakage's drop (48.7 mV at tt). These figures are from the run of 7d9bf96. In the run of 13ab738 a .ac of the channel deck gave a transimpedance of 240 MOhm against the chain's 233 MOhm, and the sum of the units' 1/g_ds (551 MOhm in ngspice) was neither of the two.
 
-Because the string is spread over its units and fbg is free, the core's gain follows ngspice at high frequency (0.709 at 1 GHz at tt). Each unit has 30 MOhm to 150 MOhm between its ends, so at these frequencies only the end units' share of the string's 11 fF of gate capacitance reaches IN and csa_out. The replica header's gate (60 fF at tt) loads hgc. With the replica left out of the network, the supply step read 119 e- at tt rather than 106 e-.
+Because the string is spread over its units and fbg is free, the core's gain followed ngspice at high frequency in the run of 13ab738 (0.709 at 1 GHz at tt). Each unit has 30 MOhm to 150 MOhm between its ends, so at these frequencies only the end units' share of the string's 11 fF of gate capacitance reaches IN and csa_out. The replica header's gate (60 fF at tt) loads hgc. With the replica left out of the network, the supply step read 119 e- at tt rather than 106 e- in that run.
 
-Beside the parallel term, `empix predict` prints the formula 0.92 t_p (2 q I_det + i_n^2), with i_n^2 the string's noise current into a held IN at DC, and the weight of the real shape that takes the place of 0.92. That weight is 0.924 for two equal poles and 1.01 for the built shaper at tt, whose poles are unequal and whose CSA output decays with tau_F. With the real weight the formula gives 16.5 e- at tt against the network's 19.6 e-, because the string's noise current into IN is not white. It rises from 4.4e-29 A^2/Hz at DC to 8.6e-29 A^2/Hz at 1 MHz, where the gate capacitance holds the inner nodes and the top unit's noise reaches IN undivided. The replica's white noise reaches IN through the string's gates and is counted in the parallel term, of which the R_FED replica alone adds 4.5 e- in quadrature at tt. The IREF_FB mirror's noise reaches fbg and is counted in the same term. Its output device adds 2.2 e- and its diode 1.3 e- in quadrature at tt.
+Beside the parallel term, `empix predict` prints the formula 0.92 t_p (2 q I_det + i_n^2), with i_n^2 the string's noise current into a held IN at DC, and the weight of the real shape that takes the place of 0.92. That weight is 0.924 for two equal poles and 1.064 for the built shaper at tt, whose poles are unequal and whose CSA output decays with tau_F. With the real weight the formula gives 16.80 e- at tt against the network's 20.09 e- (run of 7d9bf96), because the string's noise current into IN is not white. In the run of 13ab738 it rose from 4.4e-29 A^2/Hz at DC to 8.6e-29 A^2/Hz at 1 MHz, where the gate capacitance holds the inner nodes and the top unit's noise reaches IN undivided. The replica's white noise reaches IN through the string's gates and is counted in the parallel term, of which the R_FED replica alone adds 4.5 e- in quadrature at tt. The IREF_FB mirror's noise reaches fbg and is counted in the same term. Its output device adds 2.2 e- and its diode 1.3 e- in quadrature at tt.
 
-The area's routing factor, 1.18, comes from the SKY130 layout (2030 um2 against 1721 um2 of device and strip footprints), so the SKY130 estimate agrees by construction. The estimate's stated tolerance is 25 %, and the SG13G2 layout will be its first independent test.
+The area's routing factor, 1.18, came from the SKY130 layout of 772a946 (2030 um2 against 1721 um2 of device and strip footprints). The layout of 7d9bf96 covers 2392 um2 against an estimate of 2170 um2, 9 % under and inside the stated 25 %, so the factor no longer fits the layout by construction. The SG13G2 layout will be its first test on another kit.
 
 The pulse is linear. The charge bench at tt with a tenth of the charge peaks at 90.31 ns with 9.941 mV in ngspice, where the chain gives 90.25 ns and 9.945 mV. At the full 1/3 fC the CSA output steps by 21 mV and OUT by 99 mV, which are not small against U_T, and ngspice peaks 1.5 ns later and 0.5 % lower. The tail and the undershoot are not predicted.
 
 ## Hand figures
 
-`tests/test_chain.py` compares each kind of figure with a hand calculation. The figures below are from `make test` in the clean-clone run of `.ci/run` on commit 13ab738.
+`tests/test_chain.py` compares each kind of figure with a hand calculation. The figures below are from `make test` in the clean-clone run of `.ci/run` on commit 7d9bf96.
 
 | Case | Chain | By hand |
 | --- | --- | --- |
 | Ideal CR-RC, two equal poles of 100 ns | peak 1/e of the ideal step at 100 ns | 1/e at tau |
 | Ideal CR-RC, 100 ns and 25 ns, in both orders | peak at 46.21 ns | ln(4) tau_1 tau_2 / (tau_1 - tau_2) |
 | Shot noise of 100 pA on the ideal CR-RC | 10.738 e- | sqrt(e^2/8 t_p 2qI) = 10.738 e- |
-| Leakage term of the channel's ENC at tt | 10.67 e- | sqrt(w t_p 2qI) = 10.67 e- with the real weight w |
-| CSA output for 1/3 fC at tt | -21.38 mV | -Q/C_F = -22.04 mV with the 15.12 fF unit |
-| Power at tt | 17.09 uW | 17.40 uW from the mirror ratios |
-| R_FED from csa_out at tt | 233 MOhm | U_T (1 - exp(-V_drop/U_T)) / I = 220 MOhm |
+| Leakage term of the channel's ENC at tt | 10.86 e- | sqrt(w t_p 2qI) = 10.86 e- with the real weight w (1.064) |
+| CSA output for 1/3 fC at tt | -21.36 mV | -Q/C_F = -22.04 mV with the 15.12 fF unit |
+| Power at tt | 17.59 uW | 17.80 uW from the mirror ratios |
+| R_FED from csa_out at tt | 232.5 MOhm | U_T (1 - exp(-V_drop/U_T)) / I = 219.4 MOhm |
+| IREF_FB mirror's output at tt, ss_cold_low and ff_hot | 1.5181, 1.3626, 1.7058 nA | 1.5178, 1.3626, 1.7050 nA in a direct .op |
 
-The CSA output falls 3.0 % short of Q/C_F, because it settles over about 200 ns while R_FED discharges C_F with tau_F near 3.5 us, and C_IN collects 99.4 % of the charge. The branch currents differ from their mirror ratios because each mirror's output sits at another V_DS than its diode. The hand figure of R_FED treats the string as one long device in weak inversion, whose source passes I_F = I / (1 - exp(-V_DS/U_T)) with g_ms = I_F / U_T, and the chain must agree with it within 10 %. The leakage is the one white source at IN, so only its term is held to the formula. The whole parallel term is held to the same formula with R_FED's noise current at DC as well, and misses it by 19 % (19.6 e- against 16.5 e- at tt) for the reason given above. That case is listed on `signoff/pending` as `empix:study:chain_parallel_formula`.
+The CSA output falls 3.1 % short of Q/C_F, because it settles over about 200 ns while R_FED discharges C_F with tau_F near 3.5 us, and C_IN collects 99.4 % of the charge. The branch currents differ from their mirror ratios because each mirror's output sits at another V_DS than its diode. The hand figure of R_FED treats the string as one long device in weak inversion, whose source passes I_F = I / (1 - exp(-V_DS/U_T)) with g_ms = I_F / U_T, and the chain must agree with it within 10 %. The leakage is the one white source at IN, so only its term is held to the formula. The whole parallel term is held to the same formula with R_FED's noise current at DC as well, and misses it by 20 % (20.09 e- against 16.80 e- at tt) for the reason given above. That case is listed on `signoff/pending` as `empix:study:chain_parallel_formula`.
 
 The same test runs the string alone in ngspice, with its top held at the chain's IN as the CSA holds it, its gates on the chain's ifb and 100 pA drawn from its bottom. With the bottom held instead, the drop would move by 4.4 mV for every mV of csa_out. Each figure must be within 10 %:
 
 | Figure at tt | Chain | ngspice, string alone |
 | --- | --- | --- |
-| Drop at 100 pA | 49.0 mV | 49.8 mV |
-| R_FED from csa_out, IN held | 233 MOhm | 225 MOhm |
-| R_FED from IN, csa_out held | 1250 MOhm | 1240 MOhm |
+| Drop at 100 pA | 48.7 mV | 49.5 mV |
+| R_FED from csa_out, IN held | 232.5 MOhm | 224.6 MOhm |
+| R_FED from IN, csa_out held | 1236 MOhm | 1226 MOhm |
 
-`tests/test_chain_noise.py` splits ngspice's integrated output noise of the enc study deck at tt on the schematic by generator, groups the generators as the chain groups its sources, and refers each group to the input with ngspice's own gain. The ENC with the strips' 4kT/R is compared with the same deck run on the poly substitute of `tests/test_poly.py`. Each term must be within 10 % of ngspice's. The figures below come from `python3 -m pytest tests/test_chain_noise.py` at commit 74e0f85.
+`tests/test_chain_noise.py` splits ngspice's integrated output noise of the enc study deck at tt on the schematic by generator, groups the generators as the chain groups its sources, and refers each group to the input with ngspice's own gain. The ENC with the strips' 4kT/R is compared with the same deck run on the poly substitute of `tests/test_poly.py`. Each term must be within 10 % of ngspice's. The figures below come from the same run of 7d9bf96.
 
 | Term at tt | Chain | ngspice |
 | --- | --- | --- |
-| Parallel | 19.61 e- | 19.10 e- |
-| Series white | 44.32 e- | 45.08 e- |
-| 1/f | 2.09 e- | 2.15 e- |
-| ENC with the strips' 4kT/R | 51.06 e- | 51.57 e- |
+| Parallel | 20.09 e- | 19.50 e- |
+| Series white | 47.37 e- | 48.05 e- |
+| 1/f | 2.27 e- | 2.31 e- |
+| ENC with the strips' 4kT/R | 56.35 e- | 56.77 e- |
 
 ## Tolerances
 
@@ -125,39 +126,39 @@ The rows would catch the swap as well. `tests/test_predict.py` hands each model 
 
 ## Agreement on SKY130
 
-The table below was written by `empix agree sky130` to `build/sky130/agreement.md` in the run of `.ci/run` on a clean clone of commit 13ab738, which ran it as `make agree` after `make signoff` had ended in SIGNOFF PASS, and is copied here unchanged. Every row agrees at every corner. The peaking time is 1.3 % to 2.0 % early, because the chain's pulse is linear, and ENC is 0.6 % to 1.2 % low.
+The table below was written by `empix agree sky130` to `build/sky130/agreement.md` in the run of `.ci/run` on a clean clone of commit 7d9bf96, which ran it as `make agree` after `make signoff` had ended in SIGNOFF PASS, and is copied here unchanged. Every row agrees at every corner. The largest differences are the supply step, 1.8 % to 1.9 % high, and K_v at ss_hot, 1.9 % low.
 
-Made by `empix agree sky130` at commit 13ab738. The simulated figures come from `signoff sim signoff/frontend_sky130.toml BENCH --corner tt,ss_hot,ff_cold --schematic --samples 0 -j 1 --out build/sky130/agree/BENCH` for the benches charge, noise, supply, core. A difference is the prediction less the simulated figure, in % of the simulated figure, or in mV for the input DC level.
+Made by `empix agree sky130` at commit 7d9bf96. The simulated figures come from `signoff sim signoff/frontend_sky130.toml BENCH --corner tt,ss_hot,ff_cold --schematic --samples 0 -j 1 --out build/sky130/agree/BENCH` for the benches charge, noise, supply, core. A difference is the prediction less the simulated figure, in % of the simulated figure, or in mV for the input DC level.
 
 | Row | Corner | Predicted | Simulated | Difference | Tolerance | Verdict |
 | --- | --- | --- | --- | --- | --- | --- |
-| peak_mv | tt | 99.451 | 98.951 | +0.51 % | 5 % | agrees |
-| peak_mv | ss_hot | 85.18 | 84.827 | +0.42 % | 5 % | agrees |
-| peak_mv | ff_cold | 115.8 | 115.04 | +0.66 % | 5 % | agrees |
-| peaking_ns | tt | 90.246 | 91.709 | -1.60 % | 5 % | agrees |
-| peaking_ns | ss_hot | 115.83 | 117.31 | -1.26 % | 5 % | agrees |
-| peaking_ns | ff_cold | 68.927 | 70.309 | -1.97 % | 5 % | agrees |
-| power_uw | tt | 17.086 | 17.088 | -0.01 % | 3 % | agrees |
-| power_uw | ss_hot | 16.238 | 16.244 | -0.04 % | 3 % | agrees |
-| power_uw | ff_cold | 17.869 | 17.879 | -0.06 % | 3 % | agrees |
-| enc_e | tt | 48.511 | 49.005 | -1.01 % | 10 % | agrees |
-| enc_e | ss_hot | 53.64 | 53.95 | -0.58 % | 10 % | agrees |
-| enc_e | ff_cold | 42.369 | 42.897 | -1.23 % | 10 % | agrees |
-| excursion_e | tt | 106.05 | 105.74 | +0.29 % | 10 % | agrees |
-| excursion_e | ss_hot | 106.14 | 105.78 | +0.34 % | 10 % | agrees |
-| excursion_e | ff_cold | 107.25 | 107 | +0.24 % | 10 % | agrees |
-| input_dc_mv | tt | 508.45 | 508.44 | +0.01 mV | 10 mV | agrees |
-| input_dc_mv | ss_hot | 498.84 | 498.86 | -0.02 mV | 10 mV | agrees |
-| input_dc_mv | ff_cold | 527.31 | 527.31 | -0.00 mV | 10 mV | agrees |
-| kv | tt | 1112.4 | 1122.1 | -0.86 % | 10 % | agrees |
-| kv | ss_hot | 847.97 | 863.96 | -1.85 % | 10 % | agrees |
-| kv | ff_cold | 1259.5 | 1275.6 | -1.26 % | 10 % | agrees |
-| gbw_mhz | tt | 78.037 | 78.039 | -0.00 % | 10 % | agrees |
-| gbw_mhz | ss_hot | 56.675 | 56.718 | -0.08 % | 10 % | agrees |
-| gbw_mhz | ff_cold | 109.61 | 109.69 | -0.07 % | 10 % | agrees |
-| unity_mhz | tt | 565.87 | 565.91 | -0.01 % | 10 % | agrees |
-| unity_mhz | ss_hot | 429.99 | 430.4 | -0.10 % | 10 % | agrees |
-| unity_mhz | ff_cold | 761.55 | 761.97 | -0.06 % | 10 % | agrees |
+| peak_mv | tt | 99.57 | 99.363 | +0.21 % | 5 % | agrees |
+| peak_mv | ss_hot | 84.919 | 84.721 | +0.23 % | 5 % | agrees |
+| peak_mv | ff_cold | 116.54 | 116.26 | +0.24 % | 5 % | agrees |
+| peaking_ns | tt | 88.782 | 88.909 | -0.14 % | 5 % | agrees |
+| peaking_ns | ss_hot | 116.24 | 116.51 | -0.23 % | 5 % | agrees |
+| peaking_ns | ff_cold | 66.388 | 66.509 | -0.18 % | 5 % | agrees |
+| power_uw | tt | 17.59 | 17.59 | -0.00 % | 3 % | agrees |
+| power_uw | ss_hot | 16.73 | 16.732 | -0.01 % | 3 % | agrees |
+| power_uw | ff_cold | 18.389 | 18.391 | -0.01 % | 3 % | agrees |
+| enc_e | tt | 51.505 | 51.912 | -0.78 % | 10 % | agrees |
+| enc_e | ss_hot | 56.941 | 57.22 | -0.49 % | 10 % | agrees |
+| enc_e | ff_cold | 45.055 | 45.527 | -1.04 % | 10 % | agrees |
+| excursion_e | tt | 103.14 | 101.28 | +1.84 % | 10 % | agrees |
+| excursion_e | ss_hot | 99.543 | 97.717 | +1.87 % | 10 % | agrees |
+| excursion_e | ff_cold | 108.22 | 106.28 | +1.82 % | 10 % | agrees |
+| input_dc_mv | tt | 508.84 | 508.83 | +0.01 mV | 10 mV | agrees |
+| input_dc_mv | ss_hot | 499.37 | 499.37 | -0.00 mV | 10 mV | agrees |
+| input_dc_mv | ff_cold | 527.6 | 527.58 | +0.02 mV | 10 mV | agrees |
+| kv | tt | 1366.1 | 1375.5 | -0.69 % | 10 % | agrees |
+| kv | ss_hot | 1008 | 1027.5 | -1.90 % | 10 % | agrees |
+| kv | ff_cold | 1599.5 | 1614.7 | -0.94 % | 10 % | agrees |
+| gbw_mhz | tt | 75.068 | 75.051 | +0.02 % | 10 % | agrees |
+| gbw_mhz | ss_hot | 54.337 | 54.365 | -0.05 % | 10 % | agrees |
+| gbw_mhz | ff_cold | 105.71 | 105.71 | -0.00 % | 10 % | agrees |
+| unity_mhz | tt | 2713.7 | 2709.8 | +0.14 % | 10 % | agrees |
+| unity_mhz | ss_hot | 2098.7 | 2098.5 | +0.01 % | 10 % | agrees |
+| unity_mhz | ff_cold | 3572.4 | 3564 | +0.24 % | 10 % | agrees |
 
 Tolerances of empix: peak_mv 5 %, peaking_ns 5 %, power_uw 3 %, enc_e 10 %, excursion_e 10 %, input_dc_mv 10 mV, kv 10 %, gbw_mhz 10 %, unity_mhz 10 %
 
