@@ -20,13 +20,12 @@ SAME_VOLTS = 0.010
 SAME_SHARE = 0.01
 SAME_CURRENT_UA = 0.010
 
-# A core conducts only while its output sits away from both rails
+# A state conducts as designed when every core output sits away from both rails and the supply
+# current lies in its window. Every branch mirrors the bench's references (14.30 uA to 14.90 uA
+# over fourteen corners), and a core that is off or starved takes at least the shaper's 2 uA
+# out of it. The window is the start-up bench's row startup_supply_op.
 CORES = ("csa_out_v", "out_v", "rc_v")
 RAIL_CLEARANCE = 0.2
-
-# A core conducts only while the channel draws its designed current. Every branch is a
-# mirror of the bench's references (14.30 uA to 14.90 uA over fourteen corners), and a core
-# that is off or starved takes at least 2 uA (the shaper's) out of it.
 SUPPLY_UA = (13.5, 15.5)
 
 # A hold took when its node sat within 5 mV of the level at 1 S
