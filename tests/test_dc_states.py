@@ -78,9 +78,8 @@ def planted_netlist(name):
         if folder.exists():
             shutil.rmtree(folder)
         target.mkdir(parents=True)
-        shutil.copy(NETLISTS["schematic"], target / "spice.orig")
         patch = ROOT / "tests" / "faults" / f"{name}.patch"
-        shutil.copy(target / "spice.orig", target / "channel.spice")
+        shutil.copy(NETLISTS["schematic"], target / "channel.spice")
         result = subprocess.run(["patch", "-s", "-p1", "-d", str(folder), "-i", str(patch)],
                                 capture_output=True, text=True)
         if result.returncode != 0:
