@@ -2,7 +2,7 @@ PYTHON ?= python3
 KIT ?= sky130
 TABLE_KITS ?= sky130 sg13g2
 
-.PHONY: all deps tables layout extract test signoff predict agree clean
+.PHONY: all deps tables ci-tables layout extract test signoff predict agree clean
 
 all: layout
 
@@ -12,13 +12,16 @@ deps:
 tables: deps
 	for kit in $(TABLE_KITS); do $(PYTHON) -m empix tables $$kit || exit 1; done
 
+ci-tables: deps
+	for kit in $(TABLE_KITS); do $(PYTHON) -m empix tables $$kit --ci || exit 1; done
+
 layout:
 	$(PYTHON) -m empix.layout $(KIT)
 
 extract: layout
 	signoff extract signoff/frontend_$(KIT).toml channel
 
-test: deps tables extract
+test: deps ci-tables extract
 	$(PYTHON) -m pytest -v tests
 
 signoff: deps layout

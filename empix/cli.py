@@ -12,7 +12,7 @@ def _tables(options):
     temperatures = [float(value) for value in options.temp] if options.temp else None
     try:
         build_kit(options.kit, jobs=options.jobs, devices=options.device, processes=options.corner,
-                  temperatures=temperatures, log=lambda line: print(line, flush=True))
+                  temperatures=temperatures, log=lambda line: print(line, flush=True), ci=options.ci)
     except (BuildError, KitError) as error:
         print(f"empix tables: {error}", file=sys.stderr)
         return 1
@@ -96,6 +96,9 @@ def parser():
     tables.add_argument("--device", action="append", help="build only this device (repeatable)")
     tables.add_argument("--corner", action="append", help="build only this process corner (repeatable)")
     tables.add_argument("--temp", action="append", help="build only this temperature in C (repeatable)")
+    tables.add_argument("--ci", action="store_true",
+                        help="build only the tables that CI uses: the channel's devices at the sign-off "
+                             "corners, and the kit's [[sweep.ci]] entries")
     tables.set_defaults(run=_tables)
 
     lookup = steps.add_parser("lookup", help="read a quantity from a table",

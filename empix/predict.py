@@ -2,6 +2,7 @@
 
 import json
 import re
+from collections.abc import MutableMapping
 from pathlib import Path
 
 import numpy as np
@@ -101,12 +102,42 @@ def design_at(kit, corner, units, devices):
     return Design(transistors, passives)
 
 
+class Tables(MutableMapping):
+    """Tables of a design's groups by (model, width), each read when first asked for.
+
+    A study that solves part of the channel then needs only the tables of that part.
+    """
+
+    def __init__(self, kit, corner, devices, keys):
+        self.kit, self.corner, self.devices = kit, corner, devices
+        self.loaded = dict.fromkeys(keys)
+
+    def __getitem__(self, key):
+        if key not in self.loaded:
+            raise KeyError(key)
+        if self.loaded[key] is None:
+            model, width = key
+            self.loaded[key] = load_table(self.kit.name, self.devices[model].name, self.corner.process,
+                                          self.corner.temp, width=width)
+        return self.loaded[key]
+
+    def __setitem__(self, key, table):
+        self.loaded[key] = table
+
+    def __delitem__(self, key):
+        del self.loaded[key]
+
+    def __iter__(self):
+        return iter(self.loaded)
+
+    def __len__(self):
+        return len(self.loaded)
+
+
 def setting(kit, corner, units, devices):
     """Design, tables and bench of one corner."""
     design = design_at(kit, corner, units, devices)
-    tables = {(group.model, group.width): load_table(kit.name, devices[group.model].name, corner.process, corner.temp,
-                                                     width=group.width)
-              for group in design.transistors.values()}
+    tables = Tables(kit, corner, devices, [(group.model, group.width) for group in design.transistors.values()])
     return design, tables, Bench(vdd=corner.vdd, temp=corner.temp)
 
 

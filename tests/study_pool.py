@@ -1,10 +1,10 @@
 """Shared runs of the channel studies"""
 
-import os
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
+from empix import cores
 from empix.headroom import figure_names, probe_deck, transistors
 from empix.judge import read_pending
 from empix.kit import load_corners, load_kit, load_limits, load_study_corners
@@ -104,7 +104,7 @@ def say(capsys, text):
 
 class Pool:
     def __init__(self):
-        self.executor = ThreadPoolExecutor(max_workers=os.cpu_count() or 2)
+        self.executor = ThreadPoolExecutor(max_workers=cores())
         self.futures = {}
         self.folders = {}
         self.lock = threading.Lock()

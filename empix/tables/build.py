@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from empix.kit import KitError, load_kit
+from empix import cores
+from empix.kit import KitError, load_corners, load_kit
 from empix.tables.rawfile import RawError, read_plots
 from empix.tables.sweep import (NOISE_QUANTITIES, QUANTITIES, UNITS, _axis, deck, device_of, instance,
                                 load_sweep, op_names, table_path, table_width)
@@ -250,6 +251,47 @@ def build_table(kit_name, device_name, process, temp, root=None, width=None):
     return path, time.monotonic() - start
 
 
+def limits_path(kit_name, root=None):
+    return Path(root or ROOT) / "signoff" / f"frontend_{kit_name}.limits.toml"
+
+
+def ci_plan(kit_name, root=None):
+    """The tables that CI builds, as (device, width, process, temperature)."""
+    kit = load_kit(kit_name)
+    _, corners = load_corners(limits_path(kit.name, root), root or ROOT)
+    return kit, ci_work(kit, {(corner.process, corner.temp) for corner in corners.values()})
+
+
+def ci_work(kit, pairs):
+    """The channel's devices with every width at each (process, temperature), and the kit's
+    [[sweep.ci]] entries, which name what the tests need besides."""
+    sweep = load_sweep(kit)
+    models = {kit.devices[kind].lower() for kind in ("nfet", "pfet")}
+    channel = [device for device in sweep.devices.values() if device.model.lower() in models]
+    if len(channel) != len(models):
+        raise KitError(f"kit {kit.name}: the channel's devices {', '.join(sorted(models))} are not all swept")
+    work = [(device.name, width, process, temp)
+            for device in channel for width in sweep.widths(device) for process, temp in sorted(pairs)]
+
+    # Add what the tests need besides, each entry with its reason
+    for entry in kit.sweep.get("ci", []):
+        try:
+            name, process, temp, reason = entry["device"], entry["process"], float(entry["temp"]), entry["reason"]
+            widths = [float(width) for width in entry.get("widths", [sweep.width])]
+        except (KeyError, TypeError, ValueError) as error:
+            raise KitError(f"kit {kit.name}: a [[sweep.ci]] entry cannot be read: {error!r}") from error
+        device = device_of(kit, sweep, name)
+        if process not in sweep.processes or temp not in sweep.temperatures:
+            raise KitError(f"kit {kit.name}: [[sweep.ci]] {name} at {process}, {temp:g} C is not a corner "
+                           "of the sweep")
+        if not str(reason).strip():
+            raise KitError(f"kit {kit.name}: [[sweep.ci]] {name} at {process}, {temp:g} C gives no reason")
+        for width in widths:
+            extra = table_width(kit, sweep, device, width)
+            work.append((name, sweep.width if extra is None else extra, process, temp))
+    return list(dict.fromkeys(work))
+
+
 def plan(kit_name, devices=None, processes=None, temperatures=None):
     """Every table of a kit, or the chosen ones, as (device, width, process, temperature)."""
     kit = load_kit(kit_name)
@@ -266,12 +308,15 @@ def plan(kit_name, devices=None, processes=None, temperatures=None):
                  for temp in (temperatures or sweep.temperatures)]
 
 
-def build_kit(kit_name, jobs=None, devices=None, processes=None, temperatures=None, root=None, log=print):
+def build_kit(kit_name, jobs=None, devices=None, processes=None, temperatures=None, root=None, log=print,
+              ci=False):
     """Build tables one a core, printing each as it finishes, and return the paths."""
-    kit, work = plan(kit_name, devices, processes, temperatures)
-    jobs = jobs or os.cpu_count() or 1
+    if ci and (devices or processes or temperatures):
+        raise KitError("the CI set takes no choice of devices, corners or temperatures")
+    kit, work = ci_plan(kit_name) if ci else plan(kit_name, devices, processes, temperatures)
+    jobs = jobs or cores()
     start = time.monotonic()
-    log(f"tables: {len(work)} tables of kit {kit.name} on {jobs} workers")
+    log(f"tables: {len(work)} {'CI ' if ci else ''}tables of kit {kit.name} on {jobs} workers")
     paths = []
     failures = []
     with ProcessPoolExecutor(max_workers=jobs) as pool:
