@@ -31,17 +31,21 @@ Xdut IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP channel
 set num_threads=1
 
 * run the short window, or 20 us to see the tail return
+* Steps grow to 2 ns, and the peak's time is read between them where the slope falls through zero.
 if full > 0
-  tran 0.2n 20u
+  tran 0.2n 20u 0 2n
 else
-  tran 0.2n 600n
+  tran 0.2n 600n 0 2n
 end
 
 * measure baseline, peak and supply power before the charge arrives
 meas tran out_base avg v(OUT) from=10n to=19n
 let vshaped = v(OUT) - out_base
 meas tran out_peak max vshaped from=20n to=600n
-meas tran out_peak_at max_at vshaped from=20n to=600n
+meas tran out_peak_sample max_at vshaped from=20n to=600n
+let slope = deriv(vshaped)
+let slope_from = out_peak_sample - 10n
+meas tran out_peak_at when slope=0 fall=1 from=$&slope_from
 let supply_power = -v(VDDA)*i(Vdd)
 meas tran quiet_power avg supply_power from=10n to=19n
 

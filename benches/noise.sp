@@ -35,8 +35,8 @@ Xdut IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP channel
 .control
 set num_threads=1
 
-* take the charge gain from the pulse
-tran 0.2n 600n
+* take the charge gain from the pulse, in steps of up to 2 ns
+tran 0.2n 600n 0 2n
 meas tran out_base avg v(OUT) from=10n to=19n
 let vshaped = v(OUT) - out_base
 meas tran out_peak max vshaped from=20n to=600n

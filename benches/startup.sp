@@ -1,6 +1,7 @@
 * start-up bench, supply, references and cascode voltages ramped from zero
 
-.param ileak=0 ramp=100n delay=0
+.param ileak=0 ramp=100n delay=0 ramped=1
+.csparam ramped={ramped}
 
 * supply from zero
 Vdd VDDA 0 dc {vdd} pwl(0 0 {ramp} {vdd})
@@ -56,40 +57,43 @@ set in_op = "$&in_v"
 set csa_op = "$&csa_v"
 set out_op = "$&out_v"
 
-* ramp each case from zero and judge it 5 ms after its sources have arrived
-set cases = ( ramp100n ramp10u ramp1m late )
-set ramps = ( 100n 10u 1m 10u )
-set delays = ( 0 0 0 10u )
-foreach index 1 2 3 4
-  alterparam ramp=$ramps[$index]
-  alterparam delay=$delays[$index]
-  reset
-  let judged = $delays[$index] + $ramps[$index] + 5m
-  tran 5u $&judged
-  let arrived = $delays[$index] + $ramps[$index]
+* ramp each case from zero and judge it 5 ms after its sources have arrived, unless only the
+* operating point is asked for
+if ramped > 0
+  set cases = ( ramp100n ramp10u ramp1m late )
+  set ramps = ( 100n 10u 1m 10u )
+  set delays = ( 0 0 0 10u )
+  foreach index 1 2 3 4
+    alterparam ramp=$ramps[$index]
+    alterparam delay=$delays[$index]
+    reset
+    let judged = $delays[$index] + $ramps[$index] + 5m
+    tran 5u $&judged
+    let arrived = $delays[$index] + $ramps[$index]
 
-  * deviations from the operating point at the judging time
-  let supply = -i(Vdd)*1e6
-  let last = length(time) - 1
-  let supply_pct = (supply[last]/$supply_op - 1)*100
-  let in_mv = (v(IN)[last] - $in_op)*1e3
-  let csa_mv = (v(xdut.csa_out)[last] - $csa_op)*1e3
-  let out_mv = (v(OUT)[last] - $out_op)*1e3
-  echo supply_pct_$cases[$index] = $&supply_pct
-  echo in_mv_$cases[$index] = $&in_mv
-  echo csa_mv_$cases[$index] = $&csa_mv
-  echo out_mv_$cases[$index] = $&out_mv
+    * deviations from the operating point at the judging time
+    let supply = -i(Vdd)*1e6
+    let last = length(time) - 1
+    let supply_pct = (supply[last]/$supply_op - 1)*100
+    let in_mv = (v(IN)[last] - $in_op)*1e3
+    let csa_mv = (v(xdut.csa_out)[last] - $csa_op)*1e3
+    let out_mv = (v(OUT)[last] - $out_op)*1e3
+    echo supply_pct_$cases[$index] = $&supply_pct
+    echo in_mv_$cases[$index] = $&in_mv
+    echo csa_mv_$cases[$index] = $&csa_mv
+    echo out_mv_$cases[$index] = $&out_mv
 
-  * settling: the last time after arrival that any of the four lies outside its band
-  * The bands are 1 % of the supply current and 5 mV on each level.
-  let outside = (abs(supply/$supply_op - 1) gt 0.01) + (abs(v(IN) - $in_op) gt 5m)
-  let outside = outside + (abs(v(xdut.csa_out) - $csa_op) gt 5m) + (abs(v(OUT) - $out_op) gt 5m)
-  let last_out = vecmax(time*(outside gt 0))
-  let settle_us = (last_out - arrived)*1e6
-  if settle_us < 0
-    let settle_us = 0
+    * settling: the last time after arrival that any of the four lies outside its band
+    * The bands are 1 % of the supply current and 5 mV on each level.
+    let outside = (abs(supply/$supply_op - 1) gt 0.01) + (abs(v(IN) - $in_op) gt 5m)
+    let outside = outside + (abs(v(xdut.csa_out) - $csa_op) gt 5m) + (abs(v(OUT) - $out_op) gt 5m)
+    let last_out = vecmax(time*(outside gt 0))
+    let settle_us = (last_out - arrived)*1e6
+    if settle_us < 0
+      let settle_us = 0
+    end
+    echo settle_us_$cases[$index] = $&settle_us
   end
-  echo settle_us_$cases[$index] = $&settle_us
 end
 .endc
 .end

@@ -36,22 +36,22 @@ Xdut IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP channel
 .control
 set num_threads=1
 
-* take the charge gain from the pulse
-tran 0.2n 600n
+* take the charge gain from the pulse, in steps of up to 2 ns
+tran 0.2n 600n 0 2n
 meas tran out_base avg v(OUT) from=10n to=19n
 let vshaped = v(OUT) - out_base
 meas tran out_peak max vshaped from=20n to=600n
 let volts_per_electron = out_peak/electrons
 set gain = "$&volts_per_electron"
 
-* step VDDA with no charge, watch 3 us or 20 us in the long form
+* step VDDA with no charge, watch 3 us or 20 us in the long form, in steps of up to 5 ns
 alterparam qin=0
 alterparam dstep=0.01
 reset
 if full > 0
-  tran 0.5n 21u
+  tran 0.5n 21u 0 5n
 else
-  tran 0.5n 4u
+  tran 0.5n 4u 0 5n
 end
 meas tran step_base avg v(OUT) from=0.9u to=0.999u
 let vstep = abs(v(OUT) - step_base)

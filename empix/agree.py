@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from empix import cores
 from empix.judge import VerdictError, listed_row, read_pending, verdict, worst
 from empix.study import ROOT, StudyError
 
@@ -278,13 +279,13 @@ def run_bench(kit_name, bench, root=ROOT):
     return parse_sim(bench, done.stdout, done.stderr, done.returncode)
 
 
-def simulated(kit_name, root=ROOT, jobs=len(BENCH_FIGURES), log=print):
+def simulated(kit_name, root=ROOT, jobs=None, log=print):
     """Figures of every bench by corner, with the benches run side by side."""
     if shutil.which("signoff") is None:
         raise AgreeError("signoff is not on PATH, so nothing can be simulated")
     config_of(kit_name, root)
     figures = {corner: {} for corner in CORNERS}
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, jobs or min(len(BENCH_FIGURES), cores()))) as pool:
         futures = {bench: pool.submit(run_bench, kit_name, bench, root) for bench in BENCH_FIGURES}
         for bench, future in futures.items():
             for corner, values in future.result().items():
@@ -400,7 +401,7 @@ def check_tolerances():
         raise AgreeError(f"no tolerance for {', '.join(missing)}")
 
 
-def agree(kit_name, root=ROOT, jobs=len(BENCH_FIGURES), log=print):
+def agree(kit_name, root=ROOT, jobs=None, log=print):
     """Compare, print the table and write it to build/KIT/agreement.md; True when it passes."""
     root = Path(root)
     report = root / "build" / kit_name / "agreement.md"

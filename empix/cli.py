@@ -139,7 +139,8 @@ def parser():
                                          "signoff sim, and judge each difference against the tool's own "
                                          "tolerance. Writes the table to build/KIT/agreement.md.")
     agree.add_argument("kit", help=f"kit ({kits})")
-    agree.add_argument("--jobs", type=int, default=4, help="benches simulated at once, one core each (default 4)")
+    agree.add_argument("--jobs", type=int,
+                       help="benches simulated at once, one core each (default: one a core, at most four)")
     agree.set_defaults(run=_agree)
     return top
 

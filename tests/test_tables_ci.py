@@ -1,11 +1,14 @@
 """Tables that CI builds"""
 
 import dataclasses
+import json
+import shutil
 
+import numpy as np
 import pytest
 
 from empix.kit import KitError, load_kit
-from empix.tables.build import ci_plan, ci_work
+from empix.tables.build import FORMAT, ci_plan, ci_work, fresh, planned
 from empix.tables.lookup import TableError, load_table
 from study_pool import say
 
@@ -58,3 +61,40 @@ def test_garbled_ci_entry_is_refused(entry, words):
 def test_nokit_ci_plan_is_refused():
     with pytest.raises(KitError, match="unknown kit 'nokit'"):
         ci_plan("nokit")
+
+
+# Tables kept from an earlier build
+
+def test_table_from_the_same_deck_is_kept(tmp_path):
+    table = planned("sky130", "nfet_01v8_lvt", "tt", 27, root=tmp_path)
+    source = load_table("sky130", "nfet_01v8_lvt").path
+    table.path.parent.mkdir(parents=True)
+    shutil.copy(source, table.path)
+    assert fresh(table.path, table.text)
+    other = planned("sky130", "nfet_01v8_lvt", "ss", 85, root=tmp_path)
+    assert not fresh(table.path, other.text)
+
+
+def test_garbled_or_missing_table_is_rebuilt(tmp_path):
+    table = planned("sky130", "nfet_01v8_lvt", "tt", 27, root=tmp_path)
+    assert not fresh(table.path, table.text)
+    table.path.parent.mkdir(parents=True)
+    data = load_table("sky130", "nfet_01v8_lvt").path.read_bytes()
+    table.path.write_bytes(data[: len(data) // 2])
+    assert not fresh(table.path, table.text)
+    table.path.write_bytes(b"not a table")
+    assert not fresh(table.path, table.text)
+
+
+def test_table_of_an_older_format_is_rebuilt(tmp_path):
+    table = planned("sky130", "nfet_01v8_lvt", "tt", 27, root=tmp_path)
+    with np.load(load_table("sky130", "nfet_01v8_lvt").path) as data:
+        content = {name: data[name] for name in data.files}
+    settings = json.loads(str(content["settings"]))
+    content["settings"] = np.array(json.dumps({**settings, "format": FORMAT - 1}))
+    table.path.parent.mkdir(parents=True)
+    np.savez_compressed(table.path, **content)
+    assert not fresh(table.path, table.text)
+    content["settings"] = np.array(json.dumps(settings))
+    np.savez_compressed(table.path, **content)
+    assert fresh(table.path, table.text)

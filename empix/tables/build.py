@@ -6,7 +6,9 @@ import re
 import shutil
 import subprocess
 import time
+import zipfile
 from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -214,20 +216,45 @@ def run_ngspice(kit, text, folder):
     return log
 
 
-def build_table(kit_name, device_name, process, temp, root=None, width=None):
-    """Build one table and return its path and the seconds it took."""
-    start = time.monotonic()
+@dataclass(frozen=True)
+class Planned:
+    kit: object
+    sweep: object
+    device: object
+    width: float
+    path: Path
+    text: str
+
+
+def planned(kit_name, device_name, process, temp, root=None, width=None):
+    """Kit, sweep, device, width, path and deck text of one table."""
     kit = load_kit(kit_name)
     sweep = load_sweep(kit)
     device = device_of(kit, sweep, device_name)
     extra = table_width(kit, sweep, device, width)
     width = sweep.width if extra is None else extra
-    folder = table_folder(kit.name, root)
-    path = table_path(folder, device_name, process, temp, extra)
-    run = folder / "runs" / path.stem
-    where = f"{kit.name} {device_name} at W = {width:g} um, {process}, {temp:g} C"
+    path = table_path(table_folder(kit.name, root), device_name, process, temp, extra)
+    return Planned(kit, sweep, device, width, path, deck(kit, sweep, device, process, temp, width))
 
-    text = deck(kit, sweep, device, process, temp, width)
+
+def fresh(path, text):
+    """True when a table exists, reads whole and was built from this deck in this format."""
+    try:
+        with np.load(path) as data:
+            settings = json.loads(str(data["settings"]))
+    except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile):
+        return False
+    return settings.get("format") == FORMAT and settings.get("deck") == text
+
+
+def build_table(kit_name, device_name, process, temp, root=None, width=None):
+    """Build one table and return its path and the seconds it took."""
+    start = time.monotonic()
+    table = planned(kit_name, device_name, process, temp, root, width)
+    kit, sweep, device, width, path, text = (table.kit, table.sweep, table.device, table.width, table.path,
+                                             table.text)
+    run = table_folder(kit.name, root) / "runs" / path.stem
+    where = f"{kit.name} {device_name} at W = {width:g} um, {process}, {temp:g} C"
     run_ngspice(kit, text, run)
     try:
         dc_plots = read_plots(run / "dc.raw")
@@ -316,12 +343,22 @@ def build_kit(kit_name, jobs=None, devices=None, processes=None, temperatures=No
     kit, work = ci_plan(kit_name) if ci else plan(kit_name, devices, processes, temperatures)
     jobs = jobs or cores()
     start = time.monotonic()
-    log(f"tables: {len(work)} {'CI ' if ci else ''}tables of kit {kit.name} on {jobs} workers")
+
+    # Keep the tables already built from the same decks
     paths = []
+    stale = []
+    for device, width, process, temp in work:
+        table = planned(kit.name, device, process, temp, root, width)
+        if fresh(table.path, table.text):
+            paths.append(table.path)
+        else:
+            stale.append((device, width, process, temp))
+    log(f"tables: {len(work)} {'CI ' if ci else ''}tables of kit {kit.name}, {len(paths)} up to date, "
+        f"{len(stale)} to build on {jobs} workers")
     failures = []
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         futures = {pool.submit(build_table, kit.name, device, process, temp, root, width):
-                   (device, width, process, temp) for device, width, process, temp in work}
+                   (device, width, process, temp) for device, width, process, temp in stale}
         for future in as_completed(futures):
             device, width, process, temp = futures[future]
             try:
