@@ -22,7 +22,7 @@ extract: layout
 	signoff extract signoff/frontend_$(KIT).toml channel
 
 test: deps ci-tables extract
-	$(PYTHON) -m pytest -v tests
+	$(PYTHON) -m pytest -v --durations=0 tests
 
 signoff: deps layout
 	signoff run signoff/frontend_$(KIT).toml

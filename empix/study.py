@@ -2,10 +2,12 @@
 
 import argparse
 import math
+import os
 import re
 import shutil
 import subprocess
 import sys
+import threading
 from decimal import Decimal
 from pathlib import Path
 
@@ -19,6 +21,10 @@ STUDY_FOLDER = ROOT / "build" / "study"
 # time or fails with a time step too small. The longest healthy study run took 115 s on a
 # loaded machine, so this guard only catches a hung ngspice.
 HANG_GUARD_SECONDS = 3600
+
+# CPU seconds of every run, as (deck, folder, seconds), for the summary that the tests print
+RUN_TIMES = []
+RUN_TIMES_LOCK = threading.Lock()
 
 # Iteration limits
 # These are ngspice's own defaults, written out so that every run states them. ngspice 45 has
@@ -291,6 +297,26 @@ def parse_figures(log, expected):
     return {name: figures[name] for name in expected}
 
 
+def run_batch(command, folder, log, guard=None):
+    """Exit status and user plus system seconds of one command, None for a command the guard killed."""
+    process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                               stdin=subprocess.DEVNULL)
+    killed = threading.Event()
+
+    def kill():
+        killed.set()
+        process.kill()
+
+    timer = threading.Timer(guard or HANG_GUARD_SECONDS, kill)
+    timer.start()
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return (None if killed.is_set() else process.returncode), usage.ru_utime + usage.ru_stime
+
+
 def run_study(deck, netlist, kit, corner, params=None, expected=(), label=None,
               folder=None, swap=None):
     """Run a deck in its own folder and return its expected figures.
@@ -346,19 +372,18 @@ def run_study(deck, netlist, kit, corner, params=None, expected=(), label=None,
         if shutil.which(tool) is None:
             raise StudyError(f"{tool} is not installed")
     log_path = folder / "run.log"
-    try:
-        with open(log_path, "w") as log:
-            result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder,
-                                    stdout=log, stderr=subprocess.STDOUT,
-                                    stdin=subprocess.DEVNULL, timeout=HANG_GUARD_SECONDS)
-    except subprocess.TimeoutExpired as error:
+    with open(log_path, "w") as log:
+        returncode, seconds = run_batch(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], folder, log)
+    if returncode is None:
         raise StudyError(f"{folder}: ngspice still ran after {HANG_GUARD_SECONDS} s, the hang guard "
                          "far beyond any healthy run (not a run-time limit), so ngspice is taken "
-                         "as hung") from error
+                         "as hung")
+    with RUN_TIMES_LOCK:
+        RUN_TIMES.append((deck.stem, folder.name, seconds))
 
     log = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise StudyError(f"{folder}: ngspice exited with {result.returncode}")
+    if returncode != 0:
+        raise StudyError(f"{folder}: ngspice exited with {returncode}")
     try:
         return parse_figures(log, expected)
     except StudyError as error:
