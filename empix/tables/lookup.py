@@ -69,6 +69,7 @@ class Table:
         self.width = float(self.settings["width_um"])
         self.temp = float(self.settings["temp_c"])
         self.device = self.settings["device"]
+        self._grids = {}
 
     def __repr__(self):
         return f"Table({self.device}, W = {self.width:g} um, {self.settings['process']}, {self.temp:g} C)"
@@ -118,11 +119,14 @@ class Table:
         return QUANTITIES + NOISE_QUANTITIES + ("W", "FT", "GAMMA")
 
     def _grid(self, quantity):
-        values = self.values[quantity]
-        if quantity in SIGNED:
-            values = self.polarity * values
-        axes = NOISE_AXES if quantity in NOISE_QUANTITIES else AXES
-        return values, [self.axes[name] for name in axes]
+        # Keep each signed grid once, because a solve looks it up tens of thousands of times
+        if quantity not in self._grids:
+            values = self.values[quantity]
+            if quantity in SIGNED:
+                values = self.polarity * values
+            axes = NOISE_AXES if quantity in NOISE_QUANTITIES else AXES
+            self._grids[quantity] = values, [self.axes[name] for name in axes]
+        return self._grids[quantity]
 
     def _point(self, quantity, point):
         """One quantity at points given as arrays of L, V_SB, V_DS and V_GS."""
