@@ -31,12 +31,16 @@ Xdut IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP channel
 .control
 set num_threads=1
 
-* measure the peak over the quiet baseline
-tran 0.2n 600n
+* measure the peak over the quiet baseline in steps of up to 2 ns, and read its time
+* between the steps where the slope falls through zero
+tran 0.2n 600n 0 2n
 meas tran out_base avg v(OUT) from=10n to=19n
 let vshaped = v(OUT) - out_base
 meas tran out_peak max vshaped from=20n to=600n
-meas tran out_peak_at max_at vshaped from=20n to=600n
+meas tran out_peak_sample max_at vshaped from=20n to=600n
+let slope = deriv(vshaped)
+let slope_from = out_peak_sample - 10n
+meas tran out_peak_at when slope=0 fall=1 from=$&slope_from
 let volts_per_electron = out_peak/electrons
 set gain = "$&volts_per_electron"
 

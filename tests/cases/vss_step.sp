@@ -29,8 +29,8 @@ Xdut IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP channel
 .control
 set num_threads=1
 
-* take the charge gain from a 1/3 fC pulse
-tran 0.2n 600n
+* take the charge gain from a 1/3 fC pulse, in steps of up to 2 ns
+tran 0.2n 600n 0 2n
 meas tran out_base avg v(OUT) from=10n to=19n
 let vshaped = v(OUT) - out_base
 meas tran out_peak max vshaped from=20n to=600n
@@ -39,11 +39,11 @@ set gain = "$&volts_per_electron"
 let gain_mv = out_peak*1e3
 echo "gain_mv = $&gain_mv"
 
-* step VSS by 10 mV with no charge
+* step VSS by 10 mV with no charge, in steps of up to 5 ns
 alterparam qin=0
 alterparam vstep=0.01
 reset
-tran 0.2n 4u
+tran 0.2n 4u 0 5n
 
 * measure both senses over 3 us
 meas tran step_base avg v(OUT) from=0.9u to=0.999u
