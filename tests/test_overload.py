@@ -11,7 +11,7 @@ RECOVERY = 0.02
 
 
 def overload(netlist, qbig):
-    return Run("overload.sp", netlist, params=(("qbig", qbig),), expected=FIGURES, weight=30)
+    return Run("overload.sp", netlist, params=(("qbig", qbig),), expected=FIGURES, weight=20)
 
 
 def plan(netlist):

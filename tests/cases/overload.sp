@@ -28,7 +28,10 @@ Xdut IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP channel
 
 .control
 set num_threads=1
-tran 0.2n 20.62u
+
+* hold the step to 2 ns, so that the 9 ns residual window holds samples and the late pulse
+* reads as the pulse deck reads it
+tran 0.2n 20.62u 0 2n
 
 * measure against the quiet baseline before the overload
 meas tran out_base avg v(OUT) from=10n to=19n
@@ -36,7 +39,10 @@ let vshaped = v(OUT) - out_base
 meas tran first_peak max vshaped from=20n to=20u
 meas tran residual avg vshaped from=20.01u to=20.019u
 meas tran second_peak max vshaped from=20.02u to=20.62u
-meas tran second_at max_at vshaped from=20.02u to=20.62u
+meas tran second_sample max_at vshaped from=20.02u to=20.62u
+let slope = deriv(vshaped)
+let slope_from = second_sample - 10n
+meas tran second_at when slope=0 fall=1 from=$&slope_from
 
 * count peaking time from the middle of the second pulse
 let first_peak_mv = first_peak*1e3
