@@ -103,6 +103,22 @@ def peak_and_low(rows):
     return rows[peak_index], low
 
 
+def vertex(rows, index):
+    """Turning point of the parabola through a sample and its two neighbours, at any spacing."""
+    if not 0 < index < len(rows) - 1:
+        raise StudyError(f"sample {index} of {len(rows)} has no neighbour on each side")
+    (time_a, value_a), (time_b, value_b), (time_c, value_c) = rows[index - 1:index + 2]
+    if not time_a < time_b < time_c:
+        raise StudyError(f"samples at {time_a}, {time_b} and {time_c} s do not advance in time")
+    slope_ab = (value_b - value_a) / (time_b - time_a)
+    slope_bc = (value_c - value_b) / (time_c - time_b)
+    curvature = (slope_bc - slope_ab) / (time_c - time_a)
+    if curvature == 0:
+        return rows[index]
+    time = (time_a + time_b) / 2 - slope_ab / (2 * curvature)
+    return time, value_a + slope_ab * (time - time_a) + curvature * (time - time_a) * (time - time_b)
+
+
 def value_at(rows, time):
     """Linear interpolation of a waveform."""
     if not rows[0][0] <= time <= rows[-1][0]:

@@ -7,8 +7,8 @@ import sys
 import pytest
 
 from empix.judge import (decay_time, largest_magnitude, peak_and_low, read_pending,
-                         read_waveform, relative_error, undershoot_share, verdict, within,
-                         worst)
+                         read_waveform, relative_error, undershoot_share, verdict, vertex,
+                         within, worst)
 from empix.kit import load_kit
 from empix import study
 from empix.study import (StudyError, compose, main, mark_windows, parse_figures, run_batch, run_study,
@@ -257,6 +257,18 @@ def test_low_is_taken_after_the_peak(tmp_path):
     late_dip = [(0.0, 0.0), (1.0, -0.05), (2.0, 1.0), (3.0, -0.5), (4.0, -0.1)]
     assert peak_and_low(read_waveform(write_waveform(tmp_path / "a.txt", early_dip))) == ((2.0, 1.0), (3.0, -0.1))
     assert peak_and_low(read_waveform(write_waveform(tmp_path / "b.txt", late_dip))) == ((2.0, 1.0), (3.0, -0.5))
+
+
+def test_vertex_between_uneven_samples():
+    print("turning point of a parabola sampled at uneven steps")
+    rows = [(time, 3.0 - 2.0 * (time - 1.3) ** 2) for time in (0.0, 0.5, 1.2, 2.0, 3.5)]
+    time, value = vertex(rows, 2)
+    assert time == pytest.approx(1.3) and value == pytest.approx(3.0)
+    assert vertex([(0.0, 1.0), (1.0, 1.0), (2.0, 1.0)], 1) == (1.0, 1.0)
+    with pytest.raises(StudyError, match="no neighbour"):
+        vertex(rows, 4)
+    with pytest.raises(StudyError, match="do not advance"):
+        vertex([(0.0, 0.0), (1.0, 1.0), (1.0, 0.5)], 1)
 
 
 def test_decay_time_of_an_exponential(tmp_path):

@@ -5,27 +5,37 @@ import math
 import pytest
 
 from empix.judge import (decay_time, peak_and_low, read_waveform, relative_error,
-                         undershoot_share, verdict, within, worst)
+                         undershoot_share, verdict, vertex, within, worst)
+from empix.study import StudyError, parse_figures
 from study_pool import CORNERS, Run, pending, pool, say
 
 LIMIT = 0.03
 FIGURES = ("peak_mv", "peaking_ns", "low_mv", "low_us")
 PULSE_MIDDLE = 20.505e-9
 
+# The deck runs both leakages in turn and suffixes each figure and waveform with its own
+LEAKAGES = {100e-12: "100p", 0.0: "0"}
 
-def undershoot(netlist, ileak, corner="tt"):
-    return Run("undershoot.sp", netlist, corner, (("ileak", ileak),), FIGURES, weight=30)
+
+def undershoot(netlist, corner="tt"):
+    expected = tuple(f"{name}_{suffix}" for suffix in LEAKAGES.values() for name in FIGURES)
+    return Run("undershoot.sp", netlist, corner, expected=expected, weight=15)
 
 
 def plan(netlist):
-    return [undershoot(netlist, ileak, corner) for corner in CORNERS for ileak in (0.0, 100e-12)]
+    return [undershoot(netlist, corner) for corner in CORNERS]
+
+
+def at_leakage(figures, ileak):
+    """The figures of one leakage out of a run of both."""
+    return {name: figures[f"{name}_{LEAKAGES[ileak]}"] for name in FIGURES}
 
 
 def shares(netlist, ileak, capsys):
     """Undershoot share of the peak at every sign-off corner."""
     found = {}
     for corner in CORNERS:
-        figures = pool.result(undershoot(netlist, ileak, corner))
+        figures = at_leakage(pool.result(undershoot(netlist, corner)), ileak)
         found[corner] = undershoot_share(figures["peak_mv"], figures["low_mv"])
         say(capsys, f"undershoot {netlist} {corner} {ileak * 1e12:g} pA: {found[corner]:.2%} of "
                     f"{figures['peak_mv']:.2f} mV at {figures['low_us']:.2f} us")
@@ -52,9 +62,9 @@ def test_undershoot(netlist, request, capsys):
 @pytest.mark.parametrize("netlist", ["schematic"])
 def test_undershoot_second_reading(netlist, request, capsys):
     pool.prepare(request.session)
-    run = undershoot(netlist, 100e-12)
-    figures = pool.result(run)
-    rows = read_waveform(pool.folder(run) / "shaped.txt")
+    run = undershoot(netlist)
+    figures = at_leakage(pool.result(run), 100e-12)
+    rows = read_waveform(pool.folder(run) / f"shaped_{LEAKAGES[100e-12]}.txt")
 
     # Read peak and low again from the written waveform
     (peak_time, peak), (low_time, low) = peak_and_low(rows)
@@ -76,6 +86,9 @@ def test_undershoot_second_reading(netlist, request, capsys):
     # A CR-RC shaper of time constant tau (its peaking time) turns a CSA tail of tau_f into an
     # undershoot of about e * tau / tau_f of the peak. The lobe is rounder than that model, so
     # the simulated share reads about a quarter lower, and the window is set to catch a factor of 2.
+    # The waveform steps up to 5 ns, so the peak's time is taken from a parabola through the
+    # highest sample and its neighbours.
+    peak_time, _ = vertex(rows, rows.index((peak_time, peak)))
     tau = peak_time - PULSE_MIDDLE
     tau_f = decay_time(rows, low_time + 1e-6, low_time + 5e-6)
     hand = math.e * tau / tau_f
@@ -84,3 +97,17 @@ def test_undershoot_second_reading(netlist, request, capsys):
     say(capsys, f"undershoot {netlist}: tau {tau * 1e9:.1f} ns, tail {tau_f * 1e6:.2f} us, "
                 f"{share:.2%} simulated, {hand:.2%} by hand, ratio {ratio:.2f}")
     assert 0.55 <= ratio <= 1.3, f"undershoot {share:.2%} is far from the hand figure {hand:.2%}"
+
+
+# Both leakages in one run
+
+def test_each_leakage_needs_all_its_figures():
+    run = undershoot("schematic")
+    log = "".join(f"{name} = {index + 1}.5\n" for index, name in enumerate(run.expected))
+    print(f"a planted log of {len(run.expected)} figures, then one of them garbled or missing")
+    figures = parse_figures(log, run.expected)
+    assert at_leakage(figures, 0.0) == {"peak_mv": 5.5, "peaking_ns": 6.5, "low_mv": 7.5, "low_us": 8.5}
+    with pytest.raises(StudyError, match="low_mv_0 has no number"):
+        parse_figures(log.replace("low_mv_0 = 7.5", "low_mv_0 = $&low_mv"), run.expected)
+    with pytest.raises(StudyError, match="missing figures: peak_mv_100p"):
+        parse_figures(log.replace("peak_mv_100p = 1.5\n", ""), run.expected)
