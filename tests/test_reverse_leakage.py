@@ -3,8 +3,8 @@
 import pytest
 
 from empix.judge import largest_passing, verdict, within
-from empix.study import StudyError
-from study_pool import STUDY_CORNERS, Run, limits_of, mirror, pending, pool, say
+from empix.study import StudyError, parse_figures
+from study_pool import CASES, STUDY_CORNERS, Run, limits_of, mirror, pending, pool, say
 
 FIGURES = ("csa_v", "in_v", "peak_mv", "peaking_ns")
 SIGNOFF_CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -16,12 +16,23 @@ GATED = 10e-12
 RAIL_MARGIN = 0.3
 
 
-def reverse(netlist, corner, magnitude):
-    return Run("reverse.sp", netlist, corner, (("ileak", -magnitude),), FIGURES)
+def suffix(magnitude):
+    """The deck's name of a magnitude, in fA as SPICE writes it."""
+    return f"{round(magnitude * 1e15)}f"
+
+
+def reverse(netlist, corner):
+    expected = tuple(f"{name}_{suffix(magnitude)}" for magnitude in MAGNITUDES for name in FIGURES)
+    return Run("reverse.sp", netlist, corner, expected=expected, weight=4)
+
+
+def at_magnitude(figures, magnitude):
+    """The figures of one magnitude out of a run of all of them."""
+    return {name: figures[f"{name}_{suffix(magnitude)}"] for name in FIGURES}
 
 
 def plan(netlist):
-    runs = [reverse(netlist, corner, magnitude) for corner in SIGNOFF_CORNERS for magnitude in MAGNITUDES]
+    runs = [reverse(netlist, corner) for corner in SIGNOFF_CORNERS]
     if netlist == "schematic":
         runs += [mirror(corner) for corner in SIGNOFF_CORNERS]
     return runs
@@ -36,8 +47,9 @@ def passes(figures, vdd):
 def sweep(netlist, corner, capsys):
     """Pass or fail of every magnitude at a corner."""
     results = {}
+    run = pool.result(reverse(netlist, corner))
     for magnitude in MAGNITUDES:
-        figures = pool.result(reverse(netlist, corner, magnitude))
+        figures = at_magnitude(run, magnitude)
         results[magnitude] = passes(figures, STUDY_CORNERS[corner].vdd)
         say(capsys, f"reverse_leakage {netlist} {corner} -{magnitude * 1e12:g} pA: "
                     f"csa_out {figures['csa_v']:.3f} V, IN {figures['in_v']:.3f} V, "
@@ -108,3 +120,24 @@ def test_largest_passing_refuses_no_results():
 def test_rail_and_peak_limits(csa_v, peak_mv, passed):
     print(f"csa_out {csa_v} V, peak {peak_mv} mV at 1.2 V")
     assert passes({"csa_v": csa_v, "peak_mv": peak_mv}, 1.2) is passed
+
+
+# Every magnitude in one run
+
+def test_each_magnitude_needs_all_its_figures():
+    run = reverse("schematic", "tt")
+    log = "".join(f"{name} = 0.{index + 1}\n" for index, name in enumerate(run.expected))
+    print(f"a planted log of {len(run.expected)} figures, then one of them garbled or missing")
+    figures = parse_figures(log, run.expected)
+    assert at_magnitude(figures, 12.5e-12) == {"csa_v": 0.5, "in_v": 0.6, "peak_mv": 0.7, "peaking_ns": 0.8}
+    with pytest.raises(StudyError, match="peak_mv_17500f has no number"):
+        parse_figures(log.replace("peak_mv_17500f = 0.15", "peak_mv_17500f = nosuch"), run.expected)
+    with pytest.raises(StudyError, match="missing figures: csa_v_100000f"):
+        parse_figures(log.replace("csa_v_100000f = 0.29\n", ""), run.expected)
+
+
+def test_deck_runs_every_magnitude():
+    words = next(line.split() for line in (CASES / "reverse.sp").read_text().splitlines()
+                 if line.strip().startswith("foreach"))
+    print(f"the deck's magnitudes: {' '.join(words[2:])}")
+    assert words[2:] == [suffix(magnitude) for magnitude in MAGNITUDES]

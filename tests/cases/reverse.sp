@@ -28,22 +28,31 @@ Xdut IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP channel
 .control
 set num_threads=1
 
-* take the levels the leakage leaves before the charge
-op
-let csa_v = v(xdut.csa_out)
-let in_v = v(IN)
-echo "csa_v = $&csa_v"
-echo "in_v = $&in_v"
+* draw each magnitude out of IN in turn, and suffix each figure with its magnitude
+foreach leakage 10000f 12500f 15000f 17500f 20000f 25000f 30000f 100000f
+  alterparam ileak=-$leakage
+  reset
 
-* measure the peak over the quiet baseline
-tran 0.2n 600n
-meas tran out_base avg v(OUT) from=10n to=19n
-let vshaped = v(OUT) - out_base
-meas tran out_peak max vshaped from=20n to=600n
-meas tran out_peak_at max_at vshaped from=20n to=600n
-let peak_mv = out_peak*1e3
-let peaking_ns = (out_peak_at - 20.505n)*1e9
-echo "peak_mv = $&peak_mv"
-echo "peaking_ns = $&peaking_ns"
+  * take the levels the leakage leaves before the charge
+  op
+  let csa_v = v(xdut.csa_out)
+  let in_v = v(IN)
+  echo "csa_v_$leakage = $&csa_v"
+  echo "in_v_$leakage = $&in_v"
+
+  * measure the peak over the quiet baseline in steps of up to 2 ns
+  tran 0.2n 600n 0 2n
+  meas tran out_base avg v(OUT) from=10n to=19n
+  let vshaped = v(OUT) - out_base
+  meas tran out_peak max vshaped from=20n to=600n
+  meas tran out_peak_sample max_at vshaped from=20n to=600n
+  let slope = deriv(vshaped)
+  let slope_from = out_peak_sample - 10n
+  meas tran out_peak_at when slope=0 fall=1 from=$&slope_from
+  let peak_mv = out_peak*1e3
+  let peaking_ns = (out_peak_at - 20.505n)*1e9
+  echo "peak_mv_$leakage = $&peak_mv"
+  echo "peaking_ns_$leakage = $&peaking_ns"
+end
 .endc
 .end
