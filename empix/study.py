@@ -43,6 +43,7 @@ PARAM_NAME = re.compile(r"(\w+)\s*=")
 
 # Run markers
 TRAN_END_MARK = "empix-tran-end"
+RESUME_MARK = "empix-tran-resumed"
 WINDOW_MARK = "empix-meas-window"
 WINDOW_WORDS = ("from", "to", "at", "td")
 MEAS_TRAN = re.compile(r"^\.?meas(ure)?\s+tran\b", re.I)
@@ -50,6 +51,12 @@ CHAINED = re.compile(r";\s*(meas(ure)?|tran)\b", re.I)
 WINDOW_TOKEN = re.compile(r"\b(from|to|at|td)\s*=\s*(\S*)", re.I)
 SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?s?", re.I)
 SCALES = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6, "g": 9, "t": 12}
+
+# A stop condition pauses a tran, which ngspice reports as an interrupted simulation, and a
+# resume carries it on. Such a pause is accepted only when a resume takes the tran on from it.
+STOP_MET = re.compile(r"condition met: stop\b")
+PAUSED = re.compile(r"^\s*(tran )?simulation interrupted\s*$")
+STOP_REACH = 3
 
 # ngspice echoes a vector to 6 digits, so the end is echoed with its remainder and about
 # 12 digits survive. A window within this share of the end counts as ending on it.
@@ -126,11 +133,12 @@ def mark_windows(body, deck):
             marked.append(f"echo {WINDOW_MARK} {words[2]} $curplot {window}")
         marked += group
 
-        # Echo the end the tran reached, to about 12 digits
-        if inside and word == "tran":
+        # Echo the end the tran reached, to about 12 digits, and again after a resume
+        if inside and word in ("tran", "resume"):
+            mark = TRAN_END_MARK if word == "tran" else RESUME_MARK
             marked += ["let empix_tran_end = vecmax(time)",
                        "let empix_tran_rest = empix_tran_end - $&empix_tran_end",
-                       f"echo {TRAN_END_MARK} $curplot $&empix_tran_end $&empix_tran_rest",
+                       f"echo {mark} $curplot $&empix_tran_end $&empix_tran_rest",
                        "unlet empix_tran_end empix_tran_rest"]
     return marked
 
@@ -139,7 +147,7 @@ def marker_words(line):
     """Words of a marker line, or none for any other line."""
     # Read a marker in quotes too, since echo keeps them when a vector spreads over words
     words = line.strip().strip('"').split()
-    return words if words and words[0] in (TRAN_END_MARK, WINDOW_MARK) else []
+    return words if words and words[0] in (TRAN_END_MARK, RESUME_MARK, WINDOW_MARK) else []
 
 
 def window_problems(log):
@@ -152,7 +160,7 @@ def window_problems(log):
             continue
 
         # Note the end of each tran plot
-        if words[0] == TRAN_END_MARK:
+        if words[0] in (TRAN_END_MARK, RESUME_MARK):
             parts = [spice_number(word) for word in words[2:]]
             if len(words) != 4 or None in parts:
                 problems.append(f"line {number}: the end of a tran cannot be read: '{line.strip()}'")
@@ -182,6 +190,41 @@ def window_problems(log):
         if window.get("from", -math.inf) > window.get("to", math.inf):
             problems.append(f"line {number}: meas {name} ends its window before it starts "
                             f"(from={window['from']:g}, to={window['to']:g})")
+    return problems
+
+
+def stop_pauses(lines):
+    """Numbers of the lines that report a tran paused by a stop condition."""
+    pauses = set()
+    stop_line = None
+    for number, line in enumerate(lines, 1):
+        if STOP_MET.search(line):
+            stop_line = number
+        elif PAUSED.match(line) and stop_line is not None and number - stop_line <= STOP_REACH:
+            pauses.add(number)
+            stop_line = None
+    return pauses
+
+
+def pause_problems(lines, pauses):
+    """Problems of trans that a stop condition paused and no resume took on to their end."""
+    problems = []
+    paused = None
+    waiting = None
+    for number, line in enumerate(lines, 1):
+        if number in pauses:
+            paused = number
+            continue
+
+        # Hold a pause open until a resume runs on without pausing again
+        words = marker_words(line)
+        if words and words[0] == TRAN_END_MARK and waiting is not None:
+            problems.append(f"line {waiting}: a tran paused here and was never resumed")
+        if words and words[0] in (TRAN_END_MARK, RESUME_MARK):
+            waiting, paused = paused, None
+
+    if waiting is not None or paused is not None:
+        problems.append(f"line {waiting or paused}: a tran paused here and was never resumed")
     return problems
 
 
@@ -262,9 +305,11 @@ def parse_figures(log, expected):
         raise StudyError("no figures are expected, so nothing of the run would be checked")
 
     figures = {}
-    problems = window_problems(log)
-    for number, line in enumerate(log.splitlines(), 1):
-        if marker_words(line):
+    lines = log.splitlines()
+    pauses = stop_pauses(lines)
+    problems = window_problems(log) + pause_problems(lines, pauses)
+    for number, line in enumerate(lines, 1):
+        if marker_words(line) or number in pauses:
             continue
         if ERROR_LINE.search(line):
             problems.append(f"line {number}: {line.strip()}")

@@ -42,6 +42,9 @@ def test_parse_reads_expected_figures():
     (GOOD_LOG + " meas tran out_low min vshaped from=1u to=2u failed!\n", "failed"),
     (GOOD_LOG + "doAnalyses: TRAN:  Timestep too small\n", "Timestep too small"),
     (GOOD_LOG + "    Simulation interrupted due to error!\n", "interrupted"),
+    (GOOD_LOG + "tran simulation interrupted\n", "interrupted"),
+    ("1 : condition met: stop  when time > 3e-07\n\n\n\n" + GOOD_LOG + "tran simulation interrupted\n",
+     "interrupted"),
     ("", "missing figures"),
 ])
 def test_parse_refuses_bad_logs(log, reason):
@@ -161,6 +164,38 @@ def test_marks_follow_each_tran_and_precede_each_meas():
     assert [marked[index - 3] for index in ends] == ["  tran 0.5n 21u", "  tran 0.5n $&tstop"]
     assert windows == ["echo empix-meas-window step_max $curplot from=$&out_peak_at to=4u"]
     assert marked.index(windows[0]) + 1 == marked.index("meas tran step_max max vstep from=$&out_peak_at")
+
+
+def test_marks_follow_each_resume():
+    body = [".control", "stop when time > 300n", "tran 1n 600n", "delete all", "resume",
+            "meas tran middle_top max v(middle) from=10n to=600n", ".endc"]
+    marked = mark_windows(body, "deck.sp")
+    print("\n".join(marked))
+    ends = [line.split()[1] for line in marked if line.startswith("echo empix-tran")]
+    assert ends == ["empix-tran-end", "empix-tran-resumed"]
+    assert marked[marked.index("resume") + 3].startswith("echo empix-tran-resumed")
+
+
+PAUSE = "1 : condition met: stop  when time > 3e-07\ndoAnalyses: pause requested\n\ntran simulation interrupted\n"
+PAUSED_END = "empix-tran-end tran1 3.001E-07 0\n"
+RESUMED_END = "empix-tran-resumed tran1 6E-07 1.05879E-22\n"
+
+
+def test_pause_that_a_resume_carries_on_passes():
+    log = PAUSE + PAUSED_END + RESUMED_END + "empix-meas-window out_peak tran1 from=20n to=600n\n" + GOOD_LOG
+    print("a tran paused by a stop condition and resumed to its end")
+    assert parse_figures(log, ["peak_mv"]) == {"peak_mv": 90.8432}
+
+
+@pytest.mark.parametrize("log", [
+    PAUSE + PAUSED_END + GOOD_LOG,
+    PAUSE + PAUSED_END + PAUSE.replace("tran simulation", "simulation") + RESUMED_END + GOOD_LOG,
+    PAUSE + PAUSED_END + TRAN_END + GOOD_LOG,
+])
+def test_pause_that_no_resume_carries_on_fails(log):
+    print("a tran paused by a stop condition, then left, paused again or followed by another tran")
+    with pytest.raises(StudyError, match="paused here and was never resumed"):
+        parse_figures(log, ["peak_mv"])
 
 
 @pytest.mark.parametrize("body, reason", [
@@ -429,6 +464,7 @@ def run_window(deck, params, folder):
     ("window.sp", {"wto": "600n"}, 0.5),
     ("window.sp", {"wfrom": "599n", "wto": "600n"}, 0.5),
     ("window_rerun.sp", {"wto": "300n"}, 0.25),
+    ("window_pause.sp", {}, 0.5),
 ])
 def test_run_with_a_window_up_to_the_end(tmp_path, deck, params, share):
     figures = run_window(deck, params, tmp_path)
@@ -444,6 +480,9 @@ def test_run_with_a_window_up_to_the_end(tmp_path, deck, params, share):
     ("window_rerun.sp", {"wto": "400n"}, "to=4e-07, past the end of tran2"),
     ("window_unit.sp", {}, "cannot be read: 'to=500nsec'"),
     ("window_no_tran.sp", {}, "runs on 'op1', which no tran before it made"),
+    ("window_pause.sp", {"resumed": 0}, "to=6e-07, past the end of tran1"),
+    ("window_pause.sp", {"resumed": 0, "wto": "200n"}, "a tran paused here and was never resumed"),
+    ("window_pause.sp", {"kept": 1}, "a tran paused here and was never resumed"),
 ])
 def test_run_with_a_window_past_the_end_or_garbled_fails(tmp_path, deck, params, reason):
     print(f"{deck} {params} must fail with '{reason}'")

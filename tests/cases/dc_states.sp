@@ -65,6 +65,12 @@ Bhold9 IN 0 i = (v(IN) - v(level9))*pow(10, v(hold9) + v(release))
 * Integrate by backward Euler with a tight reltol, as the start-up bench does, because larger
 * Gear or trapezoidal steps can jump to a spurious solution of the poly strips' voltage
 * coefficient
+* Each tran keeps steps of at most 5 us up to 150 us, past the end of the release, then stops
+* and resumes with nostepsizelimit set, so that steps can grow to tstop/50 (60 us). With 20 us
+* or 50 us steps throughout (tran 5u 3m 0 20u, 0 50u), the planted vbp_latch at ss_cold_low
+* left its ideal fbg_low start in another state, or in a spurious one with IN at 14 V.
+* ngspice reports each pause as an interrupted simulation, and warns that each later stop
+* would set a breakpoint in the past, which only moves the pause to the first step after 150 us.
 .option method=gear maxord=1 reltol=1e-4
 
 .control
@@ -122,7 +128,12 @@ foreach model 1 2
         alter vlevel$node dc=0
       end
       alter vhold$node dc=0
+      stop when time > 150u
       tran 5u 3m
+      delete all
+      set nostepsizelimit
+      resume
+      unset nostepsizelimit
       let last = length(time) - 1
       let held_mv = abs(v($probes[$node])[0] - v(level$node)[0])*1e3
       let supply_ua = -i(Vdd)[last]*1e6
@@ -192,7 +203,12 @@ foreach model 1 2
       end
       alter vhold$node dc=0
     end
+    stop when time > 150u
     tran 5u 3m
+    delete all
+    set nostepsizelimit
+    resume
+    unset nostepsizelimit
     let last = length(time) - 1
     let held_mv = 0
     foreach node 1 2 3 4 5 6 7 8 9
