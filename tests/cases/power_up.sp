@@ -29,9 +29,10 @@ Cdin din 0 10f
 Rbl din vbl 1g
 Vbl vbl 0 0.65
 
-* Edges every 0.1 ns over the 600 ns around the charge hold the time step to that of the
-* charge bench, so that the peak is read as finely
-Vstep step 0 pulse(0 1 {tpulse-20n} 0.1n 0.1n 0.1n 0.4n 1500)
+* Edges every 4 ns over the 620 ns around the charge hold the time step there to at most
+* 1.6 ns, near the 2 ns of the charge bench, while the settling keeps its steps of up to 1 us.
+* Each edge cuts the next step to a tenth of the gap, so the steps run 0.4, 0.8, 1.6 and 1.2 ns.
+Vstep step 0 pulse(0 1 {tpulse-20n} 4n 4n 4n 16n 39)
 Rstep step 0 1k
 
 Xdut IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP channel
@@ -72,8 +73,13 @@ let peak_to = tpulse + 580n
 meas tran out_base avg v(OUT) from=$&base_from to=$&base_to
 let vshaped = v(OUT) - out_base
 meas tran out_peak max vshaped from=$&tpulse to=$&peak_to
-meas tran out_peak_at max_at vshaped from=$&tpulse to=$&peak_to
+meas tran out_peak_sample max_at vshaped from=$&tpulse to=$&peak_to
+let slope = deriv(vshaped)
+let slope_from = out_peak_sample - 10n
+meas tran out_peak_at when slope=0 fall=1 from=$&slope_from
 let peak_mv = out_peak*1e3
+* meas keeps 7 digits of the time it returns, so at 5.5 ms the peaking time comes to the
+* nearest 1 ns
 let peaking_ns = (out_peak_at - tpulse - 0.505n)*1e9
 echo "peak_mv = $&peak_mv"
 echo "peaking_ns = $&peaking_ns"

@@ -32,13 +32,18 @@ Xdut IN OUT VDDA VSS IREF_CSA IREF_SH IREF_FB VCN VCP channel
 
 .control
 set num_threads=1
-tran 0.2n 600n
+
+* Steps grow to 2 ns, and the peak's time is read between them where the slope falls through zero
+tran 0.2n 600n 0 2n
 
 * measure the peak over the quiet baseline
 meas tran out_base avg v(OUT) from=10n to=19n
 let vshaped = v(OUT) - out_base
 meas tran out_peak max vshaped from=20n to=600n
-meas tran out_peak_at max_at vshaped from=20n to=600n
+meas tran out_peak_sample max_at vshaped from=20n to=600n
+let slope = deriv(vshaped)
+let slope_from = out_peak_sample - 10n
+meas tran out_peak_at when slope=0 fall=1 from=$&slope_from
 
 * count peaking time from the middle of the charge pulse
 let peak_mv = out_peak*1e3
