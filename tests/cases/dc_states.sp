@@ -69,8 +69,11 @@ Bhold9 IN 0 i = (v(IN) - v(level9))*pow(10, v(hold9) + v(release))
 * and resumes with nostepsizelimit set, so that steps can grow to tstop/50 (60 us). With 20 us
 * or 50 us steps throughout (tran 5u 3m 0 20u, 0 50u), the planted vbp_latch at ss_cold_low
 * left its ideal fbg_low start in another state, or in a spurious one with IN at 14 V.
-* ngspice reports each pause as an interrupted simulation, and warns that each later stop
-* would set a breakpoint in the past, which only moves the pause to the first step after 150 us.
+* A resumed tran loses the later edges of a source once two of them lie closer than 5e-5 of the
+* step cap (3 ns here), which is harmless because the release has no edge after 97 us.
+* ngspice reports each pause as an interrupted simulation, at times under the message of an
+* earlier failed solve, and warns that each later stop would set a breakpoint in the past,
+* which only moves the pause to the first step after 150 us.
 .option method=gear maxord=1 reltol=1e-4
 
 .control

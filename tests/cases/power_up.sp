@@ -32,6 +32,8 @@ Vbl vbl 0 0.65
 * Edges every 4 ns over the 620 ns around the charge hold the time step there to at most
 * 1.6 ns, near the 2 ns of the charge bench, while the settling keeps its steps of up to 1 us.
 * Each edge cuts the next step to a tenth of the gap, so the steps run 0.4, 0.8, 1.6 and 1.2 ns.
+* A stop and resume, which would let the quiet stretch take longer steps, loses the charge's
+* 10 ps edges, since a resumed tran drops edges closer than 5e-5 of its step cap (50 ps).
 Vstep step 0 pulse(0 1 {tpulse-20n} 4n 4n 4n 16n 39)
 Rstep step 0 1k
 
