@@ -1,0 +1,60 @@
+# CI on two cores
+
+Every machine that runs empix is guaranteed only 2 cores, and CI runs on the machine that submits the change. `.ci/run` must therefore end within 60 minutes on 2 cores, and the project holds it to a budget of core-minutes, the user and system time of everything that the run starts. `.ci/run` prints each part's wall, user and system time as the part ends, `make test` prints every test's duration and, at the end, the ngspice CPU time of the study runs by deck, and `signoff run` prints each check's time.
+
+| Part | Budget, core-minutes |
+| --- | --- |
+| Tables that CI uses, both kits | 8 |
+| Tests, both kits | 30 |
+| Sign-off, each kit, channel and OTA with their faults | 25 |
+| Agreement, each kit | 4 |
+| Paper sweep, views and the rest | 4 |
+
+## Tables
+
+CI builds only the tables that it reads (`make ci-tables`, see `doc/tables.md`): the channel's devices at every width, at the process and temperature of the locked corners (tt at 27 C, ss at 85 C and ff at -40 C), and the kit's `[[sweep.ci]]` entries. That is 30 of the 90 SKY130 tables and 6 of the 18 SG13G2 tables. `make tables` still builds every table for sizing, and a build keeps a table whose stored deck matches the one it would run.
+
+## Time steps of the transients
+
+ngspice caps its step at the smaller of the print step and a fiftieth of the run when no maximum step is given, so `tran 0.2n 20u` takes at least 100,000 steps. The benches and the study decks now give the maximum step explicitly and let the truncation error set the steps below it:
+
+| Stretch | Maximum step |
+| --- | --- |
+| A charge pulse and its shaped peak, to 600 ns | 2 ns |
+| A supply or VSS step watched for 3 us | 5 ns |
+| An undershoot tail watched for 20 us | 5 ns |
+| The overload's 20.6 us, whose 9 ns residual window needs samples | 2 ns |
+| The power-up study's late charge, held by source edges every 4 ns | about 1.6 ns |
+| The DC-state study's releases, to 150 us | 5 us (as before) |
+| The DC-state study's quiet stretch, 150 us to 3 ms | 60 us |
+| The start-up ramps, judged 5 ms after arrival | 5 us (as before) |
+
+The peak value is read from the highest sample, and its time where the slope (`deriv`) falls through zero between the samples, so the peaking time no longer moves in steps of 0.2 ns. The start-up bench keeps its 5 us step, because its settling times are read from the samples and a 10 us step moved them by up to 8 %.
+
+The change was judged against the old 0.2 ns steps with `signoff sim` on the extracted channel, at the five sign-off corners and over the 30 mismatch samples at tt (commit 331448c against the benches of 23aad0c). No figure of any run moved by more than 0.09 %:
+
+| Figure | Largest change, five corners | Largest change, 30 samples |
+| --- | --- | --- |
+| Peak | 0.015 % | 0.012 % |
+| Peaking time | 0.088 % | 0.084 % |
+| Power | 0 | 0 |
+| ENC | 0.015 % | 0.012 % |
+| Supply step | 0.025 % | 0.026 % |
+
+The three benches took 168.6 s of CPU time at the five corners before and 37.8 s after, and 1025.6 s over the 30 samples before and 209.0 s after.
+
+The study decks took the same steps and the same reading of the peak, and every figure that a test judges moved by at most 0.2 %, except where noted below. The largest change is 0.20 % on a peaking time of the reverse-leakage study at ff_cold, which no test judges, where the old value was the highest sample on the 0.2 ns grid. Figures near zero (the overload's residual, about 0.018 mV) are judged against their test's limit instead, and moved by under 0.1 uV.
+
+The DC-state study pauses each release transient at 150 us with a stop condition and resumes it with `nostepsizelimit` set, so that the trajectory up to 150 us is the one it had, and the steps then grow to 60 us. A cap of 20 us or 50 us over the whole run instead sent one start of the planted `vbp_latch` at ss_cold_low into another state. ngspice reports such a pause as an interrupted simulation, so the study runner accepts that line only within three lines of the stop condition's message and only when a `resume` carries the transient on, and refuses a pause that is never resumed. The states found, their starts and every verdict are the same at all seven corners and for the three planted runs. The levels are the same except in the planted latch at ss_cold_low, where twelve OUT levels of starts that the study already flags as still drifting at 3 ms moved by up to 1.7 mV.
+
+The power-up study holds its steps near the late charge with source edges every 4 ns instead of every 0.1 ns. Its settling times and levels are the same, and its late peak moved by at most 0.03 %.
+
+## Shared runs
+
+A study that needs several values of one parameter at one corner runs them in one ngspice run, in a loop with `alterparam` and `reset`, and prints each figure with the value as a suffix (`low_mv_100p`, `peak_mv_12500f`). The undershoot study runs both leakages of a corner in one run, and the reverse-leakage study its eight magnitudes. A test of each checks that a garbled or missing figure of one value fails the whole run.
+
+The start-up row of the operating point's supply current runs the start-up bench with `ramped = 0`, which stops after the operating point, so the two faults planted against that row cost no transient. The other start-up rows still run every ramp.
+
+## Pools
+
+Every pool takes its size from the cores that the process may use (`nproc`, `os.sched_getaffinity`): the tables' builds, the tests' study pool and `empix agree`. Each ngspice run uses one thread.
