@@ -22,7 +22,7 @@ STUDY_FOLDER = ROOT / "build" / "study"
 # loaded machine, so this guard only catches a hung ngspice.
 HANG_GUARD_SECONDS = 3600
 
-# CPU seconds of every run, as (deck, folder, seconds), for the summary that the tests print
+# CPU seconds of every run, as (study, folder, seconds), for the summary that the tests print
 RUN_TIMES = []
 RUN_TIMES_LOCK = threading.Lock()
 
@@ -423,8 +423,10 @@ def run_study(deck, netlist, kit, corner, params=None, expected=(), label=None,
         raise StudyError(f"{folder}: ngspice still ran after {HANG_GUARD_SECONDS} s, the hang guard "
                          "far beyond any healthy run (not a run-time limit), so ngspice is taken "
                          "as hung")
+    study = folder.resolve().relative_to(STUDY_FOLDER).parts[0] if STUDY_FOLDER in folder.resolve().parents \
+        else deck.stem
     with RUN_TIMES_LOCK:
-        RUN_TIMES.append((deck.stem, folder.name, seconds))
+        RUN_TIMES.append((study, folder.name, seconds))
 
     log = log_path.read_text(errors="replace")
     if returncode != 0:

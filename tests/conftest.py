@@ -6,16 +6,16 @@ from empix.study import RUN_TIMES
 
 
 def pytest_terminal_summary(terminalreporter):
-    """Print the CPU time of the study runs by deck, with each deck's longest run."""
+    """Print the CPU time of the study runs by study, with each study's longest run."""
     if not RUN_TIMES:
         return
-    decks = defaultdict(list)
-    for deck, folder, seconds in RUN_TIMES:
-        decks[deck].append((seconds, folder))
+    studies = defaultdict(list)
+    for study, folder, seconds in RUN_TIMES:
+        studies[study].append((seconds, folder))
     terminalreporter.section("ngspice CPU time of the study runs")
-    for deck, runs in sorted(decks.items(), key=lambda item: -sum(seconds for seconds, _ in item[1])):
+    for study, runs in sorted(studies.items(), key=lambda item: -sum(seconds for seconds, _ in item[1])):
         longest, folder = max(runs)
-        terminalreporter.write_line(f"{sum(seconds for seconds, _ in runs):8.1f} s  {len(runs):3d} runs  {deck}, "
+        terminalreporter.write_line(f"{sum(seconds for seconds, _ in runs):8.1f} s  {len(runs):3d} runs  {study}, "
                                     f"longest {longest:.1f} s ({folder})")
     total = sum(seconds for _, _, seconds in RUN_TIMES)
     terminalreporter.write_line(f"{total:8.1f} s  {len(RUN_TIMES):3d} runs  in all")
