@@ -14,15 +14,29 @@ Run the main job, which installs the Python package, draws the layout and runs t
 
     make signoff
 
-Run the tests, which build the gm/ID tables of both kits, draw and extract the layout and run the study benches:
+Run the tests, which build the gm/ID tables that they read for both kits, draw and extract the layout and run the study benches:
 
     make test
 
-`.ci/run` does both on a clean clone and then runs `make agree`, which compares the tool's predictions with ngspice. On a clean clone of commit 7d9bf96 it took 24 min 50 s on 8 cores, ended in SIGNOFF PASS with its eight planted faults caught, and then in AGREE PASS. The tables took 156.4 s (114.5 s for SKY130's 90 tables, 41.9 s for SG13G2's 18) and the 657 tests 785.1 s.
+`.ci/run` does both on a clean clone and then runs `make agree`, which compares the tool's predictions with ngspice. It prints each part's wall, user and system time as the part ends. On a clean clone of commit 94b3f63 under `taskset -c 0,1` (2 cores as `nproc` counts them) it took 20 min 5 s and 35.2 core-minutes of user and system time, ended in SIGNOFF PASS with its eight planted faults caught, and then in AGREE PASS:
+
+| Part | Wall | Core-minutes | Budget | Before, 331448c |
+| --- | --- | --- | --- | --- |
+| Tables (30 SKY130, 6 SG13G2) | 224 s | 7.2 | 8 | 697 s, 23.2 (90 and 18 tables) |
+| Layout and extraction | 3 s | under 0.1 | | 3 s, under 0.1 |
+| Tests (687) | 522 s | 14.4 | 30 | 3584 s, 113.9 (657 tests) |
+| Sign-off: DRC, LVS, extraction | 6 s | | | 13 s |
+| Sign-off: specification | 306 s | | | 913 s |
+| Sign-off: planted faults | 93 s | | | 546 s |
+| Sign-off in all | 407 s | 12.6 | 25 | 1461 s, 47.5 |
+| Agreement | 41 s | 0.8 | 4 | 88 s, 2.0 |
+| Whole run | 20 min 5 s | 35.2 | 100 | 97 min 20 s, 186.7 |
+
+The run of 331448c shared the machine with other work on its six other cores, so its times read high; an earlier clean-clone run of c217684 on a quieter machine took 79 min 21 s and 149.7 core-minutes. The budget is the architecture's for both kits with their OTAs, and `doc/ci.md` says how the parts were brought within it.
 
 ## The tool
 
-The package installs the `empix` command. `empix tables KIT` builds the gm/ID tables of a kit into `build/tables/KIT/`, one ngspice run a table and one table a core, and `make tables` builds them for both kits. `empix lookup` reads a table from the shell, and `empix plots KIT` draws its charts. `empix predict KIT` reads the sizes from `cells/KIT/channel.spice`, solves the channel's bias and small-signal network from the tables and prints every row at tt, ss_hot and ff_cold beside the published chain. `empix agree KIT` compares those predicted figures with `signoff sim` runs of the benches charge, noise, supply and core on the schematic at tt, ss_hot and ff_cold, judges each difference against the tool's own tolerance, and writes the table to `build/KIT/agreement.md`; a miss passes only while it is listed on `signoff/pending` as `empix:agree:FIGURE`. `make predict` and `make agree` run the two steps for `KIT` (default sky130) once the tables are built. `empix --help` lists the steps, `doc/tables.md` describes the tables, their lookup and their checks, and `doc/agreement.md` describes the prediction and holds its last agreement table.
+The package installs the `empix` command. `empix tables KIT` builds the gm/ID tables of a kit into `build/tables/KIT/`, one ngspice run a table and one table a core, `make tables` builds them for both kits, and `make ci-tables` builds only the set that CI and the tests read (`empix tables KIT --ci`). `empix lookup` reads a table from the shell, and `empix plots KIT` draws its charts. `empix predict KIT` reads the sizes from `cells/KIT/channel.spice`, solves the channel's bias and small-signal network from the tables and prints every row at tt, ss_hot and ff_cold beside the published chain. `empix agree KIT` compares those predicted figures with `signoff sim` runs of the benches charge, noise, supply and core on the schematic at tt, ss_hot and ff_cold, judges each difference against the tool's own tolerance, and writes the table to `build/KIT/agreement.md`; a miss passes only while it is listed on `signoff/pending` as `empix:agree:FIGURE`. `make predict` and `make agree` run the two steps for `KIT` (default sky130) once the tables are built. `empix --help` lists the steps, `doc/tables.md` describes the tables, their lookup and their checks, and `doc/agreement.md` describes the prediction and holds its last agreement table.
 
 ## Layout of the repository
 
@@ -33,4 +47,4 @@ The package installs the `empix` command. `empix tables KIT` builds the gm/ID ta
 | `empix/` | The Python package: kit descriptions (`kits/`), gm/ID tables (`tables/`), chain equations (`chain/`), prediction and agreement, layout generator, study runner, command line |
 | `signoff/` | Sign-off configuration, the crossings configuration for runs outside CI, the locked limits and the open items |
 | `tests/` | Tests, study decks (`tests/cases/`) and planted faults (`tests/faults/`), among them the search for the channel's DC states (`tests/test_dc_states.py`) |
-| `doc/` | Datasheet, design review, the tables' guide and the agreement of the prediction with ngspice |
+| `doc/` | Datasheet, design review, the tables' guide, the agreement of the prediction with ngspice, and how CI fits two cores (`doc/ci.md`) |

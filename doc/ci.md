@@ -55,6 +55,42 @@ A study that needs several values of one parameter at one corner runs them in on
 
 The start-up row of the operating point's supply current runs the start-up bench with `ramped = 0`, which stops after the operating point, so the two faults planted against that row cost no transient. The other start-up rows still run every ramp.
 
+## Measured parts
+
+The README holds the times of each part of `.ci/run` on 2 cores, before (commit 331448c) and after (commit 94b3f63). The tests' durations as pytest prints them say little about their cost, because the first test that asks the shared pool for a run waits for every run that the selected tests will need (`test_enc_terms_against_ngspice` waited 2729 s before and 303 s after). The summary that `make test` prints instead gives the ngspice CPU time of each study:
+
+| Study | Runs before | CPU before, s | Runs after | CPU after, s |
+| --- | --- | --- | --- | --- |
+| undershoot | 20 | 3150.7 | 10 | 148.7 |
+| overload | 4 | 657.8 | 4 | 70.7 |
+| dc_states, with the three planted runs | 10 | 532.7 | 10 | 301.4 |
+| power_up | 6 | 387.9 | 6 | 71.7 |
+| reverse | 48 | 240.7 | 6 | 55.4 |
+| pulse | 26 | 129.6 | 26 | 32.5 |
+| supply (swapped poly) | 12 | 77.5 | 12 | 13.5 |
+| vss_step | 2 | 75.8 | 2 | 5.3 |
+| charge | 21 | 37.7 | 21 | 10.8 |
+| pulse_lines | 6 | 30.6 | 6 | 8.0 |
+| enc | 13 | 29.9 | 13 | 10.6 |
+| headroom | 30 | 18.9 | 30 | 22.7 |
+| the rest | 22 | 31.5 | 39 | 18.2 |
+| in all | 220 | 5401.3 | 185 | 769.5 |
+
+The column before comes from a profile of the tests of 331448c on six cores, with each ngspice run timed by `/usr/bin/time`, and the column after from the summary of the run of 94b3f63 on 2 cores. The DC-state search is now the largest study, at 30 s to 36 s a corner.
+
+One run of a sign-off bench at tt on the extracted channel took, in CPU seconds:
+
+| Bench | Before | After |
+| --- | --- | --- |
+| charge | 6.3 | 1.7 |
+| noise | 8.7 | 2.1 |
+| supply | 22.0 | 3.5 |
+| startup (four ramps) | 14.7 | unchanged |
+| startup, operating point only | | 1.2 |
+| compliance | 1.2 | 1.2 |
+
+The power-up study still runs the charge bench on the extracted channel at tt, which the sign-off also judges, because the tests run before the sign-off in CI and the run costs under 2 s.
+
 ## Pools
 
 Every pool takes its size from the cores that the process may use (`nproc`, `os.sched_getaffinity`): the tables' builds, the tests' study pool and `empix agree`. Each ngspice run uses one thread.
