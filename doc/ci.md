@@ -29,7 +29,7 @@ ngspice caps its step at the smaller of the print step and a fiftieth of the run
 | The DC-state study's quiet stretch, 150 us to 3 ms | 60 us |
 | The start-up ramps, judged 5 ms after arrival | 5 us (as before) |
 
-The peak value is read from the highest sample, and its time where the slope (`deriv`) falls through zero between the samples, so the peaking time no longer moves in steps of 0.2 ns. The start-up bench keeps its 5 us step, because its settling times are read from the samples and a 10 us step moved them by up to 8 %.
+The peak value is read from the highest sample, and its time where the slope (`deriv`) falls through zero between the samples, so the peaking time no longer moves in steps of 0.2 ns. The start-up bench keeps its 5 us step, because its settling times are read from the samples, and a 10 us step moved one of them by 8 % at tt.
 
 The change was judged against the old 0.2 ns steps with `signoff sim` on the extracted channel, at the five sign-off corners and over the 30 mismatch samples at tt (commit 331448c against the benches of 23aad0c). No figure of any run moved by more than 0.09 %:
 
