@@ -127,12 +127,12 @@ The charge, noise and supply benches ran once outside CI at every crossing of th
         --corner tt,ss_hot,ff_cold,ss_hot_rlow_chigh,ff_cold_rhigh_clow,ss_low_passives,ff_high_passives,sf,fs \
         --at temp=-40,27,85 --at vdd=1.14,1.26
 
-`signoff/crossings_sky130.toml` adds to the sign-off corners each process corner with the passives opposite to its own (ss_low_passives, ff_high_passives) and sf and fs, so the run covers 54 combinations. Every row was met at every one of them.
+`signoff/crossings_sky130.toml` adds to the sign-off corners each process corner with the passives opposite to its own (ss_low_passives, ff_high_passives) and sf and fs, so the run covers 54 combinations. Every row was met at every one of them. The same command ran again on commit b8c9e9e, whose benches step up to 2 ns and 5 ns and read the peak's time between samples (`doc/ci.md`), and met every row with the worst figures below within 0.07 % of the first run (the peaking time at ss_hot, 85 C and 1.14 V read 144.394 ns).
 
 | Row | Limit | Worst | Where |
 | --- | --- | --- | --- |
 | Peak for 1/3 fC | 70 to 130 mV | 76.2 mV (greatest 117.6 mV) | ss_hot_rlow_chigh, 85 C, 1.14 V |
-| Peaking time | 50 to 150 ns | 144.3 ns | ss_hot, 85 C, 1.14 V |
+| Peaking time | 50 to 150 ns | 144.3 ns (144.4 ns on b8c9e9e) | ss_hot, 85 C, 1.14 V |
 | Power | at most 25 uW | 18.9 uW | fs, 85 C, 1.26 V |
 | ENC at C_DET = 100 fF | at most 120 e- | 58.5 e- | ss_low_passives, 85 C, 1.26 V |
 | Supply step, 10 mV in 1 ns | at most 600 e- | 247 e- | ss_low_passives, -40 C, 1.14 V |
