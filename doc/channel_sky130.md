@@ -127,7 +127,7 @@ The charge, noise and supply benches ran once outside CI at every crossing of th
         --corner tt,ss_hot,ff_cold,ss_hot_rlow_chigh,ff_cold_rhigh_clow,ss_low_passives,ff_high_passives,sf,fs \
         --at temp=-40,27,85 --at vdd=1.14,1.26
 
-`signoff/crossings_sky130.toml` adds to the sign-off corners each process corner with the passives opposite to its own (ss_low_passives, ff_high_passives) and sf and fs, so the run covers 54 combinations. Every row was met at every one of them. The same command ran again on commit b8c9e9e, whose benches step up to 2 ns and 5 ns and read the peak's time between samples (`doc/ci.md`), and met every row with the worst figures below within 0.07 % of the first run (the peaking time at ss_hot, 85 C and 1.14 V read 144.394 ns).
+`signoff/crossings_sky130.toml` adds to the sign-off corners each process corner with the passives opposite to its own (ss_low_passives, ff_high_passives) and sf and fs, so the run covers 54 combinations. Every row was met at every one of them. The same command ran again on commit b8c9e9e, whose benches step up to 2 ns and 5 ns and read the peak's time between samples (`doc/ci.md`), and met every row at the same worst places with the same figures to the digits shown, except the peaking time at ss_hot, 85 C and 1.14 V, which read 144.394 ns against 144.309 ns with the old steps.
 
 | Row | Limit | Worst | Where |
 | --- | --- | --- | --- |
