@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from empix.kit import KitError, load_kit
-from empix.tables.build import FORMAT, ci_plan, ci_work, fresh, planned
+from empix.tables.build import FORMAT, build_kit, ci_plan, ci_work, fresh, planned
 from empix.tables.lookup import TableError, load_table
 from study_pool import say
 
@@ -98,3 +98,8 @@ def test_table_of_an_older_format_is_rebuilt(tmp_path):
     content["settings"] = np.array(json.dumps(settings))
     np.savez_compressed(table.path, **content)
     assert fresh(table.path, table.text)
+
+
+def test_ci_set_with_a_choice_of_devices_is_refused():
+    with pytest.raises(KitError, match="takes no choice"):
+        build_kit("sky130", ci=True, devices=["nfet_01v8"])
