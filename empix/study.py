@@ -359,7 +359,8 @@ def run_batch(command, folder, log, guard=None):
     finally:
         timer.cancel()
     process.returncode = os.waitstatus_to_exitcode(status)
-    return (None if killed.is_set() else process.returncode), usage.ru_utime + usage.ru_stime
+    hung = killed.is_set() and os.WIFSIGNALED(status)
+    return (None if hung else process.returncode), usage.ru_utime + usage.ru_stime
 
 
 def run_study(deck, netlist, kit, corner, params=None, expected=(), label=None,
