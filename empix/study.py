@@ -18,8 +18,9 @@ STUDY_FOLDER = ROOT / "build" / "study"
 
 # Hang guard
 # ngspice bounds each solve by the iteration limits below, and a transient ends at its stop
-# time or fails with a time step too small. The longest healthy study run took 115 s on a
-# loaded machine, so this guard only catches a hung ngspice.
+# time or fails with a time step too small. The longest healthy study run, the DC-state search
+# at ff_cold, took 36 s of CPU in the two-core run of 94b3f63, so this guard only catches a hung
+# ngspice.
 HANG_GUARD_SECONDS = 3600
 
 # CPU seconds of every run, as (study, folder, seconds), for the summary that the tests print
