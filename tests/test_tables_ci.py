@@ -31,14 +31,14 @@ def test_channel_devices_at_every_signoff_corner(capsys):
                       ("pfet_01v8_lvt", 1.5), ("pfet_01v8_lvt", 4.0)}
     say(capsys, f"sky130: {len(work)} CI tables")
     _, other = ci_plan("sg13g2")
-    assert {(process, temp) for _, _, process, temp in other} == SIGNOFF_PAIRS
+    assert SIGNOFF_PAIRS <= {(process, temp) for _, _, process, temp in other}
 
 
 def test_table_outside_the_ci_set_fails_in_one_line(tmp_path):
     _, work = ci_plan("sky130")
-    assert ("nfet_01v8", 2.5, "tt", -40.0) not in work
+    assert ("nfet_01v8", 2.5, "ss", 27.0) not in work
     with pytest.raises(TableError, match="is missing") as error:
-        load_table("sky130", "nfet_01v8", "tt", -40, root=tmp_path)
+        load_table("sky130", "nfet_01v8", "ss", 27, root=tmp_path)
     assert "\n" not in str(error.value)
 
 

@@ -8,9 +8,8 @@ import pytest
 from empix.judge import verdict
 from empix.tables.checks import (falls_with_temperature, gm_id_peak, in_range, pair_figures, pair_problems,
                                  peak_bounds, saturated, value_range)
-from empix.tables.build import ci_plan
 from empix.tables.lookup import Table, load_table
-from empix.tables.sweep import load_sweep, table_name
+from empix.tables.sweep import table_name
 from study_pool import pending, say
 
 DEVICES = [("sky130", "nfet_01v8"), ("sky130", "pfet_01v8"), ("sky130", "nfet_01v8_lvt"),
@@ -24,7 +23,8 @@ LEAST_OVERDRIVE = 0.2
 GAMMA_MARGIN = 0.1
 GAMMA_RANGE = (0.5, 2.0)
 
-# Weak-inversion peak of gm/ID, at each corner that CI builds of the device at the sweep's width
+# Weak-inversion peak of gm/ID
+TEMPS = (-40, 27, 85)
 PEAK_VDS = 0.6
 
 # Polarity in conduction
@@ -67,22 +67,13 @@ def test_gamma_in_strong_inversion(pair, capsys):
                 f"{verdict(pending(), 'tables_gamma', f'{kit}_{device}', met, summary)}")
 
 
-def peak_corners(kit, device):
-    """Process and temperature of every CI table of a device at the sweep's width, coldest first."""
-    kit_description, work = ci_plan(kit)
-    width = load_sweep(kit_description).width
-    return sorted(((process, temp) for name, table_width, process, temp in work
-                   if name == device and table_width == width), key=lambda pair: pair[1])
-
-
 @pytest.mark.parametrize("pair", DEVICES, ids=ids)
 def test_weak_inversion_peak_of_gm_id(pair, capsys):
     kit, device = pair
     peaks = {}
     misses = []
-    corners = peak_corners(kit, device)
-    for process, temp in corners:
-        table = load_table(kit, device, process, temp)
+    for temp in TEMPS:
+        table = load_table(kit, device, "tt", temp)
         length = table.axes["L"][-1]
         vgs = table.axes["VGS"]
         curve = table.quantity("GM_ID", length, PEAK_VDS, 0.0, vgs)
@@ -90,7 +81,7 @@ def test_weak_inversion_peak_of_gm_id(pair, capsys):
         low, high = peak_bounds(temp)
         peaks[temp] = peak
         note = ", at the end of the V_GS range" if edge else ""
-        say(capsys, f"{kit} {device} {process} {temp:g} C: gm/ID peak {peak:.2f} S/A at V_GS={at:g}{note} "
+        say(capsys, f"{kit} {device} {temp:g} C: gm/ID peak {peak:.2f} S/A at V_GS={at:g}{note} "
                     f"(L={length:g}, V_DS={PEAK_VDS:g}; {low:.2f} to {high:.2f})")
         if edge:
             misses.append(f"{temp:g} C peak {peak:.2f} S/A at V_GS={at:g}, the end of the table, "
@@ -98,17 +89,12 @@ def test_weak_inversion_peak_of_gm_id(pair, capsys):
         elif not in_range([peak], low, high):
             misses.append(f"{temp:g} C peak {peak:.2f} S/A outside {low:.2f} to {high:.2f}")
 
-    # Judge the fall with temperature where CI builds more than one temperature
-    if len(peaks) > 1:
-        falls = falls_with_temperature(peaks)
-        say(capsys, f"{kit} {device}: peak {'falls' if falls else 'does not fall'} as temperature rises "
-                    f"({', '.join(f'{peaks[temp]:.2f}' for temp in sorted(peaks))} S/A)")
-        if not falls:
-            misses.append("peak does not fall as temperature rises")
-    else:
-        say(capsys, f"{kit} {device}: CI builds it at one temperature, so its fall with temperature "
-                    "is not judged")
-    summary = "; ".join(misses) or "every peak within its bounds"
+    falls = falls_with_temperature(peaks)
+    say(capsys, f"{kit} {device}: peak {'falls' if falls else 'does not fall'} as temperature rises "
+                f"({', '.join(f'{peaks[temp]:.2f}' for temp in TEMPS)} S/A)")
+    if not falls:
+        misses.append("peak does not fall as temperature rises")
+    summary = "; ".join(misses) or "every peak within its bounds and falling with temperature"
     say(capsys, f"{kit} {device}: {summary}: "
                 f"{verdict(pending(), 'tables_gm_id_peak', f'{kit}_{device}', not misses, summary)}")
 

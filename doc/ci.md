@@ -12,7 +12,7 @@ Every machine that runs empix is guaranteed only 2 cores, and CI runs on the mac
 
 ## Tables
 
-CI builds only the tables that it reads (`make ci-tables`, see `doc/tables.md`): the channel's devices at every width, at the process and temperature of the locked corners (tt at 27 C, ss at 85 C and ff at -40 C), and the kit's `[[sweep.ci]]` entries. That is 30 of the 90 SKY130 tables and 6 of the 18 SG13G2 tables. `make tables` still builds every table for sizing, and a build keeps a table whose stored deck matches the one it would run.
+CI builds only the tables that it reads (`make ci-tables`, see `doc/tables.md`): the channel's devices at every width, at the process and temperature of the locked corners (tt at 27 C, ss at 85 C and ff at -40 C), and the kit's `[[sweep.ci]]` entries. That is 38 of the 90 SKY130 tables and 10 of the 18 SG13G2 tables. `make tables` still builds every table for sizing, and a build keeps a table whose stored deck matches the one it would run.
 
 ## Time steps of the transients
 

@@ -81,9 +81,9 @@ or one kit, or part of it, with `empix tables KIT`:
     empix tables sky130
     empix tables sg13g2 --device sg13_lv_nmos --corner tt --temp 27
 
-One ngspice process builds one table. It loads the models once, runs two nested DC sweeps (V_GS inside V_DS) over all lengths and V_SB values as separate instances, then the noise points, and writes binary raw files that empix reads. `empix tables` builds every width of every device, runs one table a core (or `--jobs N` at once, one a core by default as `nproc` counts them) and prints each table as it finishes, with its time. A table is written to a temporary file and renamed, so a stopped build leaves no half table. Each table stores its build settings, units and the deck that made it, and a table whose stored deck and format match the ones a build would use is kept rather than built again.
+One ngspice process builds one table. It loads the models once, runs two nested DC sweeps (V_GS inside V_DS) over all lengths and V_SB values as separate instances, then the noise points, and writes binary raw files that empix reads. `empix tables` builds every width of every device, runs one table a core (or `--jobs N` at once, one a core by default as `nproc` counts them) and prints each table as it finishes, with its time. A table is written to a temporary file and renamed, so a stopped build leaves no half table. Each table stores its build settings, units and the deck that made it, and a table whose stored deck and format match the ones a build would use is kept rather than built again. The model files themselves are not compared, so delete `build/tables` after a PDK is updated in place.
 
-CI and `make test` build only the set that they use, with `make ci-tables` (`empix tables KIT --ci`). That set holds the channel's devices (`[devices]` of the kit) with every width at the process and temperature of each corner of the locked specification (tt at 27 C, ss at 85 C and ff at -40 C), and the entries `[[sweep.ci]]` of the kit description, each with its reason: nfet_01v8 and pfet_01v8 at tt and 27 C for the direct checks, and the IREF_FB mirror's two widths at ss with -40 C and at ff with 85 C. That comes to 30 SKY130 tables of the 90 and 6 SG13G2 tables of the 18. A test that reads a table outside the set fails with the table's name and the command that builds it.
+CI and `make test` build only the set that they use, with `make ci-tables` (`empix tables KIT --ci`). That set holds the channel's devices (`[devices]` of the kit) with every width at the process and temperature of each corner of the locked specification (tt at 27 C, ss at 85 C and ff at -40 C), and the entries `[[sweep.ci]]` of the kit description, each with its reason: nfet_01v8 and pfet_01v8 at tt and 27 C for the direct checks, every device at tt with -40 C and 85 C for the weak-inversion check below, and the IREF_FB mirror's two widths at ss with -40 C and at ff with 85 C. That comes to 38 SKY130 tables of the 90 and 10 SG13G2 tables of the 18. A test that reads a table outside the set fails with the table's name and the command that builds it.
 
 On this machine (8 cores shared with other work, at a load average near 11), `empix tables sky130 --jobs 4` built its 90 tables in 253.8 s, 8.6 s to 18.1 s a table with four at once, and `empix tables sg13g2 --jobs 4` built its 18 tables in 90.1 s, 15.5 s to 22.1 s a table, both on commit cc5e4f7. A SKY130 table takes 18 MB to 25 MB, and the 90 of them 1.7 GB. An SG13G2 table takes about 25 MB.
 
@@ -158,7 +158,7 @@ The high figures are what the models give at large overdrive, and the tables kee
 
 ### Hand check of weak inversion
 
-The peak of g_m/I_D at L = 4 um, V_DS = 0.6 V and V_SB = 0 must lie between 1/(1.7 U_T) and 1/(1.1 U_T) and fall as the temperature rises. The peak barely moves with the process (at 85 C, 0.01 to 0.22 S/A between tt and ss), so the test reads each device at the corners that CI builds: ff at -40 C, tt at 27 C and ss at 85 C for the channel's devices and SG13G2, and tt at 27 C alone for nfet_01v8 and pfet_01v8, whose fall with temperature it then does not judge. Peaks in 1/V at tt, from the full set of the tables built on commit 331448c:
+The peak of g_m/I_D at L = 4 um, V_DS = 0.6 V and V_SB = 0 must lie between 1/(1.7 U_T) and 1/(1.1 U_T) and fall as the temperature rises. Peaks in 1/V:
 
 | Device | -40 C | 27 C | 85 C |
 | --- | --- | --- | --- |
@@ -169,7 +169,7 @@ The peak of g_m/I_D at L = 4 um, V_DS = 0.6 V and V_SB = 0 must lie between 1/(1
 | sg13_lv_nmos | 40.71 | 31.73 | 26.41 |
 | sg13_lv_pmos | 41.78 | 31.95 | 26.14 |
 
-The bounds are 29.28 to 45.25 at -40 C, 22.74 to 35.15 at 27 C and 19.06 to 29.46 at 85 C. Every peak falls with temperature. At tt and 85 C the highest value of pfet_01v8_lvt and of sg13_lv_nmos sits at V_GS = 0, the end of the table, so the table does not hold the peak itself, and a direct `.op` puts it at -0.04 V and -0.02 V, inside the bounds. At ss and 85 C, which CI builds, both peaks lie inside the table (21.92 S/A at 0.05 V and 26.52 S/A at 0.01 V).
+The bounds are 29.28 to 45.25 at -40 C, 22.74 to 35.15 at 27 C and 19.06 to 29.46 at 85 C. Every peak falls with temperature. At 85 C the highest value of pfet_01v8_lvt and of sg13_lv_nmos sits at V_GS = 0, the end of the table, so the table does not hold the peak itself. A direct `.op` puts it at -0.04 V and -0.02 V, inside the bounds. Both cases are listed.
 
 The tables also carry their polarity. Every n table's stored I_D is positive and every p table's negative, |V_T| lies between 0.21 and 1.12 V, and at |V_GS| = |V_DS| = 1.2 V an n device carries at least 2.07 times the current per width of the p device of its flavour at every length. A p table loaded under an n device's name fails this check.
 
