@@ -44,8 +44,9 @@ let vshaped = v(OUT) - out_base
 meas tran out_peak max vshaped from=20n to=600n
 meas tran out_peak_sample max_at vshaped from=20n to=600n
 let slope = deriv(vshaped)
-let slope_from = out_peak_sample - 10n
-meas tran out_peak_at when slope=0 fall=1 from=$&slope_from
+let slope_from = out_peak_sample - 3n
+let slope_to = out_peak_sample + 3n
+meas tran out_peak_at when slope=0 fall=1 from=$&slope_from to=$&slope_to
 let supply_power = -v(VDDA)*i(Vdd)
 meas tran quiet_power avg supply_power from=10n to=19n
 

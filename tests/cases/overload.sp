@@ -41,8 +41,9 @@ meas tran residual avg vshaped from=20.01u to=20.019u
 meas tran second_peak max vshaped from=20.02u to=20.62u
 meas tran second_sample max_at vshaped from=20.02u to=20.62u
 let slope = deriv(vshaped)
-let slope_from = second_sample - 10n
-meas tran second_at when slope=0 fall=1 from=$&slope_from
+let slope_from = second_sample - 3n
+let slope_to = second_sample + 3n
+meas tran second_at when slope=0 fall=1 from=$&slope_from to=$&slope_to
 
 * count peaking time from the middle of the second pulse
 let first_peak_mv = first_peak*1e3

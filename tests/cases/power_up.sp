@@ -77,8 +77,10 @@ let vshaped = v(OUT) - out_base
 meas tran out_peak max vshaped from=$&tpulse to=$&peak_to
 meas tran out_peak_sample max_at vshaped from=$&tpulse to=$&peak_to
 let slope = deriv(vshaped)
-let slope_from = out_peak_sample - 10n
-meas tran out_peak_at when slope=0 fall=1 from=$&slope_from
+* $& passes six digits, 10 ns at 5.5 ms, so the slope is searched 20 ns either side
+let slope_from = out_peak_sample - 20n
+let slope_to = out_peak_sample + 20n
+meas tran out_peak_at when slope=0 fall=1 from=$&slope_from to=$&slope_to
 let peak_mv = out_peak*1e3
 * meas keeps 7 digits of the time it returns, so at 5.5 ms the peaking time comes to the
 * nearest 1 ns

@@ -47,8 +47,9 @@ foreach leakage 10000f 12500f 15000f 17500f 20000f 25000f 30000f 100000f
   meas tran out_peak max vshaped from=20n to=600n
   meas tran out_peak_sample max_at vshaped from=20n to=600n
   let slope = deriv(vshaped)
-  let slope_from = out_peak_sample - 10n
-  meas tran out_peak_at when slope=0 fall=1 from=$&slope_from
+  let slope_from = out_peak_sample - 3n
+  let slope_to = out_peak_sample + 3n
+  meas tran out_peak_at when slope=0 fall=1 from=$&slope_from to=$&slope_to
   let peak_mv = out_peak*1e3
   let peaking_ns = (out_peak_at - 20.505n)*1e9
   echo "peak_mv_$leakage = $&peak_mv"

@@ -40,8 +40,9 @@ foreach leakage 100p 0
   meas tran out_peak max vshaped from=20n to=600n
   meas tran out_peak_sample max_at vshaped from=20n to=600n
   let slope = deriv(vshaped)
-  let slope_from = out_peak_sample - 10n
-  meas tran out_peak_at when slope=0 fall=1 from=$&slope_from
+  let slope_from = out_peak_sample - 3n
+  let slope_to = out_peak_sample + 3n
+  meas tran out_peak_at when slope=0 fall=1 from=$&slope_from to=$&slope_to
   let peak_mv = out_peak*1e3
   let peaking_ns = (out_peak_at - 20.505n)*1e9
   echo "peak_mv_$leakage = $&peak_mv"
@@ -56,8 +57,9 @@ foreach leakage 100p 0
   meas tran out_low min vshaped from=$low_from to=20u
   meas tran out_low_sample min_at vshaped from=$low_from to=20u
   let slope = deriv(vshaped)
-  let slope_from = out_low_sample - 10n
-  meas tran out_low_at when slope=0 rise=1 from=$&slope_from
+  let slope_from = out_low_sample - 6n
+  let slope_to = out_low_sample + 6n
+  meas tran out_low_at when slope=0 rise=1 from=$&slope_from to=$&slope_to
   let low_mv = out_low*1e3
   let low_us = out_low_at*1e6
   echo "low_mv_$leakage = $&low_mv"
