@@ -343,6 +343,14 @@ def parse_figures(log, expected):
     return {name: figures[name] for name in expected}
 
 
+def study_of(folder, deck):
+    """The study a run belongs to: its first folder under build/study, or else its deck."""
+    folder = Path(folder).resolve()
+    if STUDY_FOLDER in folder.parents:
+        return folder.relative_to(STUDY_FOLDER).parts[0]
+    return Path(deck).stem
+
+
 def run_batch(command, folder, log, guard=None):
     """Exit status and user plus system seconds of one command, None for a command the guard killed."""
     process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT,
@@ -425,10 +433,8 @@ def run_study(deck, netlist, kit, corner, params=None, expected=(), label=None,
         raise StudyError(f"{folder}: ngspice still ran after {HANG_GUARD_SECONDS} s, the hang guard "
                          "far beyond any healthy run (not a run-time limit), so ngspice is taken "
                          "as hung")
-    study = folder.resolve().relative_to(STUDY_FOLDER).parts[0] if STUDY_FOLDER in folder.resolve().parents \
-        else deck.stem
     with RUN_TIMES_LOCK:
-        RUN_TIMES.append((study, folder.name, seconds))
+        RUN_TIMES.append((study_of(folder, deck), folder.name, seconds))
 
     log = log_path.read_text(errors="replace")
     if returncode != 0:

@@ -11,8 +11,8 @@ from empix.judge import (decay_time, largest_magnitude, peak_and_low, read_pendi
                          within, worst)
 from empix.kit import load_kit
 from empix import study
-from empix.study import (StudyError, compose, main, mark_windows, parse_figures, run_batch, run_study,
-                         spice_number)
+from empix.study import (StudyError, compose, main, mark_windows, parse_figures, run_batch,
+                         run_study, spice_number)
 from study_pool import CASES, CORNERS, KIT_NAME, LIMITS_FILE, NETLISTS, Pool, Run
 
 GOOD_LOG = """

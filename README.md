@@ -32,7 +32,7 @@ Run the tests, which build the gm/ID tables that they read for both kits, draw a
 | Agreement | 41 s | 0.8 | 4 | 88 s, 2.0 |
 | Whole run | 20 min 5 s | 35.2 | 100 | 97 min 20 s, 186.7 |
 
-The run of 331448c shared the machine with other work on its six other cores, so its times read high; an earlier clean-clone run of c217684 on a quieter machine took 79 min 21 s and 149.7 core-minutes. The budget is the architecture's for both kits with their OTAs, and `doc/ci.md` says how the parts were brought within it.
+The run of 331448c shared the machine with other work on its six other cores, so its times read high; an earlier clean-clone run of c217684 on a quieter machine took 79 min 21 s and 149.7 core-minutes of user time. The budget is the architecture's for both kits with their OTAs. For SKY130 alone the run must end within 30 minutes and 50 core-minutes, and `doc/ci.md` says how the parts were brought within it.
 
 ## The tool
 

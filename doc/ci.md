@@ -1,6 +1,6 @@
 # CI on two cores
 
-Every machine that runs empix is guaranteed only 2 cores, and CI runs on the machine that submits the change. `.ci/run` must therefore end within 60 minutes on 2 cores, and the project holds it to a budget of core-minutes, the user and system time of everything that the run starts. `.ci/run` prints each part's wall, user and system time as the part ends, `make test` prints every test's duration and, at the end, the ngspice CPU time of the study runs by deck, and `signoff run` prints each check's time.
+Every machine that runs empix is guaranteed only 2 cores, and CI runs on the machine that submits the change. `.ci/run` must therefore end within 60 minutes on 2 cores, and the project holds it to a budget of core-minutes, the user and system time of everything that the run starts. For the SKY130 channel alone, as it stands, the run must end within 30 minutes and 50 core-minutes, which leaves room for the SG13G2 channel and the two OTAs. `.ci/run` prints each part's wall, user and system time as the part ends, `make test` prints every test's duration and, at the end, the ngspice CPU time of the study runs by deck, and `signoff run` prints each check's time.
 
 | Part | Budget, core-minutes |
 | --- | --- |
@@ -16,7 +16,7 @@ CI builds only the tables that it reads (`make ci-tables`, see `doc/tables.md`):
 
 ## Time steps of the transients
 
-ngspice caps its step at the smaller of the print step and a fiftieth of the run when no maximum step is given, so `tran 0.2n 20u` takes at least 100,000 steps. The benches and the study decks now give the maximum step explicitly and let the truncation error set the steps below it:
+ngspice caps its step at the smaller of the print step and a fiftieth of the run when no maximum step is given, so `tran 0.2n 20u` takes at least 100,000 steps. The charge, noise and supply benches and the study decks with a charge pulse give the maximum step explicitly and let the truncation error set the steps below it. The start-up bench and the power-up study keep their print step as the cap, and the DC-state study raises its cap partway:
 
 | Stretch | Maximum step |
 | --- | --- |
@@ -29,7 +29,7 @@ ngspice caps its step at the smaller of the print step and a fiftieth of the run
 | The DC-state study's quiet stretch, 150 us to 3 ms | 60 us |
 | The start-up ramps, judged 5 ms after arrival | 5 us (as before) |
 
-The peak value is read from the highest sample, and its time where the slope (`deriv`) falls through zero between the samples, so the peaking time no longer moves in steps of 0.2 ns. The start-up bench keeps its 5 us step, because its settling times are read from the samples, and a 10 us step moved one of them by 8 % at tt.
+The peak value is read from the highest sample, and its time where the slope (`deriv`) falls through zero within 3 ns of that sample, so the peaking time no longer moves in steps of 0.2 ns. A window that closes while the output still rises has no such zero, and the measure fails. `tests/test_peak_reading.py` reads a charge through poles of 100 ns and 25 ns in this way and holds the peak and its time within 0.2 % of the hand figures (15.749 mV at 46.21 ns), and checks that such a window fails. The start-up bench keeps its 5 us step, because its settling times are read from the samples, and a 10 us step moved one of them by 8 % at tt.
 
 The change was judged against the old 0.2 ns steps with `signoff sim` on the extracted channel, at the five sign-off corners and over the 30 mismatch samples at tt (commit 331448c against the benches of 23aad0c). No figure of any run moved by more than 0.09 %:
 
@@ -43,9 +43,15 @@ The change was judged against the old 0.2 ns steps with `signoff sim` on the ext
 
 The three benches took 168.6 s of CPU time at the five corners before and 37.8 s after, and 1025.6 s over the 30 samples before and 209.0 s after.
 
-The study decks took the same steps and the same reading of the peak, and every figure that a test judges moved by at most 0.2 %, except where noted below. The largest change is 0.20 % on a peaking time of the reverse-leakage study at ff_cold, which no test judges, where the old value was the highest sample on the 0.2 ns grid. Figures near zero (the overload's residual, about 0.018 mV) are judged against their test's limit instead, and moved by under 0.1 uV.
+The study decks took the same steps and the same reading of the peak. Against the old steps, in the runs of 331448c and of the helper branches, every peak, level and ENC moved by under 0.07 %, and every peaking time and time of the undershoot's low by at most 0.20 %, the largest on the reverse-leakage study at ff_cold, where the old value was the highest sample on the 0.2 ns grid. Three kinds of figure moved more:
 
-The DC-state study pauses each release transient at 150 us with a stop condition and resumes it with `nostepsizelimit` set, so that the trajectory up to 150 us is the one it had, and the steps then grow to 60 us. A cap of 20 us or 50 us over the whole run instead sent one start of the planted `vbp_latch` at ss_cold_low into another state. ngspice reports such a pause as an interrupted simulation, so the study runner accepts that line only within three lines of the stop condition's message and only when a `resume` carries the transient on, and refuses a pause that is never resumed. The states found, their starts and every verdict are the same at all seven corners and for the three planted runs. The levels are the same except in the planted latch at ss_cold_low, where twelve OUT levels of starts that the study already flags as still drifting at 3 ms moved by up to 1.7 mV.
+| Figure | Change | Why |
+| --- | --- | --- |
+| The overload's residual, about 0.018 mV | under 0.1 uV | a figure near zero, judged against its 0.1 mV limit |
+| The power-up study's late peaking time | up to 1 ns (1.2 %) | `meas` keeps 7 digits at 5.5 ms, so the time moves in steps of 1 ns, and a parabola through the written samples moved by at most 0.06 ns; no test judges it |
+| The DC-state study's drift of still-moving starts in the planted `vbp_latch` at ss_cold_low | up to 0.47 mV (2.5 %) | the drift of a start that moves at 3 ms, integrated in longer steps; the levels of those starts moved by up to 1.7 mV on OUT and 0.2 mV on IN and csa_out |
+
+The DC-state study pauses each release transient at 150 us with a stop condition and resumes it with `nostepsizelimit` set, so that the trajectory up to 150 us is the one it had, and the steps then grow to 60 us. A cap of 20 us or 50 us over the whole run instead sent one start of the planted `vbp_latch` at ss_cold_low into another state. ngspice reports such a pause as an interrupted simulation, so the study runner accepts that line only within three lines of the stop condition's message and only when a `resume` carries the transient on, and refuses a pause that is never resumed. At the seven corners and in the three planted runs that the study makes, the states found, their starts and every verdict are the same. Two starts of the planted latch at ss_cold_low drift by 0.83 mV against the study's 1 mV limit, so a start that close to the limit at a corner not run could read otherwise with the longer steps.
 
 The power-up study holds its steps near the late charge with source edges every 4 ns instead of every 0.1 ns. Its settling times and levels are the same, and its late peak moved by at most 0.03 %.
 
@@ -57,7 +63,7 @@ The start-up row of the operating point's supply current runs the start-up bench
 
 ## Measured parts
 
-The README holds the times of each part of `.ci/run` on 2 cores, before (commit 331448c) and after (commit 94b3f63). The tests' durations as pytest prints them say little about their cost, because the first test that asks the shared pool for a run waits for every run that the selected tests will need (`test_enc_terms_against_ngspice` waited 2729 s before and 303 s after). The summary that `make test` prints instead gives the ngspice CPU time of each study:
+The README holds the times of each part of `.ci/run` on 2 cores, before (commit 331448c) and after (commit 94b3f63). The tests' durations as pytest prints them say little about their cost, because the first test that asks the shared pool for a run waits for every run that the selected tests will need (`test_enc_terms_against_ngspice` took 2697.7 s before and 298.0 s after, as pytest printed its call). The summary that `make test` prints instead gives the ngspice CPU time of each study:
 
 | Study | Runs before | CPU before, s | Runs after | CPU after, s |
 | --- | --- | --- | --- | --- |
@@ -78,7 +84,7 @@ The README holds the times of each part of `.ci/run` on 2 cores, before (commit 
 
 The column before comes from a profile of the tests of 331448c on six cores, with each ngspice run timed by `/usr/bin/time`, and the column after from the summary of the run of 94b3f63 on 2 cores. The DC-state search is now the largest study, at 30 s to 36 s a corner.
 
-One run of a sign-off bench at tt on the extracted channel took, in CPU seconds:
+One run of a sign-off bench at tt on the extracted channel, through the study runner and timed by `/usr/bin/time`, took in CPU seconds with the benches of 331448c (before) and of 23aad0c (after):
 
 | Bench | Before | After |
 | --- | --- | --- |
