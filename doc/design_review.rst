@@ -330,7 +330,7 @@ The plan's parts for start-up and references, the reference buffer OTA, the pape
      - CI would miss its 60 minutes on a 2-core machine: the run of d8e1342 took 63 min 37 s under ``taskset -c 0,1`` for SKY130 alone, and that of 331448c 97 min 20 s and 186.7 core-minutes while the machine's other cores were busy.
      - Serious
      - A budget of 100 core-minutes. CI builds only the tables it reads (38 of 90 SKY130 and 10 of 18 SG13G2), the charge, noise and supply benches and the pulse studies step by error control below an explicit maximum step with the peak's time read between samples, a study runs all the values of a parameter at one corner in one run, the start-up row of the operating point runs without ramps, and every pool follows ``nproc`` (``doc/ci.md``).
-     - ``.ci/run`` on a clean clone of 94b3f63 under ``taskset -c 0,1``: 20 min 5 s and 35.2 core-minutes, SIGNOFF PASS and AGREE PASS, with the time of each part in the README. The benches' figures against the old steps with ``signoff sim`` at the five corners and over 30 samples, no figure moved by more than 0.09 % (``doc/ci.md``).
+     - ``.ci/run`` on a clean clone of b747158 under ``taskset -c 0,1``: 21 min 24 s and 37.5 core-minutes, SIGNOFF PASS and AGREE PASS, with the time of each part in the README. The tables took 9.7 core-minutes against their 8 and are open as ``empix:ci:tables``. The benches' figures against the old steps with ``signoff sim`` at the five corners and over 30 samples, no figure moved by more than 0.09 % (``doc/ci.md``).
    * - 39 (23)
      - The prediction matches the schematic, not the signed-off layout.
      - Serious

@@ -18,21 +18,21 @@ Run the tests, which build the gm/ID tables that they read for both kits, draw a
 
     make test
 
-`.ci/run` does both on a clean clone and then runs `make agree`, which compares the tool's predictions with ngspice. It prints each part's wall, user and system time as the part ends. On a clean clone of commit 94b3f63 under `taskset -c 0,1` (2 cores as `nproc` counts them) it took 20 min 5 s and 35.2 core-minutes of user and system time, ended in SIGNOFF PASS with its eight planted faults caught, and then in AGREE PASS:
+`.ci/run` does both on a clean clone and then runs `make agree`, which compares the tool's predictions with ngspice. It prints each part's wall, user and system time as the part ends. On a clean clone of commit b747158 under `taskset -c 0,1` (2 cores as `nproc` counts them) it took 21 min 24 s and 37.5 core-minutes of user and system time, ended in SIGNOFF PASS with its eight planted faults caught, and then in AGREE PASS:
 
 | Part | Wall | Core-minutes | Budget | Before, 331448c |
 | --- | --- | --- | --- | --- |
-| Tables (30 SKY130, 6 SG13G2) | 224 s | 7.2 | 8 | 697 s, 23.2 (90 and 18 tables) |
+| Tables (38 SKY130, 10 SG13G2) | 299 s | 9.7 | 8 | 697 s, 23.2 (90 and 18 tables) |
 | Layout and extraction | 3 s | under 0.1 | | 3 s, under 0.1 |
-| Tests (687) | 522 s | 14.4 | 30 | 3584 s, 113.9 (657 tests) |
-| Sign-off: DRC, LVS, extraction | 6 s | | | 13 s |
-| Sign-off: specification | 306 s | | | 913 s |
-| Sign-off: planted faults | 93 s | | | 546 s |
-| Sign-off in all | 407 s | 12.6 | 25 | 1461 s, 47.5 |
-| Agreement | 41 s | 0.8 | 4 | 88 s, 2.0 |
-| Whole run | 20 min 5 s | 35.2 | 100 | 97 min 20 s, 186.7 |
+| Tests (691) | 504 s | 13.7 | 30 | 3584 s, 113.9 (657 tests) |
+| Sign-off: DRC, LVS, extraction | 7 s | | | 13 s |
+| Sign-off: specification | 310 s | | | 913 s |
+| Sign-off: planted faults | 104 s | | | 546 s |
+| Sign-off in all | 420 s | 12.9 | 25 | 1461 s, 47.5 |
+| Agreement | 49 s | 1.0 | 4 | 88 s, 2.0 |
+| Whole run | 21 min 24 s | 37.5 | 100 | 97 min 20 s, 186.7 |
 
-The run of 331448c shared the machine with other work on its six other cores, so its times read high; an earlier clean-clone run of c217684 on a quieter machine took 79 min 21 s and 149.7 core-minutes of user time. The budget is the architecture's for both kits with their OTAs. For SKY130 alone the run must end within 30 minutes and 50 core-minutes, and `doc/ci.md` says how the parts were brought within it.
+The tables miss their line, which is listed as `empix:ci:tables`. The run of 331448c shared the machine with other work on its six other cores, so its times read high; an earlier clean-clone run of c217684 on a quieter machine took 79 min 21 s and 149.7 core-minutes of user time. The budget is the architecture's for both kits with their OTAs. For SKY130 alone the run must end within 30 minutes and 50 core-minutes, and `doc/ci.md` says how the parts were brought within it.
 
 ## The tool
 

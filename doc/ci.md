@@ -63,7 +63,7 @@ The start-up row of the operating point's supply current runs the start-up bench
 
 ## Measured parts
 
-The README holds the times of each part of `.ci/run` on 2 cores, before (commit 331448c) and after (commit 94b3f63). The tests' durations as pytest prints them say little about their cost, because the first test that asks the shared pool for a run waits for every run that the selected tests will need (`test_enc_terms_against_ngspice` took 2697.7 s before and 298.0 s after, as pytest printed its call). The summary that `make test` prints instead gives the ngspice CPU time of each study:
+The README holds the times of each part of `.ci/run` on 2 cores, before (commit 331448c) and after (commit b747158). The study table below comes from the run of 94b3f63, whose studies took 769.5 s; those of b747158 took 726.4 s in 188 runs. The tests' durations as pytest prints them say little about their cost, because the first test that asks the shared pool for a run waits for every run that the selected tests will need (`test_enc_terms_against_ngspice` took 2697.7 s before and 298.0 s after, as pytest printed its call). The summary that `make test` prints instead gives the ngspice CPU time of each study:
 
 | Study | Runs before | CPU before, s | Runs after | CPU after, s |
 | --- | --- | --- | --- | --- |
