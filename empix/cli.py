@@ -73,10 +73,11 @@ def _predict(options):
 
 
 def _agree(options):
-    from empix.agree import AgreeError, agree
+    from empix.agree import PARTS, AgreeError, agree
 
     try:
-        passed = agree(options.kit, jobs=options.jobs, log=lambda line: print(line, flush=True))
+        passed = agree(options.kit, jobs=options.jobs, log=lambda line: print(line, flush=True),
+                       parts=tuple(options.netlist or PARTS))
     except AgreeError as error:
         print(f"AGREE FAIL: {error}", flush=True)
         return 1
@@ -135,10 +136,14 @@ def parser():
 
     agree = steps.add_parser("agree", help="compare the predicted figures with signoff sim",
                              description="Predict the channel's figures at tt, ss_hot and ff_cold, simulate "
-                                         "the benches charge, noise, supply and core on the schematic with "
-                                         "signoff sim, and judge each difference against the tool's own "
-                                         "tolerance. Writes the table to build/KIT/agreement.md.")
+                                         "the benches charge, noise, supply and core on the schematic and on "
+                                         "the extracted netlist with signoff sim, and 30 mismatch samples of "
+                                         "charge, noise and supply at tt, and judge each difference against "
+                                         "the tool's own tolerance. Writes the table to build/KIT/agreement.md.")
     agree.add_argument("kit", help=f"kit ({kits})")
+    agree.add_argument("--netlist", action="append", choices=("schematic", "extracted", "samples"),
+                       help="compare only this part (repeatable; default: all, with the area and the "
+                            "specification's coverage)")
     agree.add_argument("--jobs", type=int,
                        help="benches simulated at once, one core each (default: one a core, at most four)")
     agree.set_defaults(run=_agree)

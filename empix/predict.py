@@ -1,17 +1,20 @@
 """Predicted figures of a channel"""
 
 import json
+import os
 import re
 from collections.abc import MutableMapping
 from pathlib import Path
 
 import numpy as np
 
+from empix.chain.bias import Devices, solve
 from empix.chain.channel import AREA_TOLERANCE, figures, published
 from empix.chain.design import CAPACITORS, RESISTORS, Bench, Design, DesignError, Group, Passive
 from empix.chain.network import NetworkError
 from empix.headroom import instances
 from empix.kit import KitError, load_corners, load_kit
+from empix.parasitics import ParasiticsError, junction_caps, model_path, read_model
 from empix.passives import measure
 from empix.tables.build import BuildError, ROOT
 from empix.tables.lookup import TableError, load_table
@@ -166,18 +169,39 @@ def inputs(kit_name, corner_name, netlist=None):
         raise PredictError(str(error)) from error
 
 
+def layout_parasitics(kit, corner, units, design, tables, bench, model):
+    """Wiring and drawn junctions of the layout for a design at one corner, as the model scales them."""
+    operating = solve(Devices(tables), design, bench)
+    folder = ROOT / "build" / kit.name / "junctions" / f"{corner.name}.{os.getpid()}"
+    return model.scaled(units) + junction_caps(kit, corner, model.junctions, units, operating.voltages,
+                                               bench.vdd, folder)
+
+
+def parasitic_model(kit_name):
+    """The kit's parasitic model, or None where its channel has no layout yet."""
+    path = model_path(kit_name, ROOT)
+    return read_model(path) if path.is_file() else None
+
+
 def predict(kit_name, corners=CORNERS, netlist=None, write=True):
-    """Every row at each corner, and the published chain beside it."""
+    """Every row at each corner on the schematic and with the layout's parasitics, and the published chain."""
     try:
         kit, known, path, units, devices = load_channel(kit_name, netlist)
+        model = parasitic_model(kit.name)
         results = {"kit": kit.name, "netlist": str(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path),
-                   "corners": {}, "published": {}}
+                   "corners": {}, "extracted": {}, "published": {},
+                   "parasitics": str(model_path(kit.name).relative_to(ROOT)) if model else None}
         for name in corners:
-            design, tables, bench = setting(kit, corner_of(kit, known, name), units, devices)
+            corner = corner_of(kit, known, name)
+            design, tables, bench = setting(kit, corner, units, devices)
             results["corners"][name] = figures(design, tables, bench)
+            if model:
+                parasitics = layout_parasitics(kit, corner, units, design, tables, bench, model)
+                results["extracted"][name] = figures(design, tables, bench, parasitics=parasitics)
+                results["extracted"][name]["wiring_ff"] = sum(part.value for part in parasitics) * 1e15
             chain = figures(published(design, bench.kelvin), tables, bench)
             results["published"][name] = {key: chain[key] for key in ("peak_mv", "peaking_ns", "enc_e", "gbw_mhz")}
-    except (KitError, TableError, BuildError, DesignError, NetworkError) as error:
+    except (KitError, TableError, BuildError, DesignError, NetworkError, ParasiticsError) as error:
         raise PredictError(str(error)) from error
     except np.linalg.LinAlgError as error:
         raise PredictError(f"the channel's network cannot be solved ({error}), so a node floats") from error
@@ -211,12 +235,26 @@ def report(results):
               ("rfed_from_input_mohm", "  from IN, csa_out held (MOhm)", "{:.0f}"),
               ("rfed_drop_mv", "  drop at the leakage (mV)", "{:.1f}"), ("tau_f_us", "tau_F (us)", "{:.2f}"),
               ("area_um2", f"area estimate, within {AREA_TOLERANCE:.0%} (um2)", "{:.0f}")]
-    lines = [f"{'figure':<44}" + "".join(f"{name:>12}" for name in corners)]
+    # Put the layout's figures beside the schematic's at each corner
+    extracted = results.get("extracted") or {}
+    columns = [(name, results["corners"][name]) for name in corners]
+    if extracted:
+        columns = [column for name in corners for column in ((name, results["corners"][name]),
+                                                                (f"{name} layout", extracted[name]))]
+        labels.append(("wiring_ff", "layout wiring and drawn junctions (fF)", "{:.0f}"))
+    lines = [f"{'figure':<44}" + "".join(f"{name:>15}" for name, _ in columns)]
     for key, label, form in labels:
-        lines.append(f"{label:<44}" + "".join(f"{form.format(results['corners'][name][key]):>12}" for name in corners))
+        lines.append(f"{label:<44}" + "".join(f"{form.format(values[key]) if key in values else '':>15}"
+                                             for _, values in columns))
+    lines.append("")
+    if extracted:
+        lines.append(f"layout: the schematic with the wiring and drawn junctions of {results['parasitics']}, "
+                     "scaled to the design's units")
+    else:
+        lines.append("layout: no parasitic model for this kit, so only the schematic is predicted")
     lines.append("")
     lines.append("published chain on the same core, bias, R_FED and R_I (C_F 15 fF, C_DIFF 165 fF, C_SH 15 fF, "
                  "R_SH 10 MOhm):")
     for key, label, form in (entry for entry in labels if entry[0] in results["published"][corners[0]]):
-        lines.append(f"{label:<44}" + "".join(f"{form.format(results['published'][name][key]):>12}" for name in corners))
+        lines.append(f"{label:<44}" + "".join(f"{form.format(results['published'][name][key]):>15}" for name in corners))
     return lines

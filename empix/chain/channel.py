@@ -32,12 +32,13 @@ ROUTING_FACTOR = 1.18
 AREA_TOLERANCE = 0.25
 
 
-def build(design, operating, bench, strip=False):
+def build(design, operating, bench, strip=False, parasitics=()):
     """The small-signal network of the channel with the bench's loads.
 
     With strip set, the reference lines carry their capacitance and VCN its source resistance,
     as in the supply bench. The strip sinks each reference as an ideal current, so the diodes
-    alone hold the pins iref_csa, iref_sh and iref_fb.
+    alone hold the pins iref_csa, iref_sh and iref_fb. Parasitics are the layout's wiring
+    capacitances between the network's nodes.
     """
     grounds = ("0",) if strip else ("0", "vcn")
     network = Network(grounds=grounds, driven=("vdd",))
@@ -77,6 +78,14 @@ def build(design, operating, bench, strip=False):
         for line in ("iref_csa", "iref_sh", "iref_fb"):
             network.capacitor(line, "0", bench.line_capacitance)
         network.conductance("vcn", "0", 1 / bench.bias_resistance)
+
+    # Wiring of the layout, only between nodes the network already has
+    known = set(network.nodes) | network.grounds | set(network.driven)
+    for coupling in parasitics:
+        for node in (coupling.a, coupling.b):
+            if node not in known:
+                raise NetworkError(f"the parasitic model names node {node}, which the channel's network lacks")
+        network.capacitor(coupling.a, coupling.b, coupling.value)
     return network
 
 
@@ -198,11 +207,11 @@ def with_strip_thermal_noise(design, kelvin):
                                    for role, part in design.passives.items() if part.kind == "resistor"})
 
 
-def figures(design, tables, bench):
+def figures(design, tables, bench, parasitics=()):
     """Every predicted figure of the channel at one corner, with the parts behind them."""
     devices = Devices(tables)
     operating = solve(devices, design, bench)
-    network = build(design, operating, bench)
+    network = build(design, operating, bench, parasitics=parasitics)
     response = Response(network)
 
     # Pulse, gain and shape
@@ -220,7 +229,7 @@ def figures(design, tables, bench):
     enc_terms = {name: np.sqrt(value) / per_electron for name, value in terms.items()}
     enc = np.sqrt(sum(terms.values())) / per_electron
     rfed, rfed_from_input, rfed_noise = feedback(operating, bench)
-    thermal = build(with_strip_thermal_noise(design, bench.kelvin), operating, bench)
+    thermal = build(with_strip_thermal_noise(design, bench.kelvin), operating, bench, parasitics=parasitics)
     enc_thermal = np.sqrt(sum(integrate(frequencies, density)
                               for density in noise_density(thermal, "OUT", frequencies).values())) / per_electron
     parallel_formula = np.sqrt(0.92 * peaking * (2 * ELECTRON * bench.leakage + rfed_noise)) / ELECTRON
@@ -237,7 +246,7 @@ def figures(design, tables, bench):
     c_in = kv * c_f
 
     # Supply step through the headers, with the strip's lines
-    strip_network = build(design, operating, bench, strip=True)
+    strip_network = build(design, operating, bench, strip=True, parasitics=parasitics)
     strip_response = Response(strip_network)
     strip_peak = pulse(strip_response, bench.charge, bench.window)[0]
     times = np.linspace(0.0, bench.step_window, STEP_POINTS)
