@@ -84,6 +84,28 @@ def _agree(options):
     return 0 if passed else 1
 
 
+def _parasitics(options):
+    from empix.agree import commit_of
+    from empix.parasitics import ParasiticsError, study, study_report, write
+    from empix.study import ROOT, StudyError
+
+    try:
+        if not options.study:
+            write(options.kit, log=lambda line: print(line, flush=True))
+            return 0
+        corner, results = study(options.kit, options.corner, jobs=options.jobs,
+                                log=lambda line: print(line, flush=True))
+    except (ParasiticsError, StudyError, KitError, OSError) as error:
+        print(f"empix parasitics: {error}", file=sys.stderr)
+        return 1
+    path = ROOT / "build" / options.kit / "parasitics_study.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(study_report(options.kit, corner, results, commit_of()))
+    print(path.read_text(), end="")
+    print(f"parasitics: wrote {path.relative_to(ROOT)}")
+    return 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="empix", description="Sizing of pixel readout channels from gm/ID tables.")
     steps = top.add_subparsers(dest="step", required=True, metavar="STEP")
@@ -133,6 +155,18 @@ def parser():
     predict.add_argument("--netlist", help="channel netlist to read (default: cells/KIT/channel.spice)")
     predict.add_argument("--out", help="file of the predicted figures (default: build/KIT/predicted.json)")
     predict.set_defaults(run=_predict)
+
+    parasitics = steps.add_parser("parasitics", help="write the parasitic model from the layout's extraction",
+                                  description="Read build/extracted/channel.spice and write cells/KIT/parasitics.toml: "
+                                              "the wiring capacitance between the chain's nodes, the footprint of "
+                                              "each net's units and the drawn diffusion of each transistor role. "
+                                              "With --study, run the charge and supply benches with one class of "
+                                              "extracted capacitance taken out at a time instead.")
+    parasitics.add_argument("kit", help=f"kit ({kits})")
+    parasitics.add_argument("--study", action="store_true", help="take out one class of capacitance at a time")
+    parasitics.add_argument("--corner", default="tt", help="corner of the study (default: tt)")
+    parasitics.add_argument("--jobs", type=int, help="runs at once (default: one a core)")
+    parasitics.set_defaults(run=_parasitics)
 
     agree = steps.add_parser("agree", help="compare the predicted figures with signoff sim",
                              description="Predict the channel's figures at tt, ss_hot and ff_cold, simulate "

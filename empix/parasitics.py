@@ -457,3 +457,117 @@ def junction_caps(kit, corner, junctions, units, voltages, vdd, folder):
         count = 1 if junction.role == STRING_ROLE else units[junction.role][3]
         caps.append(Coupling(junction.node, body_of(junction.role), count * added))
     return caps
+
+
+# Study of the classes of extracted capacitance
+STUDY_NETS = ("IN", "csa_out", "xd", "x", "OUT", "R_SH", "hgc", "hgs", "vxc", "vxs", "n1c", "n1s", "fbg",
+              "IREF_CSA", "IREF_SH")
+HGC_PARTNERS = ("IREF_CSA", "VSS", "vxc", "VCN", "OUT", "xd")
+
+
+def study_classes(extracted_text, schematic_text, units):
+    """Each class of extracted capacitance as (name, what, kept), where kept(a, b) keeps a capacitor."""
+    pieces = resistor_pieces(extracted_text)
+    terminals = set(PORTS)
+    for _, words in instances(extracted_text, "channel"):
+        plain = [word for word in words if "=" not in word]
+        if not any("res_" in word.lower() for word in plain[-1:]):
+            terminals.update(plain[1:-1])
+    inner = {net for a, b, _ in pieces for net in (a, b)} - terminals
+    strips = set(chain_nodes(pieces, inner, "x", "OUT", "R_SH", units["rsh"][3])) if "rsh" in units else set()
+
+    def members(net):
+        return strips if net == "R_SH" else {net}
+
+    classes = [("every wiring capacitance", "all", lambda a, b: False)]
+    for net in STUDY_NETS:
+        own = members(net)
+        what = "the R_SH strips' inner nets" if net == "R_SH" else net
+        classes.append((f"{net}: all", f"every capacitance of {what}",
+                        lambda a, b, own=own: a not in own and b not in own))
+    for net in STUDY_NETS:
+        own = members(net)
+        what = "the R_SH strips' inner nets" if net == "R_SH" else net
+        classes.append((f"{net}: to VDDA", f"the coupling of {what} to VDDA",
+                        lambda a, b, own=own: not ({a, b} & own and "VDDA" in (a, b))))
+    classes.append(("every net: to VDDA", "every coupling to VDDA", lambda a, b: "VDDA" not in (a, b)))
+    classes.append(("hgc: all but VDDA", "every capacitance of hgc but its coupling to VDDA",
+                    lambda a, b: "hgc" not in (a, b) or "VDDA" in (a, b)))
+    for partner in HGC_PARTNERS:
+        classes.append((f"hgc: to {partner}", f"the coupling of hgc to {partner}",
+                        lambda a, b, partner=partner: {a, b} != {"hgc", partner}))
+    return classes
+
+
+def variant(extracted_text, kept=None, junctions=True):
+    """The extracted netlist without the capacitors that kept refuses, or without drawn diffusion."""
+    lines, removed = [], 0.0
+    for line in extracted_text.splitlines():
+        stripped = line.strip()
+        if kept and stripped[:1] in ("C", "c"):
+            a, b, value = WIRE.match(stripped).groups()
+            if not kept(a, b):
+                removed += float(value)
+                continue
+        if not junctions and stripped[:1] in ("X", "x"):
+            line = " ".join(word for word in line.split() if not re.match(r"(ad|as|pd|ps)=", word, re.I))
+        lines.append(line)
+    return "\n".join(lines) + "\n", removed
+
+
+def study(kit_name, corner_name="tt", root=ROOT, jobs=None, log=print):
+    """Charge and supply benches with one class of extracted capacitance taken out at a time."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from empix import cores
+    from empix.predict import read_units
+    from empix.study import STUDY_FOLDER, corner_of, run_study
+
+    root = Path(root)
+    extracted = extracted_path(root).read_text()
+    schematic_path = root / "cells" / kit_name / "channel.spice"
+    units = read_units(schematic_path.read_text())
+    read_wiring(extracted)
+    kit, corner = corner_of(root / "signoff" / f"frontend_{kit_name}.toml", corner_name)
+    folder = STUDY_FOLDER / "parasitics"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Write every variant
+    variants = [("extraction", "nothing", extracted_path(root), 0.0), ("schematic", "the schematic", schematic_path, 0.0)]
+    text, _ = variant(extracted, junctions=False)
+    (folder / "junctions.spice").write_text(text)
+    variants.append(("drawn junctions", "the drawn diffusion of every transistor", folder / "junctions.spice", 0.0))
+    for index, (name, what, kept) in enumerate(study_classes(extracted, schematic_path.read_text(), units)):
+        text, removed = variant(extracted, kept)
+        path = folder / f"class{index}.spice"
+        path.write_text(text)
+        variants.append((name, what, path, removed))
+
+    def run(entry):
+        name, what, path, removed = entry
+        label = re.sub(r"[^A-Za-z0-9]+", "_", name).strip("_")
+        charge = run_study(root / "benches" / "charge.sp", path, kit, corner, {}, ("peak_mv", "peaking_ns"),
+                           folder=folder / f"{label}-charge")
+        supply = run_study(root / "benches" / "supply.sp", path, kit, corner, {}, ("excursion_e",),
+                           folder=folder / f"{label}-supply")
+        log(f"parasitics: without {what}: {charge['peak_mv']:.2f} mV, {charge['peaking_ns']:.1f} ns, "
+            f"{supply['excursion_e']:.1f} e-")
+        return name, what, removed, {**charge, **supply}
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs or cores())) as pool:
+        results = list(pool.map(run, variants))
+    return corner, results
+
+
+def study_report(kit_name, corner, results, commit):
+    base = results[0][3]
+    lines = [f"# Classes of extracted capacitance, {kit_name} at {corner.name}", "",
+             f"Made by `empix parasitics {kit_name} --study` at commit {commit}, with the charge and supply "
+             "benches on the extracted netlist less one class of capacitance at a time.", "",
+             "| Taken out | Removed (fF) | Peak (mV) | Change | Peaking time (ns) | Change | Supply step (e-) | Change |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for name, what, removed, figures in results:
+        changes = [figures[key] - base[key] for key in ("peak_mv", "peaking_ns", "excursion_e")]
+        lines.append(f"| {what} | {removed / FEMTO:.1f} | {figures['peak_mv']:.2f} | {changes[0]:+.2f} | "
+                     f"{figures['peaking_ns']:.1f} | {changes[1]:+.1f} | {figures['excursion_e']:.1f} | {changes[2]:+.1f} |")
+    return "\n".join(lines) + "\n"
