@@ -9,7 +9,7 @@ from statistics import NormalDist
 import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from empix import cores
@@ -163,6 +163,7 @@ class Line:
     difference: float
     listed: bool = False
     netlist: str = NETLIST
+    held: bool = False
 
     @property
     def agrees(self):
@@ -186,7 +187,7 @@ class Line:
 
     def verdict(self):
         if self.agrees:
-            return "agrees, listed" if self.listed else "agrees"
+            return "agrees, listed" if self.held else "agrees"
         return "listed miss" if self.listed else "MISS"
 
 
@@ -202,10 +203,12 @@ class Outcome:
     lines: list
     removals: list
     misses: list
+    gaps: list = field(default_factory=list)
 
     @property
     def passed(self):
-        return not self.removals and not any(not line.agrees and not line.listed for line in self.lines)
+        return not self.removals and not self.gaps and not any(not line.agrees and not line.listed
+                                                               for line in self.lines)
 
     def last_line(self):
         unlisted = [line for line in self.lines if not line.agrees and not line.listed]
@@ -218,6 +221,8 @@ class Outcome:
             if self.removals:
                 text += f"; remove {' and '.join(removal.key for removal in self.removals)} from signoff/pending"
             return text
+        if self.gaps:
+            return f"AGREE FAIL: {self.gaps[0]}" + (f", and {len(self.gaps) - 1} more" if len(self.gaps) > 1 else "")
         if self.removals:
             rows = " and ".join(f"{removal.key} ({removal.why})" for removal in self.removals)
             return f"AGREE FAIL: remove {rows} from signoff/pending"
@@ -636,7 +641,7 @@ def compare_area(predicted_area, drawn, pending):
                 difference("area", predicted_area, drawn, AREA_TOLERANCE), netlist=LAYOUT)
     if listed_row(pending, "area", LAYOUT, prefix=AGREE_PREFIX):
         outcome.lines.append(Line(line.figure, line.corner, line.predicted, line.simulated, line.tolerance,
-                                  line.difference, True, line.netlist))
+                                  line.difference, True, line.netlist, held=True))
     else:
         judge_row([line], pending, "area", LAYOUT, outcome, "it agrees")
     return outcome
@@ -669,7 +674,7 @@ def cover(rows, outcome, pending):
     uncovered = []
     for name in rows:
         if name not in COVERAGE:
-            outcome.misses.append(f"row {name} of the specification has no line in empix agree and no entry "
+            outcome.gaps.append(f"row {name} of the specification has no line in empix agree and no entry "
                                   "in its coverage")
             continue
         wanted = COVERAGE[name]
@@ -680,10 +685,10 @@ def cover(rows, outcome, pending):
         if key in pending:
             uncovered.append((name, pending[key]))
         elif wanted:
-            outcome.misses.append(f"row {name} of the specification lacks the lines "
+            outcome.gaps.append(f"row {name} of the specification lacks the lines "
                                   f"{', '.join(f'{figure} on the {netlist}' for figure, netlist in missing)}")
         else:
-            outcome.misses.append(f"row {name} of the specification is not compared by empix agree and no row "
+            outcome.gaps.append(f"row {name} of the specification is not compared by empix agree and no row "
                                   f"{key} is in signoff/pending")
     return uncovered
 
@@ -706,7 +711,8 @@ def refuse_strangers(pending, outcome, known, rows=()):
 def merge(outcomes):
     return Outcome([line for outcome in outcomes for line in outcome.lines],
                    [removal for outcome in outcomes for removal in outcome.removals],
-                   [miss for outcome in outcomes for miss in outcome.misses])
+                   [miss for outcome in outcomes for miss in outcome.misses],
+                   [gap for outcome in outcomes for gap in outcome.gaps])
 
 
 # Tables
@@ -747,7 +753,7 @@ def markdown(kit_name, command, commit, outcome, sims, uncovered=()):
     lines += ["| " + " | ".join(cells(line)) + " |" for line in outcome.lines]
     lines += ["", tolerance_line(), ""]
     lines += [f"{text}  " for text in uncovered_lines(uncovered)]
-    lines += [f"{text}  " for text in outcome.misses + [removal.message for removal in outcome.removals]]
+    lines += [f"{text}  " for text in outcome.misses + outcome.gaps + [removal.message for removal in outcome.removals]]
     lines += [outcome.last_line(), ""]
     return "\n".join(lines)
 
@@ -841,7 +847,8 @@ def agree(kit_name, root=ROOT, jobs=None, log=print, parts=PARTS):
     for text in text_table(outcome):
         log(text)
     log(tolerance_line())
-    for text in uncovered_lines(uncovered) + outcome.misses + [removal.message for removal in outcome.removals]:
+    for text in uncovered_lines(uncovered) + outcome.misses + outcome.gaps + [removal.message
+                                                                             for removal in outcome.removals]:
         log(text)
 
     # Write the Markdown copy

@@ -9,8 +9,9 @@ import types
 import pytest
 
 import empix.agree as agree_module
-from empix.agree import (AGREE_PREFIX, BENCH_FIGURES, CORNERS, FIGURES, LOOSEST, TOLERANCES, AgreeError,
-                         Tolerance, agree, compare, config_of, parse_sim, predictions, run_bench, simulated)
+from empix.agree import (AGREE_PREFIX, BENCH_FIGURES, CORNERS, FIGURES, LOOSEST, NETLISTS, SAMPLE_FIGURES,
+                         TOLERANCES, AgreeError, Tolerance, agree, compare, config_of, parse_sim, predictions,
+                         run_bench, simulated)
 from empix.cli import main
 from empix.study import ROOT
 
@@ -209,7 +210,7 @@ def test_prediction_is_read(monkeypatch):
 
 @pytest.mark.parametrize("result, words", [
     ({"kit": "nokit", "corners": SIMULATED}, "is for kit nokit"),
-    ({"kit": "sky130"}, "no figures by corner"),
+    ({"kit": "sky130"}, "no figures on the schematic"),
     ({"kit": "sky130", "corners": {"tt": SIMULATED["tt"]}}, "no corner ss_hot"),
     ({"kit": "sky130", "corners": {**SIMULATED, "tt": {**SIMULATED["tt"], "kv": math.nan}}}, "kv at tt is nan"),
     ({"kit": "sky130", "corners": {**SIMULATED, "ff_cold": {**SIMULATED["ff_cold"], "kv": "high"}}},
@@ -357,11 +358,11 @@ def test_stale_row_beside_a_miss_is_named():
 
 
 def test_row_of_no_figure_fails():
-    pending = {f"{AGREE_PREFIX}gain_db": "no such figure", f"{AGREE_PREFIX}kv:extracted": "wrong netlist"}
+    pending = {f"{AGREE_PREFIX}gain_db": "no such figure", f"{AGREE_PREFIX}kv:layout": "wrong netlist"}
     outcome = compare(SIMULATED, SIMULATED, pending)
     print(outcome.last_line())
     assert not outcome.passed
-    assert [removal.key for removal in outcome.removals] == [f"{AGREE_PREFIX}gain_db", f"{AGREE_PREFIX}kv:extracted"]
+    assert [removal.key for removal in outcome.removals] == [f"{AGREE_PREFIX}gain_db", f"{AGREE_PREFIX}kv:layout"]
     assert "names no row of empix agree" in outcome.last_line()
 
 
@@ -374,18 +375,63 @@ def test_rows_of_other_checks_are_left_alone():
 
 # Whole runs
 
+LIMITS = """\
+[[spec]]
+name = "peak"
+figure = "charge.peak_mv"
+
+[[spec]]
+name = "area"
+figure = "channel.area_um2"
+
+[[spec]]
+name = "ota_gain"
+figure = "loop.gain_db"
+"""
+
+CONFIG = """\
+include = "signoff/limits.toml"
+
+[[cell]]
+name = "channel"
+lef = "lef/channel.lef"
+"""
+
+# Samples and their predicted spread, equal on both sides
+SAMPLES_SEEN = {figure: {"mean": SIMULATED["tt"][figure], "sigma": 0.01 * SIMULATED["tt"][figure]}
+                for figure in SAMPLE_FIGURES}
+SPREAD = {figure: {"nominal": values["mean"], "sigma": values["sigma"]} for figure, values in SAMPLES_SEEN.items()}
+
+
 def project(tmp_path, pending=""):
     (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff" / "frontend_sky130.toml").write_text("")
+    (tmp_path / "lef").mkdir()
+    (tmp_path / "signoff" / "frontend_sky130.toml").write_text(CONFIG)
+    (tmp_path / "signoff" / "limits.toml").write_text(LIMITS)
     (tmp_path / "signoff" / "pending").write_text(pending)
+    (tmp_path / "lef" / "channel.lef").write_text("MACRO channel\n  SIZE 50 BY 44 ;\nEND channel\n")
     return tmp_path
 
 
+def whole(predicted=None, extracted=None, spread=None, area=2150.0):
+    corners = copy(predicted or SIMULATED)
+    for values in corners.values():
+        values["area_um2"] = area
+    return {"kit": "sky130", "corners": corners, "extracted": copy(extracted or SIMULATED),
+            "spread": spread or SPREAD}
+
+
+def stand_in_simulation(monkeypatch, samples=None):
+    monkeypatch.setattr(agree_module, "simulated", lambda *args, **kwargs: (
+        {netlist: copy(SIMULATED) for netlist in NETLISTS}, samples or SAMPLES_SEEN))
+
+
 def test_whole_run_writes_its_table(tmp_path, monkeypatch):
-    root = project(tmp_path, f"{AGREE_PREFIX}peak_mv   the chain's peak is 12 % high at ss_hot\n")
-    predicted = shifted("peak_mv", "ss_hot", 1.2)
-    fake_predict(monkeypatch, {"kit": "sky130", "corners": predicted})
-    monkeypatch.setattr(agree_module, "simulated", lambda *args, **kwargs: copy(SIMULATED))
+    root = project(tmp_path, f"{AGREE_PREFIX}peak_mv:extracted   the chain's peak is 12 % high at ss_hot\n"
+                             f"{AGREE_PREFIX}ota_gain   the OTA is not designed yet\n"
+                             f"{AGREE_PREFIX}area   the routing factor came from this layout\n")
+    fake_predict(monkeypatch, whole(extracted=shifted("peak_mv", "ss_hot", 1.2)))
+    stand_in_simulation(monkeypatch)
     said = []
     passed = agree("sky130", root=root, log=said.append)
     print("\n".join(said))
@@ -393,8 +439,43 @@ def test_whole_run_writes_its_table(tmp_path, monkeypatch):
     assert said[-1] == "AGREE PASS with 1 listed miss"
     report = (root / "build" / "sky130" / "agreement.md").read_text()
     assert "`empix agree sky130`" in report and "unknown (not a git checkout)" in report
-    assert "| peak_mv | ss_hot |" in report and "listed miss" in report
+    assert "| peak_mv | extracted | ss_hot |" in report and "listed miss" in report
+    assert "| area | layout | drawn | 2150 | 2200 | -2.27 % | 20 % | agrees, listed |" in report
+    assert "Not compared: ota_gain (the OTA is not designed yet)" in report
     assert report.rstrip().endswith("AGREE PASS with 1 listed miss")
+
+
+def test_unlisted_row_of_the_specification_fails(tmp_path, monkeypatch):
+    root = project(tmp_path, f"{AGREE_PREFIX}area   the routing factor came from this layout\n")
+    fake_predict(monkeypatch, whole())
+    stand_in_simulation(monkeypatch)
+    said = []
+    passed = agree("sky130", root=root, log=said.append)
+    print(said[-1])
+    assert not passed
+    assert any("row ota_gain of the specification is not compared" in line for line in said)
+
+
+def test_area_unlisted_is_judged(tmp_path, monkeypatch):
+    root = project(tmp_path, f"{AGREE_PREFIX}ota_gain   the OTA is not designed yet\n")
+    fake_predict(monkeypatch, whole(area=2200 * 1.21))
+    stand_in_simulation(monkeypatch)
+    said = []
+    passed = agree("sky130", root=root, log=said.append)
+    print(said[-1])
+    assert not passed
+    assert said[-1].startswith("AGREE FAIL: area at drawn on the layout 21.00 % apart (tolerance 20 %)")
+
+
+def test_schematic_part_alone_skips_the_rest(tmp_path, monkeypatch):
+    root = project(tmp_path)
+    fake_predict(monkeypatch, {"kit": "sky130", "corners": copy(SIMULATED)})
+    stand_in_simulation(monkeypatch)
+    said = []
+    passed = agree("sky130", root=root, log=said.append, parts=("schematic",))
+    print(said[-1])
+    assert passed and said[-1] == "AGREE PASS"
+    assert not any(" extracted " in line or " samples " in line for line in said)
 
 
 def test_failed_run_leaves_no_old_table(tmp_path, monkeypatch):
@@ -459,3 +540,94 @@ def test_core_bench_prints_its_figures():
         assert figures[corner]["kv"] > 100
         assert figures[corner]["gbw_mhz"] > 10
     assert figures["ss_hot"]["kv"] < figures["tt"]["kv"] < figures["ff_cold"]["kv"]
+
+
+# Mismatch samples
+
+def test_chi_square_quantiles_against_the_table():
+    low, high = agree_module.chi_square_quantile(0.005, 29), agree_module.chi_square_quantile(0.995, 29)
+    print(f"chi-square at 29 degrees: {low:.3f} and {high:.3f} against the table's 13.121 and 52.336")
+    assert low == pytest.approx(13.121, rel=5e-3)
+    assert high == pytest.approx(52.336, rel=5e-3)
+    with pytest.raises(AgreeError, match="no chi-square quantile"):
+        agree_module.chi_square_quantile(0.5, 5)
+
+
+@pytest.mark.parametrize("end", [0, 1])
+def test_sigma_band_just_inside_and_just_past(end):
+    tolerance = agree_module.SIGMA_TOLERANCE
+    limit = tolerance.limits[end]
+    inside, past = (limit * 1.001, limit * 0.999) if end == 0 else (limit * 0.999, limit * 1.001)
+    print(f"{tolerance}: ratio {limit:.4f} at the {'lower' if end == 0 else 'upper'} end")
+    assert tolerance.admits(100 * (inside - 1)) and not tolerance.admits(100 * (past - 1))
+    assert tolerance.share(100 * (past - 1)) > 1 > tolerance.share(100 * (inside - 1))
+    assert tolerance.limits[0] < 0.6 < 1.7 < tolerance.limits[1] < 2.0
+
+
+@pytest.mark.parametrize("first, second", [("peak_mv", "enc_e"), ("enc_e", "peak_mv")])
+def test_largest_sigma_miss_is_named(first, second):
+    spread = {figure: dict(values) for figure, values in SPREAD.items()}
+    spread[first]["sigma"] *= 2.5
+    spread[second]["sigma"] *= 2.0
+    outcome = agree_module.compare_samples(agree_module.predicted_spread({"spread": spread}), SAMPLES_SEEN, {})
+    print(outcome.last_line())
+    assert not outcome.passed
+    assert outcome.last_line().startswith(f"AGREE FAIL: {first}_sigma at tt on the samples 150.00 % apart")
+
+
+def test_gain_sigma_is_sigma_over_mean():
+    found = agree_module.predicted_spread({"spread": SPREAD})
+    print(f"gain sigma {found['gain_sigma']:.4f}")
+    assert found["gain_sigma"] == pytest.approx(0.01)
+
+
+def samples_csv(path, count=30, netlist="layout", value="94.5", where="tt sample {}"):
+    lines = ["row,where,value,unit,netlist", "peak,tt,94.8,mV,layout"]
+    lines += [f"peak_mc,{where.format(index)},{value},mV,{netlist}" for index in range(1, count + 1)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("arguments, words", [
+    ({"count": 29}, "holds 29 samples of peak_mc"),
+    ({"netlist": "schematic"}, "not the layout"),
+    ({"value": "high"}, "is not a number"),
+    ({"where": "ss_hot sample {}"}, "is no sample of tt"),
+])
+def test_garbled_samples_are_refused(tmp_path, arguments, words):
+    path = samples_csv(tmp_path / "values.csv", **arguments)
+    print(f"refusing samples that should say '{words}'")
+    with pytest.raises(AgreeError, match=words):
+        agree_module.read_samples(path, {"peak_mc": {}})
+
+
+def test_samples_are_read(tmp_path):
+    values = agree_module.read_samples(samples_csv(tmp_path / "values.csv"), {"peak_mc": {}})
+    print(f"{len(values['peak_mc'])} samples")
+    assert values["peak_mc"] == [94.5] * 30
+    with pytest.raises(AgreeError, match="is missing"):
+        agree_module.read_samples(tmp_path / "none.csv", {"peak_mc": {}})
+
+
+def test_mismatch_line_is_read_and_garbling_refused():
+    text = ("charge tt: peak_mv=94.876, peaking_ns=113.27, power_uw=17.59\n"
+            "charge tt mismatch: peak_mv=94.033..95.691(sigma 0.472), peaking_ns=111.33..115.37(sigma 0.929), "
+            "power_uw=17.269..18.107(sigma 0.223)\n")
+    spreads = {}
+    figures = parse_sim("charge", text, spreads=spreads)
+    print(f"spread of the peak: {spreads['peak_mv']}")
+    assert figures == {"tt": {"peak_mv": 94.876, "peaking_ns": 113.27, "power_uw": 17.59}}
+    assert spreads["peak_mv"] == {"least": 94.033, "greatest": 95.691, "sigma": 0.472}
+    with pytest.raises(AgreeError, match="cannot be read at"):
+        parse_sim("charge", text.replace("(sigma 0.472)", "(0.472)"), spreads={})
+    with pytest.raises(AgreeError, match="cannot be read"):
+        parse_sim("charge", text)
+
+
+def test_two_sizes_in_the_abstract_are_refused(tmp_path):
+    root = project(tmp_path)
+    print(f"the stand-in abstract gives {agree_module.drawn_area('sky130', root):g} um2")
+    assert agree_module.drawn_area("sky130", root) == pytest.approx(2200)
+    (root / "lef" / "channel.lef").write_text("SIZE 1 BY 2 ;\nSIZE 3 BY 4 ;\n")
+    with pytest.raises(AgreeError, match="2 SIZE lines"):
+        agree_module.drawn_area("sky130", root)
