@@ -36,7 +36,7 @@ The tables miss their line, which is listed as `empix:ci:tables`. The run of 331
 
 ## The tool
 
-The package installs the `empix` command. `empix tables KIT` builds the gm/ID tables of a kit into `build/tables/KIT/`, one ngspice run a table and one table a core, `make tables` builds them for both kits, and `make ci-tables` builds only the set that CI and the tests read (`empix tables KIT --ci`). `empix lookup` reads a table from the shell, and `empix plots KIT` draws its charts. `empix predict KIT` reads the sizes from `cells/KIT/channel.spice`, solves the channel's bias and small-signal network from the tables and prints every row at tt, ss_hot and ff_cold beside the published chain. `empix agree KIT` compares those predicted figures with `signoff sim` runs of the benches charge, noise, supply and core on the schematic at tt, ss_hot and ff_cold, judges each difference against the tool's own tolerance, and writes the table to `build/KIT/agreement.md`; a miss passes only while it is listed on `signoff/pending` as `empix:agree:FIGURE`. `make predict` and `make agree` run the two steps for `KIT` (default sky130) once the tables are built. `empix --help` lists the steps, `doc/tables.md` describes the tables, their lookup and their checks, and `doc/agreement.md` describes the prediction and holds its last agreement table.
+The package installs the `empix` command. `empix tables KIT` builds the gm/ID tables of a kit into `build/tables/KIT/`, one ngspice run a table and one table a core, `make tables` builds them for both kits, and `make ci-tables` builds only the set that CI and the tests read (`empix tables KIT --ci`). `empix lookup` reads a table from the shell, and `empix plots KIT` draws its charts. `empix predict KIT` reads the sizes from `cells/KIT/channel.spice`, solves the channel's bias and small-signal network from the tables and prints every row at tt, ss_hot and ff_cold, on the schematic and beside it with the layout's parasitics, next to the published chain. `empix parasitics KIT` writes those parasitics (`cells/KIT/parasitics.toml`) from the layout's extraction, and `--study` runs the benches with one class of extracted capacitance taken out at a time (`doc/parasitics.md`). `empix agree KIT` compares the predicted figures with `signoff sim` runs of the benches charge, noise, supply and core on the schematic and on the extracted netlist at tt, ss_hot and ff_cold, the predicted spread with 30 mismatch samples at tt, and the area estimate with the LEF abstract. It judges each difference against the tool's own tolerance, checks that every row of the specification is compared or listed, and writes the table to `build/KIT/agreement.md`; a miss passes only while it is listed on `signoff/pending` as `empix:agree:FIGURE` or `empix:agree:FIGURE:NETLIST`. `make predict` and `make agree` run the two steps for `KIT` (default sky130) once the tables are built. `empix --help` lists the steps, `doc/tables.md` describes the tables, their lookup and their checks, and `doc/agreement.md` describes the prediction and holds its last agreement table.
 
 ## Layout of the repository
 
@@ -47,4 +47,4 @@ The package installs the `empix` command. `empix tables KIT` builds the gm/ID ta
 | `empix/` | The Python package: kit descriptions (`kits/`), gm/ID tables (`tables/`), chain equations (`chain/`), prediction and agreement, layout generator, study runner, command line |
 | `signoff/` | Sign-off configuration, the crossings configuration for runs outside CI, the locked limits and the open items |
 | `tests/` | Tests, study decks (`tests/cases/`) and planted faults (`tests/faults/`), among them the search for the channel's DC states (`tests/test_dc_states.py`) |
-| `doc/` | Datasheet, design review, the tables' guide, the agreement of the prediction with ngspice, and how CI fits two cores (`doc/ci.md`) |
+| `doc/` | Datasheet, design review, the tables' guide, the parasitic model (`doc/parasitics.md`), the agreement of the prediction with ngspice, and how CI fits two cores (`doc/ci.md`) |
