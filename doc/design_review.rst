@@ -260,7 +260,7 @@ The tables' width files, their capacitance matrix, the chain, ``empix predict`` 
      - The tables swap was caught by an accident of the noise grid: only ff_cold left the grid, by 2.4 mV, and the fault's words matched any failed prediction, a missing table too.
      - Serious
      - The prediction refuses a table whose polarity differs from its model's, the fault's words quote that refusal, and the fault names the tables that its copy needs.
-     - The tables_swap fault in ``signoff run``, and ``tests/test_predict.py``, where the swapped tables under their models' polarity miss the input DC level, K_v and GBW far beyond their tolerances.
+     - The tables_swap fault in ``signoff run``, and ``tests/test_predict.py``, where the swapped tables under their models' polarity miss the input DC level, K_v and GBW far beyond their tolerances. The tables_swap_labels fault relabels the swapped tables, so that they pass the polarity guard, and only the comparison catches it, at the supply step at ff_cold.
    * - 28
      - R_FED was one lumped conductance at V_DS = 0, 1363 MOhm at tt against 233 MOhm in ngspice at 100 pA, so tau_F was six times too long.
      - Serious

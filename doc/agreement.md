@@ -118,11 +118,27 @@ A figure that misses its tolerance fails `empix agree`, unless it is listed on `
 
 ngspice runs the kit's res_xhigh_po as a behavioural resistor whose body is noiseless, and only its heads carry their thermal noise. A measured 35 um strip therefore carries about a thousandth of its 4kT/R, and R_I, whose heads are a larger share, about a two-hundredth. The benches do the same. The prediction keeps the measured noise, so that it can agree with the benches, and prints beside it the ENC with each strip given its 4kT/R. At tt that is 56.3 e- against 51.5 e-, from R_I, R_SH and the header filters together. R_I alone adds 9.3 e- in quadrature with its 4kT/R.
 
-## Planted fault
+## Planted faults
 
 `tests/faults/tables_swap.patch` swaps the nmos and pmos tables inside the table lookup. `signoff run` plants it in a copy and runs `python3 -m empix agree sky130 --jobs 1` there, which must print the prediction's refusal: a table read for a model must have the model's polarity, and a swapped table has the other. The refusal comes before any bench runs.
 
 The rows would catch the swap as well. `tests/test_predict.py` hands each model its partner's table under the model's own polarity and predicts tt. The input DC level comes out at 447 mV against 509 mV simulated, K_v at 28 against 1376 and GBW at 25 MHz against 75 MHz, each far beyond its tolerance.
+
+`tests/faults/tables_swap_labels.patch` makes the same swap and also relabels each swapped table with the polarity of the model that asked for it, with its drain currents signed to match. The polarity guard then passes, the prediction runs on the partner devices' data, and only the comparison with the simulated rows can catch the swap. `signoff run` runs `python3 -m empix agree sky130 --jobs 1 --netlist schematic` in the planted copy, which must print `AGREE FAIL: excursion_e at ff_cold`, the miss that is the largest share of its tolerance.
+
+With the patch applied to commit 72089c4, `python3 -m empix agree sky130 --jobs 1` missed 26 of its 27 lines, and only the power at ss_hot agreed (2.90 % low). The worst corner of each row is given below. The supply step at tt follows at 17.9 times its tolerance, so the named line leads the next by 0.9 times the tolerance, and the next row, ENC, reaches 12.4 times.
+
+| Row | Worst corner | Predicted | Simulated | Difference | Times the tolerance |
+| --- | --- | --- | --- | --- | --- |
+| excursion_e | ff_cold | 305.94 | 106.35 | +187.67 % | 18.8 |
+| enc_e | ss_hot | 128.41 | 57.216 | +124.43 % | 12.4 |
+| kv | ss_hot | 18.551 | 1027.5 | -98.19 % | 9.8 |
+| peak_mv | ss_hot | 46.548 | 84.727 | -45.06 % | 9.0 |
+| gbw_mhz | ff_cold | 29.851 | 105.71 | -71.76 % | 7.2 |
+| unity_mhz | ff_cold | 1029.4 | 3564 | -71.12 % | 7.1 |
+| input_dc_mv | tt | 447.02 | 508.83 | -61.81 mV | 6.2 |
+| peaking_ns | ff_cold | 83.419 | 66.559 | +25.33 % | 5.1 |
+| power_uw | ff_cold | 17.669 | 18.391 | -3.92 % | 1.3 |
 
 ## Agreement on SKY130
 
