@@ -219,8 +219,8 @@ The review ran the signed-off channel's benches at more corners and with the pol
    * - 22
      - Wall-clock time-outs could fail a healthy run on a loaded machine.
      - Minor
-     - ngspice 45 has no count limit on transient time points, and fixed gmin or source ladders left some decks without an operating point, so every study run writes out ngspice's own iteration limits and keeps its adaptive stepping. The remaining time-outs are hang guards (3600 s for ngspice, 600 s for Magic, 900 s for ``signoff sim``) far beyond the longest healthy runs measured (115 s, 2.7 s, and 7 s for five corners), and their messages say so.
-     - The hang guard case of ``tests/test_study_units.py``.
+     - ngspice 45 has no count limit on transient time points, and fixed gmin or source ladders left some decks without an operating point, so every study run writes out ngspice's own iteration limits and keeps its adaptive stepping. The remaining time-outs are hang guards (3600 s for ngspice, 600 s for Magic, 900 s for ``signoff sim``) far beyond the longest healthy runs measured (115 s, 2.7 s, and 7 s for five corners), and their messages say so. A table or passives run has a guard of 1800 s, against healthy runs of under a minute. Each guard kills the run together with every process that it started, and the run fails with its folder, command and the guard's seconds.
+     - ``tests/test_hang_guards.py`` and the hang case of ``tests/test_signoff_compare.py``, which fire each guard on a run that sleeps, with a child of its own, and check that the run fails with its folder, command and guard seconds named and that the child was killed too.
    * - 23
      - The Magic runner and ``.ci/run`` fell back to a fixed PDK path when PDK_ROOT was unset.
      - Minor

@@ -44,11 +44,11 @@ def deck(kit, corner, units):
     return "\n".join(lines) + "\n"
 
 
-def measure(kit, corner, units):
+def measure(kit, corner, units, guard=None):
     """Value, substrate capacitance and noise of each unit (model, kind, width, length)."""
     units = list(units)
     folder = FOLDER / kit.name / f"{corner.name}.{os.getpid()}"
-    log = run_ngspice(kit, deck(kit, corner, units), folder)
+    log = run_ngspice(kit, deck(kit, corner, units), folder, guard)
     found = {}
     for line in log.splitlines():
         match = FIGURE.match(line.strip())

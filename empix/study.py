@@ -2,15 +2,14 @@
 
 import argparse
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 import threading
 from decimal import Decimal
 from pathlib import Path
 
+from empix.guard import HungError, run_guarded
 from empix.kit import KitError, load_kit, load_study_corners
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -352,28 +351,16 @@ def study_of(folder, deck):
 
 
 def run_batch(command, folder, log, guard=None):
-    """Exit status and user plus system seconds of one command, None for a command the guard killed."""
-    process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                               stdin=subprocess.DEVNULL)
-    killed = threading.Event()
-
-    def kill():
-        killed.set()
-        process.kill()
-
-    timer = threading.Timer(guard or HANG_GUARD_SECONDS, kill)
-    timer.start()
+    """Exit status and user plus system seconds of one command, which fails once its hang guard kills it."""
     try:
-        _, status, usage = os.wait4(process.pid, 0)
-    finally:
-        timer.cancel()
-    process.returncode = os.waitstatus_to_exitcode(status)
-    hung = killed.is_set() and os.WIFSIGNALED(status)
-    return (None if hung else process.returncode), usage.ru_utime + usage.ru_stime
+        return run_guarded(command, folder, log, guard or HANG_GUARD_SECONDS)
+    except HungError as error:
+        raise StudyError(f"{error}, far beyond any healthy run (the guard is not a run-time limit), "
+                         "so the run is taken as hung") from error
 
 
 def run_study(deck, netlist, kit, corner, params=None, expected=(), label=None,
-              folder=None, swap=None):
+              folder=None, swap=None, guard=None):
     """Run a deck in its own folder and return its expected figures.
 
     A swap is a library file and a mapping from device names to the subcircuits
@@ -428,11 +415,7 @@ def run_study(deck, netlist, kit, corner, params=None, expected=(), label=None,
             raise StudyError(f"{tool} is not installed")
     log_path = folder / "run.log"
     with open(log_path, "w") as log:
-        returncode, seconds = run_batch(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], folder, log)
-    if returncode is None:
-        raise StudyError(f"{folder}: ngspice still ran after {HANG_GUARD_SECONDS} s, the hang guard "
-                         "far beyond any healthy run (not a run-time limit), so ngspice is taken "
-                         "as hung")
+        returncode, seconds = run_batch(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], folder, log, guard)
     with RUN_TIMES_LOCK:
         RUN_TIMES.append((study_of(folder, deck), folder.name, seconds))
 

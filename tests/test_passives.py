@@ -37,7 +37,7 @@ def test_units_at_their_corners(setting, capsys):
 
 
 def fake_log(monkeypatch, text):
-    monkeypatch.setattr(passives, "run_ngspice", lambda kit, deck, folder: text)
+    monkeypatch.setattr(passives, "run_ngspice", lambda kit, deck, folder, guard=None: text)
 
 
 def test_log_is_read(setting, monkeypatch):

@@ -10,7 +10,6 @@ from empix.judge import (decay_time, largest_magnitude, peak_and_low, read_pendi
                          read_waveform, relative_error, undershoot_share, verdict, vertex,
                          within, worst)
 from empix.kit import load_kit
-from empix import study
 from empix.study import (StudyError, compose, main, mark_windows, parse_figures, run_batch,
                          run_study, spice_number)
 from study_pool import CASES, CORNERS, KIT_NAME, LIMITS_FILE, NETLISTS, Pool, Run
@@ -491,21 +490,6 @@ def test_run_with_a_window_past_the_end_or_garbled_fails(tmp_path, deck, params,
 
 
 # Hangs and operating points
-
-def test_hang_guard_says_what_it_is(tmp_path, monkeypatch):
-    monkeypatch.setattr(study, "run_batch", lambda command, folder, log: (None, 0.0))
-    print("an ngspice run that outlives the hang guard")
-    with pytest.raises(StudyError, match="hang guard.*not a run-time limit"):
-        run_study(CASES / "divider.sp", NETLISTS["schematic"], load_kit(KIT_NAME), CORNERS["tt"],
-                  {}, ["middle_v"], folder=tmp_path)
-
-
-def test_hang_guard_kills_the_run(tmp_path):
-    with open(tmp_path / "run.log", "w") as log:
-        status, seconds = run_batch(["sleep", "30"], tmp_path, log, guard=0.5)
-    print(f"a 30 s sleep under a 0.5 s guard: status {status}, {seconds:.3f} s of CPU")
-    assert status is None
-
 
 def test_batch_run_gives_its_status_and_cpu_time(tmp_path):
     with open(tmp_path / "run.log", "w") as log:

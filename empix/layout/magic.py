@@ -1,8 +1,9 @@
 """Magic Tcl writer and runner"""
 
 import os
-import subprocess
 from pathlib import Path
+
+from empix.guard import HungError, run_guarded
 
 # Magic's internal unit with magscale 1 2 in sky130A, in nm
 UNIT = 5
@@ -61,7 +62,7 @@ def guarded(body):
             "quit -noprompt\n")
 
 
-def run(script_path, workdir, log_path):
+def run(script_path, workdir, log_path, guard=None):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise RuntimeError("PDK_ROOT is unset or empty (set it to the PDK install that holds sky130A)")
@@ -69,16 +70,14 @@ def run(script_path, workdir, log_path):
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script_path)]
     try:
         with open(log_path, "w") as log:
-            result = subprocess.run(command, cwd=workdir, stdout=log, stderr=subprocess.STDOUT,
-                                    stdin=subprocess.DEVNULL, timeout=HANG_GUARD_SECONDS)
-    except subprocess.TimeoutExpired as error:
-        raise RuntimeError(f"magic still ran on {script_path} after {HANG_GUARD_SECONDS} s, the hang "
-                           "guard far beyond any healthy run (not a run-time limit), so Magic is "
-                           f"taken as hung; see {log_path}") from error
+            returncode, _ = run_guarded(command, workdir, log, guard or HANG_GUARD_SECONDS)
+    except HungError as error:
+        raise RuntimeError(f"{error}, far beyond any healthy run (the guard is not a run-time limit), "
+                           f"so Magic is taken as hung; see {log_path}") from error
     text = Path(log_path).read_text()
-    if result.returncode != 0 or "EMPIX-ERROR" in text or "EMPIX-DONE" not in text:
+    if returncode != 0 or "EMPIX-ERROR" in text or "EMPIX-DONE" not in text:
         tail = "\n".join(text.splitlines()[-20:])
-        raise RuntimeError(f"magic failed on {script_path} (status {result.returncode}):\n{tail}")
+        raise RuntimeError(f"magic failed on {script_path} (status {returncode}):\n{tail}")
     return text
 
 

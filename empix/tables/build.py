@@ -4,7 +4,6 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import time
 import zipfile
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -14,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from empix import cores
+from empix.guard import HungError, run_guarded
 from empix.kit import KitError, load_corners, load_kit
 from empix.tables.rawfile import RawError, read_plots
 from empix.tables.sweep import (NOISE_QUANTITIES, QUANTITIES, UNITS, _axis, deck, device_of, instance,
@@ -185,7 +185,7 @@ def write_table(path, arrays, axes, settings):
         partial.unlink(missing_ok=True)
 
 
-def run_ngspice(kit, text, folder):
+def run_ngspice(kit, text, folder, guard=None):
     """Run one table deck in its own folder and return the log."""
     for tool in ("stdbuf", "ngspice"):
         if shutil.which(tool) is None:
@@ -198,17 +198,15 @@ def run_ngspice(kit, text, folder):
     log_path = folder / "run.log"
     try:
         with open(log_path, "w") as log:
-            result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                    timeout=HANG_GUARD_SECONDS)
-    except subprocess.TimeoutExpired as error:
-        raise BuildError(f"{folder}: ngspice still ran after {HANG_GUARD_SECONDS} s, "
-                         "far beyond a healthy run, so it is taken as hung") from error
+            returncode, _ = run_guarded(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], folder, log,
+                                        guard or HANG_GUARD_SECONDS)
+    except HungError as error:
+        raise BuildError(f"{error}, far beyond a healthy run, so it is taken as hung") from error
 
     log = log_path.read_text(errors="replace")
     problems = [line.strip() for line in log.splitlines() if ERROR_LINE.search(line)]
-    if result.returncode != 0:
-        problems.insert(0, f"ngspice exited with {result.returncode}")
+    if returncode != 0:
+        problems.insert(0, f"ngspice exited with {returncode}")
     if DONE_MARK not in log.split():
         problems.append("the run did not reach its end")
     if problems:
