@@ -219,8 +219,8 @@ The review ran the signed-off channel's benches at more corners and with the pol
    * - 22
      - Wall-clock time-outs could fail a healthy run on a loaded machine.
      - Minor
-     - ngspice 45 has no count limit on transient time points, and fixed gmin or source ladders left some decks without an operating point, so every study run writes out ngspice's own iteration limits and keeps its adaptive stepping. The remaining time-outs are hang guards (3600 s for ngspice, 600 s for Magic, 900 s for ``signoff sim``) far beyond the longest healthy runs measured (115 s, 2.7 s, and 7 s for five corners), and their messages say so.
-     - The hang guard case of ``tests/test_study_units.py``.
+     - ngspice 45 has no count limit on transient time points, and fixed gmin or source ladders left some decks without an operating point, so every study run writes out ngspice's own iteration limits and keeps its adaptive stepping. The remaining time-outs are hang guards (3600 s for ngspice, 600 s for Magic, 900 s for ``signoff sim``) far beyond the longest healthy runs measured (115 s, 2.7 s, and 7 s for five corners), and their messages say so. A table or passives run has a guard of 1800 s, against healthy runs of under a minute. Each guard kills the run together with every process that it started, and the run fails with its folder, command and the guard's seconds.
+     - ``tests/test_hang_guards.py`` and the hang case of ``tests/test_signoff_compare.py``, which fire each guard on a run that sleeps, with a child of its own, and check that the run fails with its folder, command and guard seconds named and that the child was killed too.
    * - 23
      - The Magic runner and ``.ci/run`` fell back to a fixed PDK path when PDK_ROOT was unset.
      - Minor
@@ -260,7 +260,7 @@ The tables' width files, their capacitance matrix, the chain, ``empix predict`` 
      - The tables swap was caught by an accident of the noise grid: only ff_cold left the grid, by 2.4 mV, and the fault's words matched any failed prediction, a missing table too.
      - Serious
      - The prediction refuses a table whose polarity differs from its model's, the fault's words quote that refusal, and the fault names the tables that its copy needs.
-     - The tables_swap fault in ``signoff run``, and ``tests/test_predict.py``, where the swapped tables under their models' polarity miss the input DC level, K_v and GBW far beyond their tolerances.
+     - The tables_swap fault in ``signoff run``, and ``tests/test_predict.py``, where the swapped tables under their models' polarity miss the input DC level, K_v and GBW far beyond their tolerances. The tables_swap_labels fault relabels the swapped tables, so that they pass the polarity guard, and only the comparison catches it, at the supply step at ff_cold.
    * - 28
      - R_FED was one lumped conductance at V_DS = 0, 1363 MOhm at tt against 233 MOhm in ngspice at 100 pA, so tau_F was six times too long.
      - Serious
