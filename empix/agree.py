@@ -13,6 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from empix import cores
+from empix.guard import HungError, run_guarded
 from empix.judge import VerdictError, listed_row, read_pending, verdict, worst
 from empix.study import ROOT, StudyError
 
@@ -436,21 +437,31 @@ def parse_sim(bench, stdout, stderr="", returncode=0, spreads=None):
     return kept
 
 
-def _run(command, bench, root):
+@dataclass(frozen=True)
+class Done:
+    stdout: str
+    stderr: str
+    returncode: int
+
+
+def _run(command, bench, root, out):
+    """One signoff sim, its output kept beside its folder, under the hang guard."""
+    logs = Path(root) / f"{out}.stdout", Path(root) / f"{out}.stderr"
+    logs[0].parent.mkdir(parents=True, exist_ok=True)
     try:
-        return subprocess.run(command, cwd=root, capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                              timeout=SIGNOFF_HANG_GUARD_SECONDS)
+        with open(logs[0], "w") as stdout, open(logs[1], "w") as stderr:
+            returncode, _ = run_guarded(command, root, stdout, SIGNOFF_HANG_GUARD_SECONDS, errors=stderr)
     except OSError as error:
         raise AgreeError(f"signoff sim {bench} cannot be started: {error}") from error
-    except subprocess.TimeoutExpired as error:
-        raise AgreeError(f"signoff sim {bench} ({' '.join(command)}) still ran after {SIGNOFF_HANG_GUARD_SECONDS} s, "
-                         "far beyond any healthy run, so it was stopped and is taken as hung") from error
+    except HungError as error:
+        raise AgreeError(f"signoff sim {bench}: {error}, far beyond any healthy run, so it is taken as hung") from error
+    return Done(logs[0].read_text(errors="replace"), logs[1].read_text(errors="replace"), returncode)
 
 
 def run_bench(kit_name, bench, root=ROOT, netlist=NETLIST):
     config = config_of(kit_name, root)
     out = f"build/{kit_name}/agree/{netlist}/{bench}"
-    done = _run(sim_command(config, bench, out, netlist), bench, root)
+    done = _run(sim_command(config, bench, out, netlist), bench, root, out)
     return parse_sim(bench, done.stdout, done.stderr, done.returncode)
 
 
@@ -507,7 +518,8 @@ def run_samples(kit_name, bench, root=ROOT):
     out = Path(root) / f"build/{kit_name}/agree/{SAMPLED}/{bench}"
     csv_path = out / "spec" / "values.csv"
     csv_path.unlink(missing_ok=True)
-    done = _run(sim_command(config, bench, str(out.relative_to(root)), "extracted", SAMPLES), bench, root)
+    done = _run(sim_command(config, bench, str(out.relative_to(root)), "extracted", SAMPLES), bench, root,
+                str(out.relative_to(root)))
     spreads = {}
     parse_sim(bench, done.stdout, done.stderr, done.returncode, spreads)
     samples = read_samples(csv_path, rows)

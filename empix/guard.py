@@ -23,14 +23,14 @@ def _kill_group(pid):
         pass
 
 
-def run_guarded(command, folder, log, seconds):
+def run_guarded(command, folder, log, seconds, errors=subprocess.STDOUT):
     """Exit status and user plus system seconds of a command, or HungError once it outlives the guard.
 
     The command runs in a session of its own, so that the guard's kill reaches every process that it
     started, a wrapper script's children among them. The run is reaped only after the guard can no
     longer fire, so that the kill never reaches a process that took over its number.
     """
-    process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+    process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=errors,
                                stdin=subprocess.DEVNULL, start_new_session=True)
     lock = threading.Lock()
     ended = threading.Event()

@@ -174,7 +174,9 @@ def test_hung_command_is_refused(tmp_path, monkeypatch):
     fake_signoff(tmp_path, monkeypatch, "exec sleep 30\n")
     monkeypatch.setattr(agree_module, "SIGNOFF_HANG_GUARD_SECONDS", 0.5)
     print("refusing a signoff sim that outlives its hang guard")
-    with pytest.raises(AgreeError, match="taken as hung"):
+    with pytest.raises(AgreeError, match=r"signoff sim core: .*`signoff sim signoff/frontend_sky130.toml core "
+                                         r".*--out build/sky130/agree/schematic/core` still ran after 0.5 s .*"
+                                         "taken as hung"):
         run_bench("sky130", "core")
 
 
