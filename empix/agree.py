@@ -22,6 +22,7 @@ NETLIST = "schematic"
 NETLISTS = ("schematic", "extracted")
 SAMPLED = "samples"
 LAYOUT = "layout"
+PARTS = NETLISTS + (SAMPLED,)
 CORNERS = ("tt", "ss_hot", "ff_cold")
 
 # Sign-off configuration of each kit, relative to the project's root
@@ -291,15 +292,20 @@ def _figures_of(result, key, corners, figures, where):
     return found
 
 
-def prediction(kit_name):
-    """The whole prediction of empix.predict, for the kit asked for."""
+def prediction(kit_name, parts=None):
+    """The whole prediction of empix.predict, for the kit asked for.
+
+    A comparison of the schematic alone asks for no layout and no spread, so that it still runs
+    where those cannot be predicted.
+    """
     try:
         module = importlib.import_module("empix.predict")
         predict, failure = module.predict, module.PredictError
     except (ImportError, AttributeError) as error:
         raise AgreeError(f"the prediction cannot be loaded: {error}") from error
     try:
-        result = predict(kit_name)
+        result = predict(kit_name) if parts in (None, PARTS) else \
+            predict(kit_name, layout="extracted" in parts or SAMPLED in parts)
     except failure as error:
         raise AgreeError(f"the prediction failed: {error}") from error
     if not isinstance(result, dict):
@@ -793,9 +799,6 @@ def check_tolerances():
         raise AgreeError(f"no tolerance for {', '.join(missing)}")
 
 
-PARTS = NETLISTS + (SAMPLED,)
-
-
 def known_lines():
     """Every (figure, netlist) that empix agree can print, whether or not this run prints it."""
     known = {(figure, netlist) for figure in FIGURES for netlist in NETLISTS}
@@ -845,7 +848,7 @@ def agree(kit_name, root=ROOT, jobs=None, log=print, parts=PARTS):
         raise AgreeError(str(error)) from error
     rows = limits_of(config, root)
     drawn = drawn_area(kit_name, root) if parts == PARTS else None
-    result = prediction(kit_name)
+    result = prediction(kit_name, parts)
     for netlist in NETLISTS:
         if netlist in parts:
             predictions(kit_name, result, netlist)

@@ -183,11 +183,11 @@ def parasitic_model(kit_name):
     return read_model(path) if path.is_file() else None
 
 
-def predict(kit_name, corners=CORNERS, netlist=None, write=True):
+def predict(kit_name, corners=CORNERS, netlist=None, write=True, layout=True):
     """Every row at each corner on the schematic and with the layout's parasitics, and the published chain."""
     try:
         kit, known, path, units, devices = load_channel(kit_name, netlist)
-        model = parasitic_model(kit.name)
+        model = parasitic_model(kit.name) if layout else None
         results = {"kit": kit.name, "netlist": str(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path),
                    "corners": {}, "extracted": {}, "published": {},
                    "parasitics": str(model_path(kit.name).relative_to(ROOT)) if model else None}

@@ -67,7 +67,7 @@ def fake_predict(monkeypatch, result=None, failure=None):
     class PredictError(Exception):
         pass
 
-    def predict(kit_name):
+    def predict(kit_name, **options):
         if failure:
             raise PredictError(failure)
         return result if result is not None else {"kit": kit_name, "corners": copy(SIMULATED)}
