@@ -446,3 +446,43 @@ The change above (the sunk IREF_FB and its mirror, the 1.5/3 header units, R_I i
      - Minor
      - IN is held as well. A fault on a node that is not held is not planted.
      - None.
+
+Findings of the prediction of the signed-off channel
+----------------------------------------------------
+
+These were found while the parasitic model, the prediction of the mismatch rows and the second tables swap were built. Each failing case is the one that the finding names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - #
+     - Finding
+     - Severity
+     - Fix in the SKY130 channel
+     - Test or run
+   * - 59
+     - The extracted channel's supply step doubles because of the CSA header's gate, not because wiring couples VDDA into IN, csa_out or the shaper's input. C_FC holds hgc to VDDA, and 28.9 fF from hgc to VSS, VCN, OUT, IREF_CSA and xd divide a supply step against it. Failing case: 197.2 e- on the extracted netlist at tt against 101.3 e- on the schematic, and 104.8 e- with those 28.9 fF taken out.
+     - Moderate
+     - The model predicts it (197.21 e- against 197.24 e- at tt). The floor plan should run VDDA tracks on either side of hgc. The layout is unchanged, because the step stays under 200 e- against the 600 e- limit at the three corners.
+     - ``empix parasitics sky130 --study`` on dd45aaf (``doc/parasitics.md``), and the supply step on the extracted netlist in ``empix agree sky130``.
+   * - 60
+     - The same wiring closes a loop from OUT into the CSA's bias. Failing case: the 2.8 fF from hgc to OUT give 6.0 mV of the 94.88 mV peak and 5.3 ns of the 113.3 ns peaking time at tt on the extracted netlist.
+     - Moderate
+     - The shield of finding 59 removes the loop. Until then the model holds the coupling, and the peak and peaking time on the extracted netlist agree within 0.03 % and 0.61 % at the three corners.
+     - ``empix parasitics sky130 --study`` on dd45aaf, and the peak and peaking time on the extracted netlist in ``empix agree sky130``.
+   * - 61
+     - The schematic's transistors carry no diffusion, so wiring alone misses the extracted core. Failing case: the unity-gain frequency at tt predicted at 684 MHz with the wiring alone, against 600 MHz in ngspice on the extracted netlist (14 % off, tolerance 10 %).
+     - Minor
+     - The model holds each role's drawn drain and source diffusion per unit, and one ngspice run per corner reads the junction it adds at its own bias. The prediction gives 601 MHz.
+     - The unity-gain frequency on the extracted netlist in ``empix agree sky130`` at tt, ss_hot and ff_cold.
+   * - 62
+     - The planted tables swap never reached a comparison, because the polarity guard refused it first. Failing case: a swap that only relabels the tables' polarity crashed the prediction (the CSA header diode found no solution), which is no catch by a comparison.
+     - Moderate
+     - A second planted patch swaps the tables, their polarity labels and the sign of their drain currents, so the guard passes and the prediction runs on the partner devices' data. Only the comparison catches it.
+     - The tables_swap_labels fault in ``signoff run``, which runs ``empix agree sky130 --netlist schematic`` in the planted copy and names the supply step at ff_cold (18.8 times its tolerance), and ``tests/test_tables_swap.py``.
+   * - 63
+     - A hang guard killed only the process it started, so a wrapper's children ran on, and a hung run came back as a value that its caller had to check. Failing case: a stand-in ngspice that sleeps in a child of its own.
+     - Minor
+     - One guard (``empix/guard.py``) runs every ngspice, Magic and ``signoff sim`` run in a session of its own, kills the session, and fails the run with its folder, command and the guard's seconds.
+     - ``tests/test_hang_guards.py``, and the hang cases of ``tests/test_agree.py`` and ``tests/test_signoff_compare.py``.
