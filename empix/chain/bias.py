@@ -75,25 +75,29 @@ class Devices:
         return table
 
     def current(self, group, vgs, vds, vsb=0.0):
-        """Drain current of one unit, in magnitude.
+        """Drain current of one unit, in magnitude, with the group's offset on its gate.
 
         Voltages are held to the table's range, because the solvers probe beyond it on their way
         in; the operating points that they return are read without this hold.
         """
         table = self.table(group)
         vgs, vds, vsb = (min(max(value, table.axes[name][0]), table.axes[name][-1])
-                         for value, name in ((vgs, "VGS"), (vds, "VDS"), (vsb, "VSB")))
+                         for value, name in ((vgs + group.offset, "VGS"), (vds, "VDS"), (vsb, "VSB")))
         return group.width * float(table.quantity("ID_W", group.length, vds, vsb, vgs))
 
     def point(self, group, vgs, vds, vsb=0.0, count=None, noise=True):
-        """Every quantity of a group, scaled from the table's width to the group's."""
+        """Every quantity of a group, scaled from the table's width to the group's.
+
+        The quantities are read at the gate shifted by the group's offset, and VGS keeps the
+        terminal voltage.
+        """
         table = self.table(group)
         scale = (count or group.count) * group.width / table.width
         point = {"VGS": vgs, "VDS": vds, "VSB": vsb}
         names = SCALED + ("VT", "VDSAT", "EF") if noise else tuple(name for name in SCALED + ("VT", "VDSAT")
                                                                      if name not in ("STH", "SFL"))
         for name in names:
-            value = float(table.quantity(name, group.length, vds, vsb, vgs))
+            value = float(table.quantity(name, group.length, vds, vsb, vgs + group.offset))
             point[name] = value * scale if name in SCALED else value
         return point
 
@@ -114,7 +118,7 @@ class Devices:
         edges = np.concatenate([axis[axis < vds], [vds]])
         if len(edges) < 2:
             return 0.0
-        conductance = table.quantity("GDS", group.length, edges, vsb, vgs)
+        conductance = table.quantity("GDS", group.length, edges, vsb, vgs + group.offset)
         if np.any(conductance <= 0):
             raise DesignError(f"{group.model} reads g_ds <= 0 below V_DS = {vds:.4g} V at V_GS = {vgs:.4g} V")
         low, high = conductance[:-1], conductance[1:]
@@ -133,10 +137,11 @@ class Devices:
         table = self.table(group)
         point = self.point(group, vgs, vds, vsb, count=1, noise=False)
         ratio_vds = max(vds, table.axes["VDS"][1])
+        gate = vgs + group.offset
         for name in ("GM", "GMB"):
-            point[name] = current * float(table.quantity(f"{name}_ID", group.length, ratio_vds, vsb, vgs))
+            point[name] = current * float(table.quantity(f"{name}_ID", group.length, ratio_vds, vsb, gate))
         point["ID"] = current
-        point["GDS0"] = group.width / table.width * float(table.quantity("GDS", group.length, 0.0, vsb, vgs))
+        point["GDS0"] = group.width / table.width * float(table.quantity("GDS", group.length, 0.0, vsb, gate))
         return point
 
 
@@ -290,23 +295,29 @@ def solve(devices, design, bench):
         "IREF_FB mirror": mirrored_fb,
     }
     result.drop = drop
+    read_points(devices, design, bench, result)
+    return result
 
-    # Small-signal points of every group
-    points = result.points
-    signs = {"vdd": vdd, "0": 0.0}
-    level = {**signs, **volts}
+
+def read_points(devices, design, bench, result):
+    """Small-signal points of every group and of each unit of the string, at the result's voltages."""
+    level = {"vdd": bench.vdd, "0": 0.0, **result.voltages}
+
+    # Every group at its terminal levels
     for role, (drain, gate, source, body) in TRANSISTORS.items():
         group = design.group(role)
         if group.polarity < 0:
             vgs, vds, vsb = level[source] - level[gate], level[source] - level[drain], level[body] - level[source]
         else:
             vgs, vds, vsb = level[gate] - level[source], level[drain] - level[source], level[source] - level[body]
-        points[role] = devices.point(group, vgs, max(vds, 0.0), max(vsb, 0.0))
+        result.points[role] = devices.point(group, vgs, max(vds, 0.0), max(vsb, 0.0))
 
     # Each unit of the string at its own gate, drain and source levels
-    nodes = [top] + inner + [bottom]
+    top, feedback, bottom, substrate = STRING_TERMINALS
+    rfed = design.group(STRING_ROLE)
+    nodes = [top] + [f"{STRING_ROLE}.{index}" for index in range(1, rfed.count)] + [bottom]
+    result.string = []
     for drain, source in zip(nodes[:-1], nodes[1:]):
         vgs, vds, vsb = (level[feedback] - level[source], level[drain] - level[source],
                          level[source] - level[substrate])
         result.string.append((drain, source, devices.linear_point(rfed, vgs, vds, vsb, bench.leakage)))
-    return result

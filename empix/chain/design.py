@@ -47,12 +47,17 @@ class DesignError(Exception):
 
 @dataclass(frozen=True)
 class Group:
-    """Equal unit transistors of one role, with the kit's polarity of their model (1 n, -1 p)."""
+    """Equal unit transistors of one role, with the kit's polarity of their model (1 n, -1 p).
+
+    The offset is the group's mismatch as a shift of every unit's gate, in volts, positive for
+    more current at the same terminal voltages.
+    """
     count: int
     width: float
     length: float
     model: str
     polarity: int
+    offset: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -86,6 +91,9 @@ class Design:
 
     def with_passives(self, **values):
         return replace(self, passives={**self.passives, **values})
+
+    def with_transistors(self, **groups):
+        return replace(self, transistors={**self.transistors, **groups})
 
 
 @dataclass(frozen=True)
