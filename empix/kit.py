@@ -37,6 +37,7 @@ class Kit:
     sections: tuple = ()
     pdk: str = ""
     sweep: dict = None
+    mismatch: dict = None
 
     def includes(self, corner):
         """Model files and library sections for a corner, in load order."""
@@ -128,7 +129,8 @@ def load_kit(name):
                   devices=dict(data.get("devices", {})),
                   sections=tuple(data.get("libraries", {}).get("sections", ())),
                   pdk=data.get("pdk", data["name"]),
-                  sweep=data.get("sweep"))
+                  sweep=data.get("sweep"),
+                  mismatch=data.get("mismatch"))
     except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
         raise KitError(f"kit file {path} cannot be read: {error!r}") from error
 
