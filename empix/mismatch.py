@@ -26,9 +26,9 @@ ROWS = {"peak_mc": "peak_mv", "peaking_mc": "peaking_ns", "power_mc": "power_uw"
         "supply_step_mc": "excursion_e", "gain_sigma": "gain_sigma"}
 
 # Copies of each role's unit in the Monte Carlo run
-# The sigma of 100 copies is within 7 % of the true one for one standard error, and the run
-# of about 2900 devices takes some 6 s of ngspice, most of it spent reading the kit's binned
-# models for each instance.
+# The sigma of 100 copies is within 7 % of the true one for one standard error. The run of 2900
+# devices took 6 s to 8 s of ngspice CPU in the runs of 7a2fd79, nearly all of it spent reading
+# the kit's binned models for each instance, so the cost grows with the count of copies.
 COPIES = 100
 
 # Branch currents of the solved bias by the group that draws each one from VDDA

@@ -45,11 +45,19 @@ LINEAR_GROUPS = ("csa_diode", "fb_mirror", "sh_header")
 LINEAR_SHARE = 0.10
 LINEAR_FLOOR = 1e-4
 
+# Each unit's equivalent offset against the kit's sigma of delvto
+# A threshold shift moves a strongly inverted unit less than a gate shift does, because the
+# model's mobility degradation sees the threshold too, so a unit may read well below the kit's
+# figure but never above it by more than the copies' sampling error. The most strongly
+# inverted unit, the VBP diode at g_m/I_D 5.4 /V, reads 0.73 of it over 1000 copies, and the
+# floor sits below the low end of 100 copies' band on that.
+UNIT_FLOOR = 0.5
+
 # The lean rows against figures(), which they must follow to rounding
 ROWS_SHARE = 1e-9
 
-# signoff sim of the charge bench over 30 samples at tt, which took 22 s of CPU on the
-# schematic in the run of 72089c4; the guard only catches a hung run
+# signoff sim of the charge bench over 30 samples at tt took 28 s of CPU on the schematic in
+# the run of 7a2fd79, so the guard only catches a hung run
 SAMPLES = 30
 SAMPLED_ROWS = {"peak_mc": "peak_mv", "peaking_mc": "peaking_ns", "power_mc": "power_uw"}
 SAMPLED_OUT = STUDY_FOLDER / "mismatch_charge"
@@ -68,9 +76,15 @@ def chain():
     return design, tables, bench, devices, solve(devices, design, bench)
 
 
+@pytest.fixture(scope="module")
+def whole(chain):
+    design, tables, bench, devices, operating = chain
+    return figures(design, tables, bench)
+
+
 # Hand figures
 
-def test_gain_sigma_of_cf_by_hand(predicted, chain, capsys):
+def test_gain_sigma_of_cf_by_hand(predicted, chain, whole, capsys):
     design, tables, bench, devices, operating = chain
     cf = design.passive("cf")
 
@@ -85,7 +99,6 @@ def test_gain_sigma_of_cf_by_hand(predicted, chain, capsys):
     sensitivity = math.log(peaks[0] / peaks[1]) / math.log((1 + CF_STEP) / (1 - CF_STEP))
 
     # Read the CSA step's shortfall at the peaking time and the time constant of its tail
-    whole = figures(design, tables, bench)
     peaking = whole["peaking_ns"] * 1e-9
     times = np.linspace(0.0, bench.window, 6001)
     step = -Response(build(design, operating, bench)).charge("IN", bench.charge, times, "csa_out")
@@ -110,10 +123,9 @@ def test_gain_sigma_of_cf_by_hand(predicted, chain, capsys):
 
 # Chain
 
-def test_rows_follow_figures(chain, capsys):
+def test_rows_follow_figures(chain, whole, capsys):
     design, tables, bench, devices, operating = chain
     lean = rows(design, operating, bench)
-    whole = figures(design, tables, bench)
     say(capsys, "rows at tt: " + ", ".join(f"{name} {lean[name]:.5g}" for name in FIGURES))
     for name in FIGURES:
         assert lean[name] == pytest.approx(whole[name], rel=ROWS_SHARE), name
@@ -150,6 +162,23 @@ def test_linear_bias_follows_a_full_solve(chain, role, capsys):
     assert judged, f"no figure moves with {role}"
     for name, change, reference in judged:
         assert change == pytest.approx(reference, rel=LINEAR_SHARE), name
+
+
+def test_bias_with_a_branch_that_is_not_moved_is_refused(chain):
+    design, tables, bench, devices, operating = chain
+    extra = replace(operating, currents={**operating.currents, "new branch": 1e-6})
+    with pytest.raises(MismatchError, match="new branch"):
+        Linearized(devices, design, extra, bench)
+
+
+def test_groups_take_their_units_over_the_root_of_their_count(predicted, chain):
+    design = chain[0]
+    units, groups = predicted["units"], predicted["groups"]
+    assert groups["cdiff"] == pytest.approx(units["cdiff"]["sigma"] / math.sqrt(21))
+    assert groups["csa_header"] == pytest.approx(units["csa_header"]["sigma"] / math.sqrt(24))
+    string = [entry["sigma"] for entry in units.values() if entry["role"] == "rfed"]
+    assert len(string) == design.group("rfed").count
+    assert groups["rfed"] == pytest.approx(math.sqrt(np.mean(np.square(string)) / len(string)))
 
 
 # Unit Monte Carlo
@@ -251,15 +280,13 @@ def test_model_without_a_mismatch_expression_fails():
 
 
 def test_every_unit_reads_near_its_kit_sigma(predicted, capsys):
-    # A delvto moves a strongly inverted unit less than its gate would, because mobility
-    # degradation sees the threshold too, so the equivalent offset may fall well below the
-    # kit's figure there, but never above it by more than the copies' sampling error
     low, high = sampling_band(predicted["copies"])
     ratios = {name: entry["sigma"] / entry["kit"] for name, entry in predicted["units"].items() if "gm_id" in entry}
     least, most = min(ratios, key=ratios.get), max(ratios, key=ratios.get)
-    say(capsys, f"units against the kit: {ratios[least]:.2f} ({least}) to {ratios[most]:.2f} ({most})")
+    say(capsys, f"units against the kit: {ratios[least]:.2f} ({least}) to {ratios[most]:.2f} ({most}), "
+                f"99 % band of {predicted['copies']} copies {low:.2f} to {high:.2f}")
     assert ratios[most] <= high
-    assert ratios[least] > 0.5
+    assert ratios[least] >= UNIT_FLOOR
 
 
 # Sampling band

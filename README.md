@@ -36,7 +36,7 @@ The tables miss their line, which is listed as `empix:ci:tables`. The run of 331
 
 ## The tool
 
-The package installs the `empix` command. `empix tables KIT` builds the gm/ID tables of a kit into `build/tables/KIT/`, one ngspice run a table and one table a core, `make tables` builds them for both kits, and `make ci-tables` builds only the set that CI and the tests read (`empix tables KIT --ci`). `empix lookup` reads a table from the shell, and `empix plots KIT` draws its charts. `empix predict KIT` reads the sizes from `cells/KIT/channel.spice`, solves the channel's bias and small-signal network from the tables and prints every row at tt, ss_hot and ff_cold beside the published chain. `empix agree KIT` compares those predicted figures with `signoff sim` runs of the benches charge, noise, supply and core on the schematic at tt, ss_hot and ff_cold, judges each difference against the tool's own tolerance, and writes the table to `build/KIT/agreement.md`; a miss passes only while it is listed on `signoff/pending` as `empix:agree:FIGURE`. `make predict` and `make agree` run the two steps for `KIT` (default sky130) once the tables are built. `empix --help` lists the steps, `doc/tables.md` describes the tables, their lookup and their checks, and `doc/agreement.md` describes the prediction and holds its last agreement table.
+The package installs the `empix` command. `empix tables KIT` builds the gm/ID tables of a kit into `build/tables/KIT/`, one ngspice run a table and one table a core, `make tables` builds them for both kits, and `make ci-tables` builds only the set that CI and the tests read (`empix tables KIT --ci`). `empix lookup` reads a table from the shell, and `empix plots KIT` draws its charts. `empix predict KIT` reads the sizes from `cells/KIT/channel.spice`, solves the channel's bias and small-signal network from the tables and prints every row at tt, ss_hot and ff_cold beside the published chain. `empix agree KIT` compares those predicted figures with `signoff sim` runs of the benches charge, noise, supply and core on the schematic at tt, ss_hot and ff_cold, judges each difference against the tool's own tolerance, and writes the table to `build/KIT/agreement.md`; a miss passes only while it is listed on `signoff/pending` as `empix:agree:FIGURE`. `make predict` and `make agree` run the two steps for `KIT` (default sky130) once the tables are built. `empix --help` lists the steps, `doc/tables.md` describes the tables, their lookup and their checks, and `doc/agreement.md` describes the prediction and holds its last agreement table. `python3 -m empix.mismatch KIT` predicts the sigma of the mismatch rows from the kit's mismatch models and the chain's sensitivities, as `doc/mismatch.md` describes.
 
 ## Layout of the repository
 
