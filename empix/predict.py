@@ -177,14 +177,33 @@ def layout_parasitics(kit, corner, units, design, tables, bench, model):
                                                bench.vdd, folder)
 
 
+def spread_of(kit_name, netlist, parasitics):
+    """Predicted sigma of each mismatch row at tt, with the layout's parasitics."""
+    from empix.mismatch import MismatchError, spreads
+
+    try:
+        result = spreads(kit_name, SPREAD_CORNER, netlist, parasitics=parasitics)
+    except MismatchError as error:
+        raise PredictError(f"the spread of the mismatch rows: {error}") from error
+    return {figure: {key: result[figure][key] for key in ("nominal", "sigma", "parts")}
+            for figure in ("peak_mv", "peaking_ns", "power_uw", "enc_e", "excursion_e", "gain_sigma")}
+
+
 def parasitic_model(kit_name):
     """The kit's parasitic model, or None where its channel has no layout yet."""
     path = model_path(kit_name, ROOT)
     return read_model(path) if path.is_file() else None
 
 
-def predict(kit_name, corners=CORNERS, netlist=None, write=True, layout=True):
-    """Every row at each corner on the schematic and with the layout's parasitics, and the published chain."""
+SPREAD_CORNER = "tt"
+
+
+def predict(kit_name, corners=CORNERS, netlist=None, write=True, layout=True, spread=True):
+    """Every row at each corner on the schematic and with the layout's parasitics, and the published chain.
+
+    With the layout, the spread of the mismatch rows is predicted at tt as well, on the design with
+    its parasitics, because sign-off takes its samples on the extracted netlist.
+    """
     try:
         kit, known, path, units, devices = load_channel(kit_name, netlist)
         model = parasitic_model(kit.name) if layout else None
@@ -199,6 +218,8 @@ def predict(kit_name, corners=CORNERS, netlist=None, write=True, layout=True):
                 parasitics = layout_parasitics(kit, corner, units, design, tables, bench, model)
                 results["extracted"][name] = figures(design, tables, bench, parasitics=parasitics)
                 results["extracted"][name]["wiring_ff"] = sum(part.value for part in parasitics) * 1e15
+                if spread and name == SPREAD_CORNER:
+                    results["spread"] = spread_of(kit.name, netlist, parasitics)
             chain = figures(published(design, bench.kelvin), tables, bench)
             results["published"][name] = {key: chain[key] for key in ("peak_mv", "peaking_ns", "enc_e", "gbw_mhz")}
     except (KitError, TableError, BuildError, DesignError, NetworkError, ParasiticsError) as error:
@@ -253,6 +274,14 @@ def report(results):
     else:
         lines.append("layout: no parasitic model for this kit, so only the schematic is predicted")
     lines.append("")
+    if results.get("spread"):
+        lines.append(f"mismatch at {SPREAD_CORNER} with the layout's parasitics, sigma of each row and its three "
+                     "largest parts:")
+        for figure, entry in results["spread"].items():
+            largest = sorted(entry["parts"].items(), key=lambda item: -item[1])[:3]
+            parts = ", ".join(f"{role} {part:.3g}" for role, part in largest)
+            lines.append(f"  {figure:<12} nominal {entry['nominal']:<10.4g} sigma {entry['sigma']:<10.3g} ({parts})")
+        lines.append("")
     lines.append("published chain on the same core, bias, R_FED and R_I (C_F 15 fF, C_DIFF 165 fF, C_SH 15 fF, "
                  "R_SH 10 MOhm):")
     for key, label, form in (entry for entry in labels if entry[0] in results["published"][corners[0]]):
