@@ -5,7 +5,6 @@ import importlib
 import math
 import re
 import shutil
-from statistics import NormalDist
 import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -14,6 +13,7 @@ from pathlib import Path
 
 from empix import cores
 from empix.guard import HungError, run_guarded
+from empix.mismatch import sampling_band
 from empix.judge import VerdictError, listed_row, read_pending, verdict, worst
 from empix.study import ROOT, StudyError
 
@@ -67,15 +67,6 @@ class Tolerance:
         return f"{self.amount:g} {self.unit}"
 
 
-def chi_square_quantile(share, freedom):
-    """Quantile of the chi-square distribution by the Wilson-Hilferty cube, within 0.5 % from 10 degrees up."""
-    if not 0 < share < 1 or freedom < 10:
-        raise AgreeError(f"no chi-square quantile {share} at {freedom} degrees of freedom")
-    spread = 2 / (9 * freedom)
-    normal = NormalDist().inv_cdf(share)
-    return freedom * (1 - spread + normal * math.sqrt(spread)) ** 3
-
-
 @dataclass(frozen=True)
 class SigmaTolerance:
     """A predicted sigma against the sigma of a few samples, in % of the sampled one.
@@ -93,10 +84,8 @@ class SigmaTolerance:
     @property
     def band(self):
         """Least and greatest ratio of a true sigma to the sigma of the samples."""
-        freedom = self.samples - 1
-        tail = (1 - self.confidence) / 2
-        return (math.sqrt(freedom / chi_square_quantile(1 - tail, freedom)),
-                math.sqrt(freedom / chi_square_quantile(tail, freedom)))
+        low, high = sampling_band(self.samples, self.confidence)
+        return 1 / high, 1 / low
 
     @property
     def limits(self):
@@ -113,9 +102,12 @@ class SigmaTolerance:
         return (ratio - 1) / (high - 1) if ratio >= 1 else (1 - ratio) / (1 - low)
 
     def __str__(self):
+        return f"{self.amount:g} % past the {self.confidence:.0%} band of {self.samples} samples"
+
+    def explained(self):
         low, high = self.band
-        return (f"{self.amount:g} % beyond the {self.confidence:.0%} band of a {self.samples}-sample sigma "
-                f"({low:.3f} to {high:.3f})")
+        return (f"{self} (a true sigma lies within {low:.3f} to {high:.3f} of the samples' sigma, so the "
+                f"prediction may stand within {self.limits[0]:.3f} to {self.limits[1]:.3f} of it)")
 
 
 # Tolerances of the tool
@@ -751,7 +743,8 @@ def text_table(outcome):
 
 def tolerance_line():
     return ("Tolerances of empix: " + ", ".join(f"{figure} {tolerance}" for figure, tolerance in TOLERANCES.items())
-            + f"; each sampled sigma {SIGMA_TOLERANCE}, each sampled mean as its figure; area {AREA_TOLERANCE}")
+            + f"; each sampled sigma {SIGMA_TOLERANCE.explained()}, each sampled mean as its figure; "
+            f"area {AREA_TOLERANCE}")
 
 
 def uncovered_lines(uncovered):

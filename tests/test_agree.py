@@ -477,7 +477,7 @@ def test_schematic_part_alone_skips_the_rest(tmp_path, monkeypatch):
     passed = agree("sky130", root=root, log=said.append, parts=("schematic",))
     print(said[-1])
     assert passed and said[-1] == "AGREE PASS"
-    assert not any(" extracted " in line or " samples " in line for line in said)
+    assert not any(line.split()[1:2] in (["extracted"], ["samples"]) for line in said)
 
 
 def test_failed_run_leaves_no_old_table(tmp_path, monkeypatch):
@@ -546,13 +546,12 @@ def test_core_bench_prints_its_figures():
 
 # Mismatch samples
 
-def test_chi_square_quantiles_against_the_table():
-    low, high = agree_module.chi_square_quantile(0.005, 29), agree_module.chi_square_quantile(0.995, 29)
-    print(f"chi-square at 29 degrees: {low:.3f} and {high:.3f} against the table's 13.121 and 52.336")
-    assert low == pytest.approx(13.121, rel=5e-3)
-    assert high == pytest.approx(52.336, rel=5e-3)
-    with pytest.raises(AgreeError, match="no chi-square quantile"):
-        agree_module.chi_square_quantile(0.5, 5)
+def test_sigma_band_against_the_table():
+    low, high = agree_module.SIGMA_TOLERANCE.band
+    print(f"{agree_module.SIGMA_TOLERANCE.explained()}")
+    # chi-square with 29 degrees of freedom holds 99 % between 13.121 and 52.336
+    assert low == pytest.approx(math.sqrt(29 / 52.336), rel=1e-3)
+    assert high == pytest.approx(math.sqrt(29 / 13.121), rel=1e-3)
 
 
 @pytest.mark.parametrize("end", [0, 1])
