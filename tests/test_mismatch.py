@@ -2,8 +2,8 @@
 
 import csv
 import math
-import subprocess
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -14,6 +14,7 @@ from empix.chain.channel import build, figures
 from empix.chain.design import Group
 from empix.chain.network import Response
 from empix.judge import verdict
+from empix.guard import HungError, run_guarded
 from empix.kit import load_kit
 from empix.mismatch import FIGURES, Linearized, MismatchError, copies_netlist, read_raw, rows, sampling_band, \
     spread_of, spreads, units_deck, within_band
@@ -318,15 +319,18 @@ def signoff_samples():
     """The charge bench's figures over 30 samples at tt on the schematic, by row."""
     command = ["signoff", "sim", "signoff/frontend_sky130.toml", "charge", "--corner", "tt", "--schematic",
                "--samples", str(SAMPLES), "-j", str(cores()), "--out", str(SAMPLED_OUT)]
+    log_path = Path(f"{SAMPLED_OUT}.log")
+    log_path.parent.mkdir(parents=True, exist_ok=True)
     try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                                timeout=SIGNOFF_HANG_GUARD_SECONDS)
+        with open(log_path, "w") as log:
+            returncode, _ = run_guarded(command, ROOT, log, SIGNOFF_HANG_GUARD_SECONDS)
     except FileNotFoundError as error:
         raise AssertionError("signoff is not installed") from error
-    except subprocess.TimeoutExpired as error:
-        raise AssertionError(f"signoff sim still ran after {SIGNOFF_HANG_GUARD_SECONDS} s, the hang guard far "
-                             "beyond any healthy run (not a run-time limit), so it is taken as hung") from error
-    assert result.returncode == 0, f"signoff sim exited with {result.returncode}: {result.stderr[-2000:]}"
+    except HungError as error:
+        raise AssertionError(f"{error}, far beyond any healthy run (the guard is not a run-time limit), "
+                             "so it is taken as hung") from error
+    output = log_path.read_text(errors="replace")
+    assert returncode == 0, f"signoff sim exited with {returncode}: {output[-2000:]}"
 
     values = SAMPLED_OUT / "spec" / "values.csv"
     assert values.is_file(), f"signoff sim wrote no {values}"
