@@ -91,6 +91,16 @@ def resistor_pieces(text):
     return pieces
 
 
+def inner_nets(extracted_text, pieces):
+    """Nets that only resistor pieces reach: the inner nets of the strip chains."""
+    terminals = set(PORTS)
+    for _, words in instances(extracted_text, "channel"):
+        plain = [word for word in words if "=" not in word]
+        if not any("res_" in word.lower() for word in plain[-1:]):
+            terminals.update(plain[1:-1])
+    return {net for a, b, _ in pieces for net in (a, b)} - terminals
+
+
 def string_nodes(schematic_text):
     """Schematic net of each inner node of the R_FED string, by the chain's name for it."""
     units = {}
@@ -229,12 +239,7 @@ def derive(extracted_text, schematic_text, units, kit_name):
     pieces = resistor_pieces(extracted_text)
 
     # Name every net as the chain does
-    terminals = set(PORTS)
-    for line, words in instances(extracted_text, "channel"):
-        plain = [word for word in words if "=" not in word]
-        if not any("res_" in word.lower() for word in plain[-1:]):
-            terminals.update(plain[1:-1])
-    inner = {net for a, b, _ in pieces for net in (a, b)} - terminals
+    inner = inner_nets(extracted_text, pieces)
     names = dict(PORTS)
     names.update(string_nodes(schematic_text))
     for role, (start, end, label) in STRIPS.items():
@@ -468,12 +473,7 @@ HGC_PARTNERS = ("IREF_CSA", "VSS", "vxc", "VCN", "OUT", "xd")
 def study_classes(extracted_text, schematic_text, units):
     """Each class of extracted capacitance as (name, what, kept), where kept(a, b) keeps a capacitor."""
     pieces = resistor_pieces(extracted_text)
-    terminals = set(PORTS)
-    for _, words in instances(extracted_text, "channel"):
-        plain = [word for word in words if "=" not in word]
-        if not any("res_" in word.lower() for word in plain[-1:]):
-            terminals.update(plain[1:-1])
-    inner = {net for a, b, _ in pieces for net in (a, b)} - terminals
+    inner = inner_nets(extracted_text, pieces)
     strips = set(chain_nodes(pieces, inner, "x", "OUT", "R_SH", units["rsh"][3])) if "rsh" in units else set()
 
     def members(net):
