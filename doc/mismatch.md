@@ -35,7 +35,9 @@ The table compares the prediction of 7a2fd79 with `signoff sim signoff/frontend_
 | supply_step_mc | 2.56 e- | 2.31 e- | 0.90 | 1.79 e- | 0.70 |
 | gain_sigma | 0.00470 | 0.00441 | 0.94 | 0.00498 | 1.06 |
 
-The extracted netlist holds the same units as the schematic, and the chain has no parasitic model yet, so both columns are compared with one prediction. The extracted channel peaks later (113.2 ns against 89.1 ns on average) and steps further for the supply (197 e- against 101 e-), while its spreads stay near the schematic's. The two netlists draw their samples in a different order of instances, so their columns differ by sampling alone as well.
+The prediction in this table has no parasitics, and both columns are compared with it. The two netlists draw their samples in a different order of instances, so their columns differ by sampling alone as well.
+
+`empix predict` and `empix agree` predict the spread with the layout's parasitics (`doc/parasitics.md`), because sign-off takes its samples on the extracted netlist. In the run of `empix agree sky130` at 64960fd that prediction gave 0.503 mV, 1.02 ns, 0.318 uW, 0.465 e-, 2.31 e- and 0.00530 for the six rows, against 0.472 mV, 0.929 ns, 0.223 uW, 0.418 e-, 1.79 e- and 0.00498 over the 30 extracted samples. The power and the supply step stand 1.42 and 1.29 times the samples' sigma, inside the band that `empix agree` allows (`doc/agreement.md`), and the other four within 1.11 times. The power's sigma does not depend on the parasitics, and the schematic's 30 samples give 0.311 uW, so its ratio on the extracted netlist is a matter of sampling.
 
 The largest parts are listed below, each as its share of the figure's sigma:
 
