@@ -486,3 +486,18 @@ These were found while the parasitic model, the prediction of the mismatch rows 
      - Minor
      - One guard (``empix/guard.py``) runs every ngspice, Magic and ``signoff sim`` run in a session of its own, kills the session, and fails the run with its folder, command and the guard's seconds.
      - ``tests/test_hang_guards.py``, and the hang cases of ``tests/test_agree.py`` and ``tests/test_signoff_compare.py``.
+   * - 64
+     - The mismatch rows were not predicted, so a sizing could not hold their margin. Failing case: ``empix agree`` of 72089c4 compared no line of peak_mc, peaking_mc, power_mc, enc_mc, supply_step_mc or gain_sigma.
+     - Moderate
+     - ``empix.mismatch`` predicts each row's sigma from a Monte Carlo of every unit at its own bias and the kit's MIM and poly coefficients, propagated through the chain's first-order sensitivities (``doc/mismatch.md``).
+     - The samples lines of ``empix agree sky130`` against 30 samples of ``signoff sim`` on the extracted netlist at tt, and ``tests/test_mismatch.py`` with the gain sigma of C_F's unit alone against the MIM coefficient by hand (1.4606e-3 against 1.4628e-3).
+   * - 65
+     - The kit's sigma of delvto overstates the strongly inverted PMOS units' offset, because the model's mobility degradation also sees the threshold. Failing case: the equivalent offsets of csa_diode, sh_diode and bias_p read 0.85, 0.77 and 0.78 of the kit's figure over 100 copies at tt.
+     - Minor
+     - The chain takes each unit's offset from its own Monte Carlo, not from the kit's figure.
+     - The units table of ``python3 -m empix.mismatch sky130`` (``doc/mismatch.md``).
+   * - 66
+     - The first-order bias shift that the sensitivities use departs from a full solve where a group feeds a loop. Failing case: a 2 mV offset on the shaper header moves the supply step 7.2 % off the full solve's figure.
+     - Minor
+     - None. The part is a share of a sigma that stands within the samples' band.
+     - ``tests/test_mismatch.py``, which holds the first-order shift against full solves of the CSA header diode, the IREF_FB mirror and the shaper header.
