@@ -1,5 +1,10 @@
 """Parasitic model of the layout"""
 
+import os
+import shutil
+import subprocess
+import sys
+
 import pytest
 
 import empix.parasitics as parasitics_module
@@ -183,3 +188,41 @@ def test_variant_drops_exactly_one_class(extracted):
     assert len(text.splitlines()) == len(extracted.splitlines()) - 1
     bare, _ = variant(extracted, junctions=False)
     assert " ad=" not in bare and " ad=" in extracted
+
+
+# A resized layout against its own extraction
+
+def resized_copy(root, units):
+    """A copy of the project whose CSA input device has more units, laid out and extracted."""
+    for folder in ("cells", "signoff", "lef"):
+        shutil.copytree(ROOT / folder, root / folder)
+    netlist = root / "cells" / "sky130" / "channel.spice"
+    text = netlist.read_text()
+    unit = "XMN1_0 n1c IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5\n"
+    assert unit in text, "the CSA input device's first unit is not where the test expects it"
+    text = text.replace(unit, unit + "".join(unit.replace("XMN1_0", f"XMN1_{index}") for index in range(8, units)))
+    netlist.write_text(text)
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    for command in ([sys.executable, "-m", "empix.layout", "sky130"],
+                    ["signoff", "extract", "signoff/frontend_sky130.toml", "channel"]):
+        done = subprocess.run(command, cwd=root, capture_output=True, text=True, env=environment, timeout=600)
+        assert done.returncode == 0, f"{' '.join(command)} failed: {done.stdout[-1500:]}{done.stderr[-1500:]}"
+    return netlist.read_text(), (root / "build" / "extracted" / "channel.spice").read_text()
+
+
+def test_scaled_model_estimates_a_resized_layout(model, tmp_path):
+    schematic, extracted = resized_copy(tmp_path, 12)
+    units = read_units(schematic)
+    scaled = model.scaled(units)
+    fresh = derive(extracted, schematic, units, "sky130")
+
+    def on(couplings, net):
+        return sum(coupling.value for coupling in couplings if net in (coupling.a, coupling.b))
+
+    # The nets that the new units reach grow; the shaper's stay
+    for net, bound in (("IN", 0.15), ("n1c", 0.15), ("x", 0.05), ("xd", 0.05)):
+        estimate, drawn = on(scaled, net), fresh.on(net)
+        print(f"{net}: {model.on(net) / FEMTO:.2f} fF with 8 input units, {estimate / FEMTO:.2f} fF estimated "
+              f"and {drawn / FEMTO:.2f} fF extracted with 12 ({estimate / drawn - 1:+.1%}, at most {bound:.0%})")
+        assert abs(estimate / drawn - 1) <= bound
+    assert on(scaled, "IN") > model.on("IN") and fresh.on("IN") > model.on("IN")

@@ -33,7 +33,7 @@ The scaling was tried once outside CI, on a copy of dd45aaf with twelve units in
 | Supply step (e-) | 231.9 | 226.6 | 226.5 |
 | Unity-gain frequency (MHz) | 609 | 605 | 605 |
 
-The scaled estimate stays within 3.1 % of ngspice, inside the tolerances of `empix agree`, while the copy's own extraction agrees within 0.5 %. The estimate misses the peak by most, because the floor plan moves tracks that the footprints do not see, such as OUT beside the CSA header's gate (below).
+The scaled estimate stays within 3.1 % of ngspice, inside the tolerances of `empix agree`, while the copy's own extraction agrees within 0.5 %. `tests/test_parasitics.py` lays out and extracts the same copy in every run of the tests and holds the scaled wiring on IN and n1c within 15 % of the copy's extraction (1.0 % and 8.4 % off), and on x and xd within 5 %. The estimate misses the peak by most, because the floor plan moves tracks that the footprints do not see, such as OUT beside the CSA header's gate (below).
 
 ## What each class of capacitance moves
 
