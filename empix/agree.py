@@ -72,10 +72,8 @@ class SigmaTolerance:
     """A predicted sigma against the sigma of a few samples, in % of the sampled one.
 
     The sampled sigma of n normal samples lies within a chi-square band of the true one, so the
-    prediction may stand that far off even when it is exact. The tool's own tolerance is taken
-    beyond that band on either side.
+    prediction may stand that far off even when it is exact, and no farther.
     """
-    amount: float
     samples: int
     confidence: float = CONFIDENCE
     unit: str = "%"
@@ -87,27 +85,21 @@ class SigmaTolerance:
         low, high = sampling_band(self.samples, self.confidence)
         return 1 / high, 1 / low
 
-    @property
-    def limits(self):
-        low, high = self.band
-        return low * (1 - self.amount / 100), high * (1 + self.amount / 100)
-
     def admits(self, difference):
-        low, high = self.limits
+        low, high = self.band
         return low <= 1 + difference / 100 <= high
 
     def share(self, difference):
-        low, high = self.limits
+        low, high = self.band
         ratio = 1 + difference / 100
         return (ratio - 1) / (high - 1) if ratio >= 1 else (1 - ratio) / (1 - low)
 
     def __str__(self):
-        return f"{self.amount:g} % past the {self.confidence:.0%} band of {self.samples} samples"
+        return f"the {self.confidence:.0%} band of {self.samples} samples"
 
     def explained(self):
         low, high = self.band
-        return (f"{self} (a true sigma lies within {low:.3f} to {high:.3f} of the samples' sigma, so the "
-                f"prediction may stand within {self.limits[0]:.3f} to {self.limits[1]:.3f} of it)")
+        return f"{self} (a true sigma lies within {low:.3f} to {high:.3f} of the samples' sigma)"
 
 
 # Tolerances of the tool
@@ -125,7 +117,7 @@ TOLERANCES = {
     "unity_mhz": Tolerance(10, "%"),
 }
 LOOSEST = {"%": 20, "mV": 30}
-SIGMA_TOLERANCE = SigmaTolerance(20, SAMPLES)
+SIGMA_TOLERANCE = SigmaTolerance(SAMPLES)
 
 # The area estimate stands within 20 % of the drawn area
 AREA_TOLERANCE = Tolerance(20, "%")
@@ -649,9 +641,14 @@ def compare_area(predicted_area, drawn, pending):
     outcome = Outcome([], [], [])
     line = Line("area", "drawn", predicted_area, drawn, AREA_TOLERANCE,
                 difference("area", predicted_area, drawn, AREA_TOLERANCE), netlist=LAYOUT)
-    if listed_row(pending, "area", LAYOUT, prefix=AGREE_PREFIX):
+    key = listed_row(pending, "area", LAYOUT, prefix=AGREE_PREFIX)
+    if key and line.agrees:
         outcome.lines.append(Line(line.figure, line.corner, line.predicted, line.simulated, line.tolerance,
                                   line.difference, True, line.netlist, held=True))
+    elif key:
+        outcome.lines.append(line)
+        outcome.misses.append(f"area on the layout misses ({line.summary()}), which the row {key} does not cover, "
+                              "because it lists an area that agrees by construction")
     else:
         judge_row([line], pending, "area", LAYOUT, outcome, "it agrees")
     return outcome
@@ -783,7 +780,7 @@ def commit_of(root=ROOT):
 
 
 def check_tolerances():
-    for figure, tolerance in list(TOLERANCES.items()) + [("area", AREA_TOLERANCE), ("sigma", SIGMA_TOLERANCE)]:
+    for figure, tolerance in list(TOLERANCES.items()) + [("area", AREA_TOLERANCE)]:
         if tolerance.unit not in LOOSEST or tolerance.amount > LOOSEST[tolerance.unit] or tolerance.amount <= 0:
             raise AgreeError(f"tolerance {tolerance} of {figure} lies outside 0 to "
                              f"{' or '.join(f'{amount} {unit}' for unit, amount in LOOSEST.items())}")

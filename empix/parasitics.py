@@ -37,6 +37,10 @@ PLATES = {
     "sh_filter_c": ("hgs", "vdd"),
 }
 
+# Chains whose inner nodes the network names LABEL.INDEX, by label: the role that forms them and its ends
+CHAINS = {label: (role, start, end) for role, (start, end, label) in STRIPS.items()}
+CHAINS[STRING_ROLE] = (STRING_ROLE, STRING_TERMINALS[0], STRING_TERMINALS[2])
+
 WIRE = re.compile(r"^C\w*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 LENGTH = re.compile(r"\bl\s*=\s*(\S+)", re.I)
 
@@ -143,7 +147,7 @@ def chain_nodes(pieces, inner, start, end, label, strips):
     total = reached[end]
     nodes = {}
     for net in path:
-        index = round(reached[net] / total * strips)
+        index = math.floor(reached[net] / total * strips + 0.5)
         nodes[net] = None if index in (0, strips) else f"{label}.{index}"
         if nodes[net] is None:
             nodes[net] = start if index == 0 else end
@@ -174,8 +178,6 @@ def footprints(units):
             add(gate, count * area)
             add(top, area)
             add(bottom, area)
-            for index in range(1, count):
-                add(f"{STRING_ROLE}.{index}", 2 * area)
         elif role in PLATES:
             area = (width + MIM_MARGIN) * (length + MIM_MARGIN)
             for net in PLATES[role]:
@@ -185,9 +187,49 @@ def footprints(units):
             area = (width + STRIP_MARGIN[0]) * (length + STRIP_MARGIN[1])
             add(start, area)
             add(end, area)
-            for index in range(1, count):
-                add(f"{label}.{index}", 2 * area)
     return nets
+
+
+def chain_sizes(units):
+    """Unit count and drawn length of each chain, in um."""
+    return {label: (units[role][3], units[role][3] * units[role][2]) for label, (role, _, _) in CHAINS.items()
+            if role in units}
+
+
+def chain_node(node):
+    """Label and index of an inner node of a chain, or None for any other node."""
+    label, dot, index = node.rpartition(".")
+    return (label, int(index)) if dot and label in CHAINS and index.isdigit() else None
+
+
+def _share(index, count):
+    """Span of a chain's length that a node holds: half a unit on either side, or half at an end."""
+    return max(0.0, (index - 0.5) / count), min(1.0, (index + 0.5) / count)
+
+
+def spread_node(node, reference, design):
+    """Nodes of a design's chain and the share of a reference node's wiring that each takes.
+
+    A node holds the wiring of the length around it, so a node of the reference goes to the
+    design's nodes whose lengths overlap its own, in proportion to the overlap.
+    """
+    found = chain_node(node)
+    if found is None:
+        return [(node, 1.0)]
+    label, index = found
+    role, start, end = CHAINS[label]
+    if label not in reference or label not in design:
+        raise ParasiticsError(f"the parasitic model or the design has no chain {label}")
+    old, new = reference[label][0], design[label][0]
+    low, high = _share(index, old)
+    parts = []
+    for target in range(new + 1):
+        begin, finish = _share(target, new)
+        overlap = min(high, finish) - max(low, begin)
+        if overlap > 0:
+            parts.append((start if target == 0 else end if target == new else f"{label}.{target}",
+                          overlap / (high - low)))
+    return parts
 
 
 # Model
@@ -205,24 +247,37 @@ class Model:
     footprints: dict
     total: float
     junctions: list = field(default_factory=list)
+    chains: dict = field(default_factory=dict)
 
     def scaled(self, units):
         """Couplings for a design, each scaled by the footprints of its nets against the reference's.
 
         A coupling to ground or VDDA follows its one net. A coupling between two nets follows the
         smaller of their two ratios, because the wires can run side by side only as far as the
-        shorter one reaches.
+        shorter one reaches. An inner node of a chain (R_SH, the header filters, R_FED) follows the
+        chain's drawn length, and its wiring is spread over the design's own nodes of that chain.
         """
         now = footprints(units)
+        sizes = chain_sizes(units)
         ratios = {}
         for net, reference in self.footprints.items():
             ratios[net] = now.get(net, 0.0) / reference if reference > 0 else 1.0
-        scaled = []
+
+        def ratio_of(net):
+            found = chain_node(net)
+            if found:
+                return sizes[found[0]][1] / self.chains[found[0]][1]
+            return ratios.get(net, 1.0)
+
+        lumped = {}
         for coupling in self.couplings:
-            own = [ratios.get(net, 1.0) for net in (coupling.a, coupling.b) if net not in GROUNDS + ("vdd",)]
-            ratio = min(own) if own else 1.0
-            scaled.append(Coupling(coupling.a, coupling.b, coupling.value * ratio))
-        return scaled
+            own = [ratio_of(net) for net in (coupling.a, coupling.b) if net not in GROUNDS + ("vdd",)]
+            value = coupling.value * (min(own) if own else 1.0)
+            for a, share_a in spread_node(coupling.a, self.chains, sizes):
+                for b, share_b in spread_node(coupling.b, self.chains, sizes):
+                    if a != b:
+                        lumped[(a, b)] = lumped.get((a, b), 0.0) + value * share_a * share_b
+        return [Coupling(a, b, value) for (a, b), value in lumped.items()]
 
     def on(self, net):
         """Whole wiring capacitance that the model puts on one net, in farads."""
@@ -255,7 +310,7 @@ def derive(extracted_text, schematic_text, units, kit_name):
             lumped[pair] = lumped.get(pair, 0.0) + value
     couplings = [Coupling(a, b, value) for (a, b), value in sorted(lumped.items())]
     return Model(kit_name, couplings, footprints(units), sum(value for _, _, value in wiring),
-                 read_junctions(extracted_text, schematic_text, units))
+                 read_junctions(extracted_text, schematic_text, units), chain_sizes(units))
 
 
 def write_model(model, path, source):
@@ -275,6 +330,8 @@ def write_model(model, path, source):
               for junction in model.junctions]
     lines += ["]", "", "[footprint]"]
     lines += [f'"{net}" = {value:.6g}' for net, value in sorted(model.footprints.items())]
+    for label, (count, length) in sorted(model.chains.items()):
+        lines += ["", f'[chain."{label}"]', f"count = {count}", f"length_um = {length:.6g}"]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -292,12 +349,17 @@ def read_model(path):
         junctions = [Junction(str(entry["role"]), str(entry["node"]), float(entry["area_um2"]),
                               float(entry["perimeter_um"]), float(entry["width_um"]))
                      for entry in data["junction"]]
+        chains = {str(label): (int(entry["count"]), float(entry["length_um"])) for label, entry in data["chain"].items()}
         model = Model(str(data["kit"]), couplings, {str(net): float(value) for net, value in data["footprint"].items()},
-                      float(data["extracted_ff"]) * FEMTO, junctions)
+                      float(data["extracted_ff"]) * FEMTO, junctions, chains)
     except (KeyError, TypeError, ValueError) as error:
         raise ParasiticsError(f"parasitic model {path} lacks or garbles {error}") from error
     if not couplings or not junctions:
         raise ParasiticsError(f"parasitic model {path} holds no coupling or no junction")
+    for label, (count, length) in chains.items():
+        if label not in CHAINS or count < 1 or not length > 0:
+            raise ParasiticsError(f"parasitic model {path}: chain {label} of {count} units and {length} um is not one "
+                                  "of the channel's chains")
     for coupling in couplings:
         if not math.isfinite(coupling.value) or coupling.value < 0:
             raise ParasiticsError(f"parasitic model {path}: {coupling.a} to {coupling.b} is {coupling.value}")
@@ -345,13 +407,16 @@ def read_junctions(extracted_text, schematic_text, units):
         if role in units:
             roles[role] = tuple(_netlist_key(node) for node in terminals)
     string = set(string_nodes(schematic_text)) | {"in", "csa_out"}
+    models = {units[role][0] for role in units if role in TRANSISTORS or role == STRING_ROLE}
 
     found = {}
     for line, words in instances(extracted_text, "channel"):
         plain = [word for word in words if "=" not in word]
         values = dict((key.lower(), value) for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line))
-        if len(plain) != 6 or "ad" not in values:
+        if plain[-1].lower() not in models:
             continue
+        if len(plain) != 6 or not {"ad", "as", "pd", "ps", "w", "l"} <= set(values):
+            raise ParasiticsError(f"extracted transistor lacks its terminals or a diffusion figure: {line}")
         drain, gate, source, body = (word.lower() for word in plain[1:5])
         model = plain[5].lower()
         size = (float(values["w"]), float(values["l"]))
@@ -414,10 +479,23 @@ def junction_deck(kit, corner, entries):
 JUNCTION_FIGURE = re.compile(r"^u(\d+)_(drawn|bare)\s*=\s*(\S+)$")
 
 
+def resized_string(junctions, units):
+    """Junctions with the R_FED string's inner nodes as the design has them, each at the reference's mean."""
+    inner = [junction for junction in junctions if junction.role == STRING_ROLE and chain_node(junction.node)]
+    if STRING_ROLE not in units or not inner:
+        return list(junctions)
+    kept = [junction for junction in junctions if junction not in inner]
+    area = sum(junction.area for junction in inner) / len(inner)
+    perimeter = sum(junction.perimeter for junction in inner) / len(inner)
+    return kept + [Junction(STRING_ROLE, f"{STRING_ROLE}.{index}", area, perimeter, inner[0].width)
+                   for index in range(1, units[STRING_ROLE][3])]
+
+
 def junction_caps(kit, corner, junctions, units, voltages, vdd, folder):
     """Capacitance that each role's drawn diffusion adds between its node and its body, at the bias."""
     from empix.tables.build import BuildError, run_ngspice
 
+    junctions = resized_string(junctions, units)
     level = {"vdd": vdd, "0": 0.0, **voltages}
     kept, entries = [], []
     for junction in junctions:

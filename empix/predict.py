@@ -280,7 +280,8 @@ def report(results):
         for figure, entry in results["spread"].items():
             largest = sorted(entry["parts"].items(), key=lambda item: -item[1])[:3]
             parts = ", ".join(f"{role} {part:.3g}" for role, part in largest)
-            lines.append(f"  {figure:<12} nominal {entry['nominal']:<10.4g} sigma {entry['sigma']:<10.3g} ({parts})")
+            nominal = f"of a {entry['nominal']:.4g} mV peak" if figure == "gain_sigma" else f"nominal {entry['nominal']:.4g}"
+            lines.append(f"  {figure:<12} {nominal:<22} sigma {entry['sigma']:<10.3g} ({parts})")
         lines.append("")
     lines.append("published chain on the same core, bias, R_FED and R_I (C_F 15 fF, C_DIFF 165 fF, C_SH 15 fF, "
                  "R_SH 10 MOhm):")

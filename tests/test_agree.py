@@ -557,12 +557,12 @@ def test_sigma_band_against_the_table():
 @pytest.mark.parametrize("end", [0, 1])
 def test_sigma_band_just_inside_and_just_past(end):
     tolerance = agree_module.SIGMA_TOLERANCE
-    limit = tolerance.limits[end]
+    limit = tolerance.band[end]
     inside, past = (limit * 1.001, limit * 0.999) if end == 0 else (limit * 0.999, limit * 1.001)
     print(f"{tolerance}: ratio {limit:.4f} at the {'lower' if end == 0 else 'upper'} end")
     assert tolerance.admits(100 * (inside - 1)) and not tolerance.admits(100 * (past - 1))
     assert tolerance.share(100 * (past - 1)) > 1 > tolerance.share(100 * (inside - 1))
-    assert tolerance.limits[0] < 0.6 < 1.7 < tolerance.limits[1] < 2.0
+    assert 0.7 < tolerance.band[0] < 0.8 and 1.4 < tolerance.band[1] < 1.5
 
 
 @pytest.mark.parametrize("first, second", [("peak_mv", "enc_e"), ("enc_e", "peak_mv")])
@@ -623,6 +623,15 @@ def test_mismatch_line_is_read_and_garbling_refused():
         parse_sim("charge", text.replace("(sigma 0.472)", "(0.472)"), spreads={})
     with pytest.raises(AgreeError, match="cannot be read"):
         parse_sim("charge", text)
+
+
+@pytest.mark.parametrize("ratio, agrees", [(1.199, True), (1.201, False), (0.801, True), (0.799, False)])
+def test_area_just_inside_and_just_past_with_its_row_listed(ratio, agrees):
+    pending = {f"{AGREE_PREFIX}area": "the routing factor came from this layout"}
+    outcome = agree_module.compare_area(2200 * ratio, 2200, pending)
+    print(f"area at {ratio} of the drawn: {outcome.lines[0].verdict()}, {outcome.last_line()}")
+    assert outcome.passed == agrees
+    assert outcome.lines[0].verdict() == ("agrees, listed" if agrees else "MISS")
 
 
 def test_two_sizes_in_the_abstract_are_refused(tmp_path):

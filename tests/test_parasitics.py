@@ -105,11 +105,16 @@ def test_branching_chain_is_refused():
         chain_nodes(pieces, {"n1", "n2", "n3"}, "x", "OUT", "R_SH", 2)
 
 
-def test_chain_nodes_follow_the_length():
+@pytest.mark.parametrize("start, end", [("x", "OUT"), ("OUT", "x")])
+def test_chain_nodes_follow_the_length(start, end):
     pieces = [("x", "n1", 10.0), ("n1", "n2", 10.0), ("n2", "n3", 10.0), ("n3", "OUT", 10.0)]
-    nodes = chain_nodes(pieces, {"n1", "n2", "n3"}, "x", "OUT", "R_SH", 2)
-    print(f"four pieces onto two strips: {nodes}")
-    assert nodes == {"n1": "x", "n2": "R_SH.1", "n3": "OUT"}
+    nodes = chain_nodes(pieces, {"n1", "n2", "n3"}, start, end, "R_SH", 2)
+    print(f"four pieces onto two strips from {start}: {nodes}")
+    # A piece's end half way between two strip ends goes to the one further along the walk
+    if start == "x":
+        assert nodes == {"n1": "R_SH.1", "n2": "R_SH.1", "n3": "OUT"}
+    else:
+        assert nodes == {"n3": "R_SH.1", "n2": "R_SH.1", "n1": "x"}
 
 
 # Scaling of a resized design
@@ -179,6 +184,14 @@ def test_garbled_junction_run_is_refused(monkeypatch, tmp_path, log, words):
     print(f"refusing a junction run that should say '{words}'")
     with pytest.raises(ParasiticsError, match=words):
         junction_caps(kit, corner, junction, units, operating.voltages, bench.vdd, tmp_path / "run")
+
+
+def test_transistor_without_its_diffusion_is_refused(extracted):
+    line = next(line for line in extracted.splitlines() if line.startswith("X") and "pfet" in line and " ad=" in line)
+    bare = " ".join(word for word in line.split() if not word.startswith(("ad=", "as=")))
+    print(f"refusing the extraction with '{bare}'")
+    with pytest.raises(ParasiticsError, match="lacks its terminals or a diffusion figure"):
+        derive(extracted.replace(line, bare), SCHEMATIC.read_text(), read_units(SCHEMATIC.read_text()), "sky130")
 
 
 def test_variant_drops_exactly_one_class(extracted):

@@ -6,7 +6,7 @@ import numpy as np
 
 from empix.chain.bias import Devices, solve
 from empix.chain.design import BOLTZMANN, ELECTRON, REPLICA, STRING_TERMINALS, TRANSISTORS, Passive
-from empix.chain.network import Network, Response, integrate, noise_density, transfer, transfers
+from empix.chain.network import Network, NetworkError, Response, integrate, noise_density, transfer, transfers
 
 # Time and frequency grids, by count
 PULSE_POINTS = 6001
