@@ -501,3 +501,28 @@ These were found while the parasitic model, the prediction of the mismatch rows 
      - Minor
      - None. The part is a share of a sigma that stands within the samples' band.
      - ``tests/test_mismatch.py``, which holds the first-order shift against full solves of the CSA header diode, the IREF_FB mirror and the shaper header.
+   * - 67
+     - The parasitic model kept the reference layout's strip and string nodes, so a resized chain could not be estimated. Failing case: R_SH in 12 strips named R_SH.12 to R_SH.15, which the network lacks, and the prediction stopped on an unimported NetworkError; in 20 strips its inner wiring stayed at 24.19 fF; R_FED in 6 units stopped in the junction run.
+     - Serious
+     - The model stores each chain's unit count and drawn length, and spreads the wiring of each inner node over the design's own nodes of that chain by length. The R_FED string's junctions follow its count. ``NetworkError`` is imported where it is raised.
+     - ``tests/test_parasitics_resized.py``: R_SH in 12 and 20 strips, the spread by length against a hand split (0.1, 0.8 and 0.1 of three nodes), and a prediction of R_SH in 12 strips with R_FED in 6 units.
+   * - 68
+     - The area's pending row silenced the area line whatever it gave. Failing case: an estimate 1.6 times the drawn area printed as a listed miss and AGREE PASS.
+     - Moderate
+     - A listed area passes only while it agrees, and a miss fails as any other.
+     - ``tests/test_agree.py``, with estimates just inside and just past 20 % on both sides and the row listed.
+   * - 69
+     - The sampled sigma's band was widened by 20 % beyond the sampling error with no reason stated. Failing case: 0.596 to 1.784 times the samples' sigma passed.
+     - Moderate
+     - The band is the sampling error alone, 0.744 to 1.487 times the samples' sigma at 99 %.
+     - ``tests/test_agree.py`` at both ends of the band against the chi-square table, and the samples lines of ``empix agree sky130``.
+   * - 70
+     - A transistor of the extraction without its diffusion figures was skipped, so its junction fell out of the model unseen. Failing case: the csa_p4 junction on csa_out fell from 0.58 to 0.5075 um2 per unit with one device's figures removed.
+     - Minor
+     - The model refuses a transistor of the channel that lacks a terminal or a diffusion figure.
+     - ``tests/test_parasitics.py``.
+   * - 71
+     - A strip piece half way between two strip ends went to either by Python's rounding to even.
+     - Minor
+     - Such a piece goes to the end further along the chain, in either direction of the walk.
+     - ``tests/test_parasitics.py``, with the chain walked both ways.

@@ -112,7 +112,7 @@ The tolerances are the tool's own and `empix agree` prints them with every table
 
 GBW is K_v f_-3dB rather than the unity-gain frequency, because the two lie far apart in this channel. From a few MHz up the shaper's input stops being a virtual ground, and above the corner of R_I C_DIFF (11 MHz at tt) the CSA's load is little more than R_I. The gain falls slowly, through g_m R_I (7.6 at tt) near 100 MHz, and crosses 1 near 2.7 GHz, far above the 75 MHz of K_v f_-3dB. On that flat slope a small error in gain moves the crossing far, so the crossing is compared as a row of its own.
 
-The same tolerances hold on the extracted netlist, where the prediction carries the layout's parasitics (`doc/parasitics.md`). The mismatch rows are compared over the 30 samples that the specification takes at tt on the extracted netlist. Each sample's mean is judged as its figure. A predicted sigma may stand off the samples' sigma by the sampling error of 30 samples and by 20 % beyond it: the sigma of 30 normal samples lies within 0.744 to 1.489 of the true one with 99 % confidence (chi-square with 29 degrees of freedom), so a prediction passes between 0.595 and 1.787 times the samples' sigma. That band still catches a factor of 2. The area estimate is compared with the channel's LEF abstract within 20 %.
+The same tolerances hold on the extracted netlist, where the prediction carries the layout's parasitics (`doc/parasitics.md`). The mismatch rows are compared over the 30 samples that the specification takes at tt on the extracted netlist. Each sample's mean is judged as its figure. A predicted sigma may stand off the samples' sigma by the sampling error of 30 samples and no more: with 99 % confidence the sigma of 30 normal samples lies within 0.673 to 1.343 of the true one (chi-square with 29 degrees of freedom), so a prediction passes between 0.744 and 1.487 times the samples' sigma. That band catches a factor of 2, but not the loss of a part that carries a third of the variance. The area estimate is compared with the channel's LEF abstract within 20 %.
 
 Every row of the specification must be covered by a line of `empix agree` or be listed as `empix:agree:ROW`. The OTA's two rows are listed, because the OTA is not designed. The area is listed although it agrees, because the estimate's routing factor came from this very layout, and the line is printed as "agrees, listed".
 

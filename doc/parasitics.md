@@ -8,7 +8,7 @@ The model holds two kinds of parasitics:
 
 | Kind | What the model holds | How a resized design is estimated |
 | --- | --- | --- |
-| Wiring | Every extracted capacitor, lumped onto the chain's nodes, to ground, to VDDA or to another node | Each capacitor is scaled by the footprint of the units on its net against the reference layout's. A coupling between two nets follows the smaller of the two ratios. |
+| Wiring | Every extracted capacitor, lumped onto the chain's nodes, to ground, to VDDA or to another node | Each capacitor is scaled by the footprint of the units on its net against the reference layout's. A coupling between two nets follows the smaller of the two ratios. The wiring of an inner node of R_SH, a header filter or R_FED follows the chain's drawn length, and is spread over the design's own nodes of that chain by the length that each holds. |
 | Drawn junctions | The drain and source diffusion (area and perimeter) of each transistor role, per unit | Per unit, scaled by the unit's width, and measured at the unit's own reverse bias |
 
 The extraction keeps the schematic's net names, so the ports and inner nets map onto the chain's nodes by name. Each inner node of the R_FED string takes its net, and each piece of a poly strip chain (R_SH and the two header filters) goes to the nearest strip end of the chain by its share of the chain's length. The capacitance between two pieces that fall on one chain node is left out, which is 0.1 fF of the 488.0 fF in the extraction of dd45aaf.
