@@ -260,7 +260,7 @@ The tables' width files, their capacitance matrix, the chain, ``empix predict`` 
      - The tables swap was caught by an accident of the noise grid: only ff_cold left the grid, by 2.4 mV, and the fault's words matched any failed prediction, a missing table too.
      - Serious
      - The prediction refuses a table whose polarity differs from its model's, the fault's words quote that refusal, and the fault names the tables that its copy needs.
-     - The tables_swap fault in ``signoff run``, and ``tests/test_predict.py``, where the swapped tables under their models' polarity miss the input DC level, K_v and GBW far beyond their tolerances. The tables_swap_labels fault relabels the swapped tables, so that they pass the polarity guard, and only the comparison catches it, at the supply step at ff_cold.
+     - The tables_swap fault in ``signoff run``, and ``tests/test_predict.py``, where the swapped tables under their models' polarity miss the input DC level, K_v and GBW far beyond their tolerances. The tables_swap_labels fault relabels the swapped tables, so that they pass the polarity guard, and only the comparison catches it, at K_v.
    * - 28
      - R_FED was one lumped conductance at V_DS = 0, 1363 MOhm at tt against 233 MOhm in ngspice at 100 pA, so tau_F was six times too long.
      - Serious
@@ -480,7 +480,7 @@ These were found while the parasitic model, the prediction of the mismatch rows 
      - The planted tables swap never reached a comparison, because the polarity guard refused it first. Failing case: a swap that only relabels the tables' polarity crashed the prediction (the CSA header diode found no solution), which is no catch by a comparison.
      - Moderate
      - A second planted patch swaps the tables, their polarity labels and the sign of their drain currents, so the guard passes and the prediction runs on the partner devices' data. Only the comparison catches it.
-     - The tables_swap_labels fault in ``signoff run``, which runs ``empix agree sky130 --netlist schematic`` in the planted copy and names the supply step at ff_cold (18.8 times its tolerance), and ``tests/test_tables_swap.py``.
+     - The tables_swap_labels fault in ``signoff run``, which runs ``empix agree sky130 --netlist schematic --bench core`` in the planted copy and names K_v (9.8 times its tolerance at ss_hot), and ``tests/test_tables_swap.py``.
    * - 63
      - A hang guard killed only the process it started, so a wrapper's children ran on, and a hung run came back as a value that its caller had to check. Failing case: a stand-in ngspice that sleeps in a child of its own.
      - Minor

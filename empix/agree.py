@@ -528,7 +528,7 @@ def run_samples(kit_name, bench, root=ROOT):
     return figures
 
 
-def simulated(kit_name, root=ROOT, jobs=None, log=print, netlists=NETLISTS, sampled=True):
+def simulated(kit_name, root=ROOT, jobs=None, log=print, netlists=NETLISTS, sampled=True, benches=tuple(BENCH_FIGURES)):
     """Figures of every bench by netlist and corner, and the samples, with the runs side by side."""
     if shutil.which("signoff") is None:
         raise AgreeError("signoff is not on PATH, so nothing can be simulated")
@@ -539,7 +539,7 @@ def simulated(kit_name, root=ROOT, jobs=None, log=print, netlists=NETLISTS, samp
         sampled_runs = {bench: pool.submit(run_samples, kit_name, bench, root) for bench in SAMPLE_BENCHES} \
             if sampled else {}
         runs = {(netlist, bench): pool.submit(run_bench, kit_name, bench, root, netlist)
-                for netlist in netlists for bench in BENCH_FIGURES}
+                for netlist in netlists for bench in benches}
         for (netlist, bench), future in runs.items():
             for corner, values in future.result().items():
                 figures[netlist][corner].update(values)
@@ -600,10 +600,10 @@ def judge_row(own, pending, figure, netlist, outcome, reason="it agrees at every
                            line.difference, listed, line.netlist) for line in own]
 
 
-def compare(predicted, simulated_figures, pending, netlist=NETLIST, keys=True):
+def compare(predicted, simulated_figures, pending, netlist=NETLIST, keys=True, figures=FIGURES):
     """Every figure at every corner on one netlist, judged against its tolerance and the pending list."""
     outcome = Outcome([], [], [])
-    for figure in FIGURES:
+    for figure in figures:
         tolerance = TOLERANCES[figure]
         own = [Line(figure, corner, predicted[corner][figure], simulated_figures[corner][figure], tolerance,
                     difference(figure, predicted[corner][figure], simulated_figures[corner][figure]),
@@ -796,13 +796,14 @@ def known_lines():
     return known | {("gain_sigma", SAMPLED), ("area", LAYOUT)}
 
 
-def judge_all(result, simulated_figures, samples, drawn, pending, rows, parts=PARTS):
+def judge_all(result, simulated_figures, samples, drawn, pending, rows, parts=PARTS, benches=tuple(BENCH_FIGURES)):
     """Every part of the comparison, the coverage of the specification when all parts ran, and stray rows."""
     outcomes = []
+    figures = tuple(figure for bench in benches for figure in BENCH_FIGURES[bench])
     for netlist in NETLISTS:
         if netlist in parts:
             outcomes.append(compare(predictions(result["kit"], result, netlist), simulated_figures[netlist],
-                                    pending, netlist, keys=False))
+                                    pending, netlist, keys=False, figures=figures))
     uncovered = []
     if SAMPLED in parts:
         outcomes.append(compare_samples(predicted_spread(result), samples, pending))
@@ -818,14 +819,24 @@ def judge_all(result, simulated_figures, samples, drawn, pending, rows, parts=PA
     return outcome, uncovered
 
 
-def agree(kit_name, root=ROOT, jobs=None, log=print, parts=PARTS):
-    """Compare, print the table and write it to build/KIT/agreement.md; True when it passes."""
+def agree(kit_name, root=ROOT, jobs=None, log=print, parts=PARTS, benches=None):
+    """Compare, print the table and write it to build/KIT/agreement.md; True when it passes.
+
+    Some benches alone can be compared on the netlists, as a planted fault does to save time, but
+    never with the samples, because the specification's coverage needs every line.
+    """
     root = Path(root)
     report = root / "build" / kit_name / "agreement.md"
     report.unlink(missing_ok=True)
     parts = tuple(part for part in PARTS if part in parts)
     if not parts:
         raise AgreeError(f"nothing to compare: the parts are {', '.join(PARTS)}")
+    unknown = sorted(set(benches or ()) - set(BENCH_FIGURES))
+    if unknown:
+        raise AgreeError(f"no bench {', '.join(unknown)} (known: {', '.join(BENCH_FIGURES)})")
+    if benches and SAMPLED in parts:
+        raise AgreeError("a choice of benches needs a choice of netlists without the samples")
+    benches = tuple(bench for bench in BENCH_FIGURES if not benches or bench in benches)
 
     # Gather both sides
     commit = commit_of(root)
@@ -845,10 +856,10 @@ def agree(kit_name, root=ROOT, jobs=None, log=print, parts=PARTS):
     if SAMPLED in parts:
         predicted_spread(result)
     simulated_figures, samples = simulated(kit_name, root, jobs, log, tuple(part for part in parts if part in NETLISTS),
-                                           SAMPLED in parts)
+                                           SAMPLED in parts, benches)
 
     # Judge and print
-    outcome, uncovered = judge_all(result, simulated_figures, samples, drawn, pending, rows, parts)
+    outcome, uncovered = judge_all(result, simulated_figures, samples, drawn, pending, rows, parts, benches)
     for text in text_table(outcome):
         log(text)
     log(tolerance_line())
@@ -863,8 +874,9 @@ def agree(kit_name, root=ROOT, jobs=None, log=print, parts=PARTS):
         sims.append(" ".join(sim_command(config, "BENCH", f"build/{kit_name}/agree/{SAMPLED}/BENCH", "extracted",
                                          SAMPLES)))
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(markdown(kit_name, f"empix agree {kit_name}" + ("" if parts == PARTS else
-                                                                    " " + " ".join(f"--netlist {part}" for part in parts)),
+    options = [] if parts == PARTS else [f"--netlist {part}" for part in parts]
+    options += [] if benches == tuple(BENCH_FIGURES) else [f"--bench {bench}" for bench in benches]
+    report.write_text(markdown(kit_name, " ".join([f"empix agree {kit_name}"] + options),
                                commit, outcome, sims, uncovered))
     log(f"agree: wrote {report.relative_to(root)}")
     log(outcome.last_line())

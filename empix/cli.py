@@ -77,7 +77,7 @@ def _agree(options):
 
     try:
         passed = agree(options.kit, jobs=options.jobs, log=lambda line: print(line, flush=True),
-                       parts=tuple(options.netlist or PARTS))
+                       parts=tuple(options.netlist or PARTS), benches=options.bench)
     except AgreeError as error:
         print(f"AGREE FAIL: {error}", flush=True)
         return 1
@@ -175,6 +175,9 @@ def parser():
                                          "charge, noise and supply at tt, and judge each difference against "
                                          "the tool's own tolerance. Writes the table to build/KIT/agreement.md.")
     agree.add_argument("kit", help=f"kit ({kits})")
+    agree.add_argument("--bench", action="append", choices=("charge", "noise", "supply", "core"),
+                       help="compare only this bench's figures on the netlists chosen (repeatable; needs --netlist "
+                            "without samples)")
     agree.add_argument("--netlist", action="append", choices=("schematic", "extracted", "samples"),
                        help="compare only this part (repeatable; default: all, with the area and the "
                             "specification's coverage)")

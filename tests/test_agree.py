@@ -641,3 +641,25 @@ def test_two_sizes_in_the_abstract_are_refused(tmp_path):
     (root / "lef" / "channel.lef").write_text("SIZE 1 BY 2 ;\nSIZE 3 BY 4 ;\n")
     with pytest.raises(AgreeError, match="2 SIZE lines"):
         agree_module.drawn_area("sky130", root)
+
+
+def test_one_bench_alone_compares_its_figures(tmp_path, monkeypatch):
+    root = project(tmp_path)
+    fake_predict(monkeypatch, {"kit": "sky130", "corners": shifted("kv", "ss_hot", 1.5)})
+    stand_in_simulation(monkeypatch)
+    said = []
+    passed = agree("sky130", root=root, log=said.append, parts=("schematic",), benches=["core"])
+    print(said[-1])
+    assert not passed and said[-1].startswith("AGREE FAIL: kv at ss_hot 15.00 % apart")
+    rows = {line.split()[0] for line in said if line.split()[1:2] == ["schematic"]}
+    assert rows == set(BENCH_FIGURES["core"])
+
+
+def test_benches_with_the_samples_are_refused(tmp_path, monkeypatch):
+    root = project(tmp_path)
+    fake_predict(monkeypatch)
+    print("refusing a choice of benches with the samples, and an unknown bench")
+    with pytest.raises(AgreeError, match="needs a choice of netlists"):
+        agree("sky130", root=root, benches=["core"])
+    with pytest.raises(AgreeError, match="no bench loop"):
+        agree("sky130", root=root, parts=("schematic",), benches=["loop"])

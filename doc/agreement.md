@@ -1,6 +1,6 @@
 # Prediction and agreement
 
-`empix predict KIT` predicts every row of the channel's specification from the gm/ID tables, without simulating the channel. `empix agree KIT` then simulates the channel's schematic with `signoff sim` and judges each predicted figure against the simulated one. You run them as
+`empix predict KIT` predicts every row of the channel's specification from the gm/ID tables, without simulating the channel, on the schematic and with the layout's parasitics (`doc/parasitics.md`), and the spread of the mismatch rows (`doc/mismatch.md`). `empix agree KIT` then simulates the schematic and the extracted netlist with `signoff sim`, and 30 mismatch samples on the extracted netlist, and judges each predicted figure against the simulated one. You run them as
 
     empix predict sky130
     empix agree sky130
@@ -128,7 +128,7 @@ ngspice runs the kit's res_xhigh_po as a behavioural resistor whose body is nois
 
 The rows would catch the swap as well. `tests/test_predict.py` hands each model its partner's table under the model's own polarity and predicts tt. The input DC level comes out at 447 mV against 509 mV simulated, K_v at 28 against 1376 and GBW at 25 MHz against 75 MHz, each far beyond its tolerance.
 
-`tests/faults/tables_swap_labels.patch` makes the same swap and also relabels each swapped table with the polarity of the model that asked for it, with its drain currents signed to match. The polarity guard then passes, the prediction runs on the partner devices' data, and only the comparison with the simulated rows can catch the swap. `signoff run` runs `python3 -m empix agree sky130 --jobs 1 --netlist schematic` in the planted copy, which must print `AGREE FAIL: excursion_e at ff_cold`, the miss that is the largest share of its tolerance.
+`tests/faults/tables_swap_labels.patch` makes the same swap and also relabels each swapped table with the polarity of the model that asked for it, with its drain currents signed to match. The polarity guard then passes, the prediction runs on the partner devices' data, and only the comparison with the simulated rows can catch the swap. `signoff run` runs `python3 -m empix agree sky130 --jobs 1 --netlist schematic --bench core` in the planted copy, which must print `AGREE FAIL: kv at`. K_v is the core bench's miss that is the largest share of its tolerance (98.19 % low at ss_hot and 96.56 % at ff_cold, against 71.76 % for GBW, in a run of the patch on 0544373 with the bench option added). The core bench alone keeps the fault short; with every bench the supply step at ff_cold led, as the table below shows.
 
 With the patch applied to commit 72089c4, `python3 -m empix agree sky130 --jobs 1` missed 26 of its 27 lines, and only the power at ss_hot agreed (2.90 % low). The worst corner of each row is given below. The supply step at tt follows at 17.9 times its tolerance, so the named line leads the next by 0.9 times the tolerance, and the next row, ENC, reaches 12.4 times.
 
