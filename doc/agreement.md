@@ -124,7 +124,7 @@ ngspice runs the kit's res_xhigh_po as a behavioural resistor whose body is nois
 
 ## Planted faults
 
-`tests/faults/tables_swap.patch` swaps the nmos and pmos tables inside the table lookup. `signoff run` plants it in a copy and runs `python3 -m empix agree sky130 --jobs 1` there, which must print the prediction's refusal: a table read for a model must have the model's polarity, and a swapped table has the other. The refusal comes before any bench runs.
+`tests/faults/tables_swap.patch` swaps the nmos and pmos tables inside the table lookup. `signoff run` plants it in a copy and runs `python3 -m empix agree sky130 --jobs 1 --netlist schematic --bench core` there, which must print the prediction's refusal: a table read for a model must have the model's polarity, and a swapped table has the other. The refusal comes before any bench runs.
 
 The rows would catch the swap as well. `tests/test_predict.py` hands each model its partner's table under the model's own polarity and predicts tt. The input DC level comes out at 447 mV against 509 mV simulated, K_v at 28 against 1376 and GBW at 25 MHz against 75 MHz, each far beyond its tolerance.
 
