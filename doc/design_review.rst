@@ -334,8 +334,8 @@ The plan's parts for start-up and references, the reference buffer OTA, the pape
    * - 39 (23)
      - The prediction matches the schematic, not the signed-off layout.
      - Serious
-     - A parasitic model from the layout's own extraction.
-     - Open: ``empix:tool:parasitics``.
+     - A parasitic model from the layout's own extraction, with the wiring on the chain's nodes and the drawn junctions per unit, scaled to a resized design by its units' footprints and its chains' lengths (``doc/parasitics.md``). ``empix predict`` prints the layout's figures beside the schematic's, and ``empix agree`` compares them with the extracted netlist and the mismatch spread with 30 samples on it.
+     - ``empix agree sky130`` in ``.ci/run`` on a clean clone of f695ea2: on the extracted netlist at tt, ss_hot and ff_cold every line agrees, the peak within 0.03 %, the peaking time within 0.61 % (143.54 ns against 144.39 ns at ss_hot), the supply step within 0.10 % and K_v within 1.94 % (``doc/agreement.md``). ``tests/test_parasitics.py`` holds the model against the extraction's sum on IN by hand and against the extraction of a copy with twelve CSA input units.
    * - 40 (24)
      - The paper sweep had no tables at its widths.
      - Moderate

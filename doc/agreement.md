@@ -146,40 +146,81 @@ With the patch applied to commit 72089c4, `python3 -m empix agree sky130 --jobs 
 
 ## Agreement on SKY130
 
-The table below was written by `empix agree sky130` to `build/sky130/agreement.md` in the run of `.ci/run` on a clean clone of commit 7d9bf96, which ran it as `make agree` after `make signoff` had ended in SIGNOFF PASS, and is copied here unchanged. Every row agrees at every corner. The largest differences are the supply step, 1.8 % to 1.9 % high, and K_v at ss_hot, 1.9 % low.
+The table below was written by `empix agree sky130` to `build/sky130/agreement.md` in the run of `.ci/run` on a clean clone of commit f695ea2, which ran it as `make agree` after `make signoff` had ended in SIGNOFF PASS, and is copied here unchanged. Every line agrees. On the extracted netlist the largest differences are K_v at ss_hot, 1.94 % low, and the peaking time, 0.56 % to 0.61 % low. The predicted sigmas stand 1.06 to 1.42 times the samples' sigma, the power's nearest the band's end of 1.487. The area agrees within its 20 % and stays listed, because its routing factor came from this layout.
 
-Made by `empix agree sky130` at commit 7d9bf96. The simulated figures come from `signoff sim signoff/frontend_sky130.toml BENCH --corner tt,ss_hot,ff_cold --schematic --samples 0 -j 1 --out build/sky130/agree/BENCH` for the benches charge, noise, supply, core. A difference is the prediction less the simulated figure, in % of the simulated figure, or in mV for the input DC level.
+Made by `empix agree sky130` at commit f695ea2. The simulated figures come from `signoff sim signoff/frontend_sky130.toml BENCH --corner tt,ss_hot,ff_cold --schematic --samples 0 -j 1 --out build/sky130/agree/schematic/BENCH`, `signoff sim signoff/frontend_sky130.toml BENCH --corner tt,ss_hot,ff_cold --samples 0 -j 1 --out build/sky130/agree/extracted/BENCH`, `signoff sim signoff/frontend_sky130.toml BENCH --corner tt --samples 30 -j 1 --out build/sky130/agree/samples/BENCH` for the benches charge, noise, supply, core, and the area from the channel's LEF abstract. A difference is the prediction less the simulated figure, in % of the simulated figure, or in mV for the input DC level. The samples are 30 mismatch samples at tt on the extracted netlist.
 
-| Row | Corner | Predicted | Simulated | Difference | Tolerance | Verdict |
-| --- | --- | --- | --- | --- | --- | --- |
-| peak_mv | tt | 99.57 | 99.363 | +0.21 % | 5 % | agrees |
-| peak_mv | ss_hot | 84.919 | 84.721 | +0.23 % | 5 % | agrees |
-| peak_mv | ff_cold | 116.54 | 116.26 | +0.24 % | 5 % | agrees |
-| peaking_ns | tt | 88.782 | 88.909 | -0.14 % | 5 % | agrees |
-| peaking_ns | ss_hot | 116.24 | 116.51 | -0.23 % | 5 % | agrees |
-| peaking_ns | ff_cold | 66.388 | 66.509 | -0.18 % | 5 % | agrees |
-| power_uw | tt | 17.59 | 17.59 | -0.00 % | 3 % | agrees |
-| power_uw | ss_hot | 16.73 | 16.732 | -0.01 % | 3 % | agrees |
-| power_uw | ff_cold | 18.389 | 18.391 | -0.01 % | 3 % | agrees |
-| enc_e | tt | 51.505 | 51.912 | -0.78 % | 10 % | agrees |
-| enc_e | ss_hot | 56.941 | 57.22 | -0.49 % | 10 % | agrees |
-| enc_e | ff_cold | 45.055 | 45.527 | -1.04 % | 10 % | agrees |
-| excursion_e | tt | 103.14 | 101.28 | +1.84 % | 10 % | agrees |
-| excursion_e | ss_hot | 99.543 | 97.717 | +1.87 % | 10 % | agrees |
-| excursion_e | ff_cold | 108.22 | 106.28 | +1.82 % | 10 % | agrees |
-| input_dc_mv | tt | 508.84 | 508.83 | +0.01 mV | 10 mV | agrees |
-| input_dc_mv | ss_hot | 499.37 | 499.37 | -0.00 mV | 10 mV | agrees |
-| input_dc_mv | ff_cold | 527.6 | 527.58 | +0.02 mV | 10 mV | agrees |
-| kv | tt | 1366.1 | 1375.5 | -0.69 % | 10 % | agrees |
-| kv | ss_hot | 1008 | 1027.5 | -1.90 % | 10 % | agrees |
-| kv | ff_cold | 1599.5 | 1614.7 | -0.94 % | 10 % | agrees |
-| gbw_mhz | tt | 75.068 | 75.051 | +0.02 % | 10 % | agrees |
-| gbw_mhz | ss_hot | 54.337 | 54.365 | -0.05 % | 10 % | agrees |
-| gbw_mhz | ff_cold | 105.71 | 105.71 | -0.00 % | 10 % | agrees |
-| unity_mhz | tt | 2713.7 | 2709.8 | +0.14 % | 10 % | agrees |
-| unity_mhz | ss_hot | 2098.7 | 2098.5 | +0.01 % | 10 % | agrees |
-| unity_mhz | ff_cold | 3572.4 | 3564 | +0.24 % | 10 % | agrees |
+| Row | Netlist | Corner | Predicted | Simulated | Difference | Tolerance | Verdict |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| peak_mv | schematic | tt | 99.57 | 99.381 | +0.19 % | 5 % | agrees |
+| peak_mv | schematic | ss_hot | 84.919 | 84.727 | +0.23 % | 5 % | agrees |
+| peak_mv | schematic | ff_cold | 116.54 | 116.28 | +0.22 % | 5 % | agrees |
+| peaking_ns | schematic | tt | 88.782 | 88.962 | -0.20 % | 5 % | agrees |
+| peaking_ns | schematic | ss_hot | 116.24 | 116.53 | -0.25 % | 5 % | agrees |
+| peaking_ns | schematic | ff_cold | 66.388 | 66.559 | -0.26 % | 5 % | agrees |
+| power_uw | schematic | tt | 17.59 | 17.59 | -0.00 % | 3 % | agrees |
+| power_uw | schematic | ss_hot | 16.73 | 16.732 | -0.01 % | 3 % | agrees |
+| power_uw | schematic | ff_cold | 18.389 | 18.391 | -0.01 % | 3 % | agrees |
+| enc_e | schematic | tt | 51.505 | 51.903 | -0.77 % | 10 % | agrees |
+| enc_e | schematic | ss_hot | 56.941 | 57.216 | -0.48 % | 10 % | agrees |
+| enc_e | schematic | ff_cold | 45.055 | 45.52 | -1.02 % | 10 % | agrees |
+| excursion_e | schematic | tt | 103.14 | 101.35 | +1.77 % | 10 % | agrees |
+| excursion_e | schematic | ss_hot | 99.543 | 97.788 | +1.79 % | 10 % | agrees |
+| excursion_e | schematic | ff_cold | 108.22 | 106.35 | +1.76 % | 10 % | agrees |
+| input_dc_mv | schematic | tt | 508.84 | 508.83 | +0.01 mV | 10 mV | agrees |
+| input_dc_mv | schematic | ss_hot | 499.37 | 499.37 | -0.00 mV | 10 mV | agrees |
+| input_dc_mv | schematic | ff_cold | 527.6 | 527.58 | +0.02 mV | 10 mV | agrees |
+| kv | schematic | tt | 1366.1 | 1375.5 | -0.69 % | 10 % | agrees |
+| kv | schematic | ss_hot | 1008 | 1027.5 | -1.90 % | 10 % | agrees |
+| kv | schematic | ff_cold | 1599.5 | 1614.7 | -0.94 % | 10 % | agrees |
+| gbw_mhz | schematic | tt | 75.068 | 75.051 | +0.02 % | 10 % | agrees |
+| gbw_mhz | schematic | ss_hot | 54.337 | 54.365 | -0.05 % | 10 % | agrees |
+| gbw_mhz | schematic | ff_cold | 105.71 | 105.71 | -0.00 % | 10 % | agrees |
+| unity_mhz | schematic | tt | 2713.7 | 2709.8 | +0.14 % | 10 % | agrees |
+| unity_mhz | schematic | ss_hot | 2098.7 | 2098.5 | +0.01 % | 10 % | agrees |
+| unity_mhz | schematic | ff_cold | 3572.4 | 3564 | +0.24 % | 10 % | agrees |
+| peak_mv | extracted | tt | 94.856 | 94.876 | -0.02 % | 5 % | agrees |
+| peak_mv | extracted | ss_hot | 81.845 | 81.818 | +0.03 % | 5 % | agrees |
+| peak_mv | extracted | ff_cold | 109.6 | 109.63 | -0.03 % | 5 % | agrees |
+| peaking_ns | extracted | tt | 112.63 | 113.27 | -0.56 % | 5 % | agrees |
+| peaking_ns | extracted | ss_hot | 143.54 | 144.39 | -0.59 % | 5 % | agrees |
+| peaking_ns | extracted | ff_cold | 87.041 | 87.577 | -0.61 % | 5 % | agrees |
+| power_uw | extracted | tt | 17.59 | 17.59 | -0.00 % | 3 % | agrees |
+| power_uw | extracted | ss_hot | 16.73 | 16.732 | -0.01 % | 3 % | agrees |
+| power_uw | extracted | ff_cold | 18.389 | 18.391 | -0.01 % | 3 % | agrees |
+| enc_e | extracted | tt | 48.743 | 48.945 | -0.41 % | 10 % | agrees |
+| enc_e | extracted | ss_hot | 54.2 | 54.291 | -0.17 % | 10 % | agrees |
+| enc_e | extracted | ff_cold | 42.27 | 42.489 | -0.52 % | 10 % | agrees |
+| excursion_e | extracted | tt | 197.21 | 197.24 | -0.02 % | 10 % | agrees |
+| excursion_e | extracted | ss_hot | 199.48 | 199.62 | -0.07 % | 10 % | agrees |
+| excursion_e | extracted | ff_cold | 198.92 | 198.72 | +0.10 % | 10 % | agrees |
+| input_dc_mv | extracted | tt | 508.84 | 508.83 | +0.01 mV | 10 mV | agrees |
+| input_dc_mv | extracted | ss_hot | 499.37 | 499.37 | -0.00 mV | 10 mV | agrees |
+| input_dc_mv | extracted | ff_cold | 527.6 | 527.58 | +0.02 mV | 10 mV | agrees |
+| kv | extracted | tt | 1366.1 | 1375.4 | -0.68 % | 10 % | agrees |
+| kv | extracted | ss_hot | 1008 | 1027.9 | -1.94 % | 10 % | agrees |
+| kv | extracted | ff_cold | 1599.5 | 1614.7 | -0.94 % | 10 % | agrees |
+| gbw_mhz | extracted | tt | 34.796 | 34.731 | +0.19 % | 10 % | agrees |
+| gbw_mhz | extracted | ss_hot | 25.726 | 25.743 | -0.06 % | 10 % | agrees |
+| gbw_mhz | extracted | ff_cold | 46.391 | 46.306 | +0.18 % | 10 % | agrees |
+| unity_mhz | extracted | tt | 600.58 | 600.25 | +0.05 % | 10 % | agrees |
+| unity_mhz | extracted | ss_hot | 493.5 | 493.61 | -0.02 % | 10 % | agrees |
+| unity_mhz | extracted | ff_cold | 748.4 | 747.84 | +0.08 % | 10 % | agrees |
+| peak_mv_mean | samples | tt | 94.856 | 94.867 | -0.01 % | 5 % | agrees |
+| peak_mv_sigma | samples | tt | 0.50301 | 0.47247 | +6.46 % | the 99% band of 30 samples | agrees |
+| peaking_ns_mean | samples | tt | 112.63 | 113.24 | -0.54 % | 5 % | agrees |
+| peaking_ns_sigma | samples | tt | 1.0154 | 0.92864 | +9.34 % | the 99% band of 30 samples | agrees |
+| power_uw_mean | samples | tt | 17.59 | 17.651 | -0.35 % | 3 % | agrees |
+| power_uw_sigma | samples | tt | 0.31763 | 0.22346 | +42.14 % | the 99% band of 30 samples | agrees |
+| enc_e_mean | samples | tt | 48.743 | 48.926 | -0.37 % | 10 % | agrees |
+| enc_e_sigma | samples | tt | 0.46478 | 0.41797 | +11.20 % | the 99% band of 30 samples | agrees |
+| excursion_e_mean | samples | tt | 197.21 | 197.1 | +0.06 % | 10 % | agrees |
+| excursion_e_sigma | samples | tt | 2.3132 | 1.7878 | +29.38 % | the 99% band of 30 samples | agrees |
+| gain_sigma | samples | tt | 0.0053029 | 0.0049804 | +6.48 % | the 99% band of 30 samples | agrees |
+| area | layout | drawn | 2169.9 | 2369.1 | -8.41 % | 20 % | agrees, listed |
 
-Tolerances of empix: peak_mv 5 %, peaking_ns 5 %, power_uw 3 %, enc_e 10 %, excursion_e 10 %, input_dc_mv 10 mV, kv 10 %, gbw_mhz 10 %, unity_mhz 10 %
+Tolerances of empix: peak_mv 5 %, peaking_ns 5 %, power_uw 3 %, enc_e 10 %, excursion_e 10 %, input_dc_mv 10 mV, kv 10 %, gbw_mhz 10 %, unity_mhz 10 %; each sampled sigma the 99% band of 30 samples (a true sigma lies within 0.744 to 1.487 of the samples' sigma), each sampled mean as its figure; area 20 %
 
+Not compared: ota_gain (the reference buffer OTA is not designed, so empix agree has no predicted and no simulated figure of its loop gain)  
+Not compared: ota_psrr (the reference buffer OTA is not designed, so empix agree has no predicted and no simulated figure of its PSRR)  
 AGREE PASS

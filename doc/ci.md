@@ -61,6 +61,10 @@ A study that needs several values of one parameter at one corner runs them in on
 
 The start-up row of the operating point's supply current runs the start-up bench with `ramped = 0`, which stops after the operating point, so the two faults planted against that row cost no transient. The other start-up rows still run every ramp.
 
+## Agreement
+
+`empix agree` runs the four benches at three corners on the schematic and on the extracted netlist, and the charge, noise and supply benches over 30 mismatch samples at tt on the extracted netlist, each run on one core in a pool that follows `nproc`. The samples take about 4.3 of its 6.0 core-minutes in the run of f695ea2 (the supply bench alone about 2.1), and nothing can be left out of them, because the specification's sampled rows take 30 samples. The two planted tables swaps run `empix agree --netlist schematic --bench core`, because signoff runs a fault's command on the clean copy as well, and a whole comparison there cost about 6 core-minutes in the run of a7e7cf2.
+
 ## Measured parts
 
 The README holds the times of each part of `.ci/run` on 2 cores, before (commit 331448c) and after (commit b747158). The study table below comes from the run of 94b3f63, whose studies took 769.5 s; those of b747158 took 726.4 s in 188 runs. The tests' durations as pytest prints them say little about their cost, because the first test that asks the shared pool for a run waits for every run that the selected tests will need (`test_enc_terms_against_ngspice` took 2697.7 s before and 298.0 s after, as pytest printed its call). The summary that `make test` prints instead gives the ngspice CPU time of each study:
