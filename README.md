@@ -18,21 +18,21 @@ Run the tests, which build the gm/ID tables that they read for both kits, draw a
 
     make test
 
-`.ci/run` does both on a clean clone and then runs `make agree`, which compares the tool's predictions with ngspice on the schematic, on the extracted netlist and over 30 mismatch samples. It prints each part's wall, user and system time as the part ends. On a clean clone of commit f695ea2 under `taskset -c 0,1` (2 cores as `nproc` counts them) it took 30 min 1 s and 50.0 core-minutes of user and system time, ended in SIGNOFF PASS with its nine planted faults caught, and then in AGREE PASS:
+`.ci/run` does both on a clean clone and then runs `make agree`, which compares the tool's predictions with ngspice on the schematic, on the extracted netlist and over 30 mismatch samples. It prints each part's wall, user and system time as the part ends. On a clean clone of commit 91e2821 under `taskset -c 0,1` (2 cores as `nproc` counts them) it took 26 min 25 s and 44.1 core-minutes of user and system time, ended in SIGNOFF PASS with its nine planted faults caught, and then in AGREE PASS:
 
 | Part | Wall | Core-minutes | Budget | b747158 |
 | --- | --- | --- | --- | --- |
-| Tables (38 SKY130, 10 SG13G2) | 352 s | 11.4 | 8 | 299 s, 9.7 |
-| Layout and extraction | 5 s | under 0.1 | | 3 s, under 0.1 |
-| Tests (785) | 743 s | 18.8 | 30 | 504 s, 13.7 (691 tests) |
-| Sign-off: DRC, LVS, extraction | 9 s | | | 7 s |
-| Sign-off: specification | 316 s | | | 310 s |
-| Sign-off: planted faults | 123 s | | | 104 s (8 faults) |
-| Sign-off in all | 447 s | 13.5 | 25 | 420 s, 12.9 |
-| Agreement | 244 s | 6.0 | 4 | 49 s, 1.0 (schematic only) |
-| Whole run | 30 min 1 s | 50.0 | 100 | 21 min 24 s, 37.5 |
+| Tables (38 SKY130, 10 SG13G2) | 298 s | 9.7 | 8 | 299 s, 9.7 |
+| Layout and extraction | 3 s | under 0.1 | | 3 s, under 0.1 |
+| Tests (785) | 645 s | 16.3 | 30 | 504 s, 13.7 (691 tests) |
+| Sign-off: DRC, LVS, extraction | 7 s | | | 7 s |
+| Sign-off: specification | 299 s | | | 310 s |
+| Sign-off: planted faults | 112 s | | | 104 s (8 faults) |
+| Sign-off in all | 419 s | 12.7 | 25 | 420 s, 12.9 |
+| Agreement | 214 s | 5.2 | 4 | 49 s, 1.0 (schematic only) |
+| Whole run | 26 min 25 s | 44.1 | 100 | 21 min 24 s, 37.5 |
 
-The tables and the agreement miss their lines, which are listed as `empix:ci:tables` and `empix:ci:agree`, and the run as a whole stands at the goal for SKY130 alone (`empix:ci:sky130`). The machine ran slower than for b747158: the tables, which did the same work, took 352 s against 299 s, and 285 s in the run of d79f476 earlier the same day. The budget is the architecture's for both kits with their OTAs. For SKY130 alone the run must end within 30 minutes and 50 core-minutes, and `doc/ci.md` says how the parts were brought within it.
+The tables and the agreement miss their lines, which are listed as `empix:ci:tables` and `empix:ci:agree`. The run of f695ea2 an hour earlier, with the same code, took 30 min 1 s and 50.0 core-minutes on a slower machine (the same tables took 352 s). The budget is the architecture's for both kits with their OTAs. For SKY130 alone the run must end within 30 minutes and 50 core-minutes, and `doc/ci.md` says how the parts were brought within it.
 
 ## The tool
 

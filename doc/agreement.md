@@ -146,9 +146,9 @@ With the patch applied to commit 72089c4, `python3 -m empix agree sky130 --jobs 
 
 ## Agreement on SKY130
 
-The table below was written by `empix agree sky130` to `build/sky130/agreement.md` in the run of `.ci/run` on a clean clone of commit f695ea2, which ran it as `make agree` after `make signoff` had ended in SIGNOFF PASS, and is copied here unchanged. Every line agrees. On the extracted netlist the largest differences are K_v at ss_hot, 1.94 % low, and the peaking time, 0.56 % to 0.61 % low. The predicted sigmas stand 1.06 to 1.42 times the samples' sigma, the power's nearest the band's end of 1.487. The area agrees within its 20 % and stays listed, because its routing factor came from this layout.
+The table below was written by `empix agree sky130` to `build/sky130/agreement.md` in the run of `.ci/run` on a clean clone of commit 91e2821, which ran it as `make agree` after `make signoff` had ended in SIGNOFF PASS, and is copied here unchanged. The run of f695ea2 gave the same table. Every line agrees. On the extracted netlist the largest differences are K_v at ss_hot, 1.94 % low, and the peaking time, 0.56 % to 0.61 % low. The predicted sigmas stand 1.06 to 1.42 times the samples' sigma, the power's nearest the band's end of 1.487. The area agrees within its 20 % and stays listed, because its routing factor came from this layout.
 
-Made by `empix agree sky130` at commit f695ea2. The simulated figures come from `signoff sim signoff/frontend_sky130.toml BENCH --corner tt,ss_hot,ff_cold --schematic --samples 0 -j 1 --out build/sky130/agree/schematic/BENCH`, `signoff sim signoff/frontend_sky130.toml BENCH --corner tt,ss_hot,ff_cold --samples 0 -j 1 --out build/sky130/agree/extracted/BENCH`, `signoff sim signoff/frontend_sky130.toml BENCH --corner tt --samples 30 -j 1 --out build/sky130/agree/samples/BENCH` for the benches charge, noise, supply, core, and the area from the channel's LEF abstract. A difference is the prediction less the simulated figure, in % of the simulated figure, or in mV for the input DC level. The samples are 30 mismatch samples at tt on the extracted netlist.
+Made by `empix agree sky130` at commit 91e2821. The simulated figures come from `signoff sim signoff/frontend_sky130.toml BENCH --corner tt,ss_hot,ff_cold --schematic --samples 0 -j 1 --out build/sky130/agree/schematic/BENCH`, `signoff sim signoff/frontend_sky130.toml BENCH --corner tt,ss_hot,ff_cold --samples 0 -j 1 --out build/sky130/agree/extracted/BENCH`, `signoff sim signoff/frontend_sky130.toml BENCH --corner tt --samples 30 -j 1 --out build/sky130/agree/samples/BENCH` for the benches charge, noise, supply, core, and the area from the channel's LEF abstract. A difference is the prediction less the simulated figure, in % of the simulated figure, or in mV for the input DC level. The samples are 30 mismatch samples at tt on the extracted netlist.
 
 | Row | Netlist | Corner | Predicted | Simulated | Difference | Tolerance | Verdict |
 | --- | --- | --- | --- | --- | --- | --- | --- |

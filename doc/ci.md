@@ -63,7 +63,7 @@ The start-up row of the operating point's supply current runs the start-up bench
 
 ## Agreement
 
-`empix agree` runs the four benches at three corners on the schematic and on the extracted netlist, and the charge, noise and supply benches over 30 mismatch samples at tt on the extracted netlist, each run on one core in a pool that follows `nproc`. The part took 6.0 core-minutes in the run of f695ea2. Run alone on the extracted netlist at the start of this work (72089c4 with the first parasitic changes), the samples of charge, noise and supply took 55, 72 and 128 core-seconds, about 4.3 core-minutes in all, and nothing can be left out of them, because the specification's sampled rows take 30 samples. The two planted tables swaps run `empix agree --netlist schematic --bench core`, because signoff runs a fault's command on the clean copy as well. With the first swap still on the whole comparison, the faults took 448 s in the run of a7e7cf2, against 123 s in that of f695ea2.
+`empix agree` runs the four benches at three corners on the schematic and on the extracted netlist, and the charge, noise and supply benches over 30 mismatch samples at tt on the extracted netlist, each run on one core in a pool that follows `nproc`. The part took 5.2 core-minutes in the run of 91e2821. Run alone on the extracted netlist at the start of this work (72089c4 with the first parasitic changes), the samples of charge, noise and supply took 55, 72 and 128 core-seconds, about 4.3 core-minutes in all, and nothing can be left out of them, because the specification's sampled rows take 30 samples. The two planted tables swaps run `empix agree --netlist schematic --bench core`, because signoff runs a fault's command on the clean copy as well. With the first swap still on the whole comparison, the faults took 448 s in the run of a7e7cf2, against 123 s in that of f695ea2 and 112 s in that of 91e2821.
 
 ## Measured parts
 
