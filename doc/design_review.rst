@@ -526,3 +526,21 @@ These were found while the parasitic model, the prediction of the mismatch rows 
      - Minor
      - Such a piece goes to the end further along the chain, in either direction of the walk.
      - ``tests/test_parasitics.py``, with the chain walked both ways.
+
+Findings in the SKY130 channel's documents
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - #
+     - Finding
+     - Severity
+     - Fix in the SKY130 channel
+     - Test or run
+   * - 72
+     - The datasheet gave R_FED and tau_F without their 100 pA of leakage, and the supply step without its 1 pF on each reference line.
+     - Minor
+     - The datasheet and the agreement guide name both conditions.
+     - None: documents only.

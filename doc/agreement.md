@@ -55,7 +55,7 @@ Every bench loads OUT with the discriminator's input, and the network holds it a
 
 The capacitance matrix is stamped whole, as the charge of gate, drain and source against the voltage of each over the body (`doc/tables.md`). It is not symmetric, and plain capacitors between terminals would lose its charge split. With plain capacitors the node between the CSA's input device and its cascode (n1c) fell to 0.40 of v(IN) at 10 GHz, where ngspice holds it near 1.14, and the unity-gain frequency came out 19 % to 25 % low. With the whole matrix n1c follows ngspice within 0.5 % from 10 MHz to 10 GHz at tt.
 
-The string is not reciprocal, because each unit's g_m and g_mb act on its source. Seen from csa_out with IN held, R_FED is 232.5 MOhm at tt. This is the resistance that sets the CSA's transimpedance at DC and tau_F (3.5 us). Seen from IN with csa_out held, it is 1236 MOhm. `empix predict` prints both, with the leakage's drop (48.7 mV at tt). These figures are from the run of 7d9bf96. In the run of 13ab738 a .ac of the channel deck gave a transimpedance of 240 MOhm against the chain's 233 MOhm, and the sum of the units' 1/g_ds (551 MOhm in ngspice) was neither of the two.
+The string is not reciprocal, because each unit's g_m and g_mb act on its source. Seen from csa_out with IN held, R_FED is 232.5 MOhm at tt with 100 pA of leakage. This is the resistance that sets the CSA's transimpedance at DC and tau_F (3.5 us). Seen from IN with csa_out held, it is 1236 MOhm. `empix predict` prints both, with the leakage's drop (48.7 mV at tt). These figures are from the run of 7d9bf96. In the run of 13ab738 a .ac of the channel deck gave a transimpedance of 240 MOhm against the chain's 233 MOhm, and the sum of the units' 1/g_ds (551 MOhm in ngspice) was neither of the two.
 
 Because the string is spread over its units and fbg is free, the core's gain followed ngspice at high frequency in the run of 13ab738 (0.709 at 1 GHz at tt). Each unit has 30 MOhm to 150 MOhm between its ends, so at these frequencies only the end units' share of the string's 11 fF of gate capacitance reaches IN and csa_out. The replica header's gate (60 fF at tt) loads hgc. With the replica left out of the network, the supply step read 119 e- at tt rather than 106 e- in that run.
 

@@ -16,7 +16,7 @@ The channel is a charge-sensitive amplifier (CSA) followed by a CR-RC shaper, fo
 | VCN | bias voltage | 0.77 V | NMOS cascode gates |
 | VCP | bias voltage | 0.1 V | Not connected in the biased core, kept so that both kits' channels share their ports |
 
-The strip sinks all three reference currents, so each flows from VDDA through the channel, and the channel power is VDDA times I(VDDA). Each sink needs its pin at least 0.3 V above VSS. The pins sit at least 0.354 V (IREF_CSA), 0.377 V (IREF_SH) and 0.604 V (IREF_FB) above VSS over -40 C to 85 C and 1.14 V to 1.26 V at every corner, all at ss, -40 C and 1.14 V.
+The strip sinks all three reference currents, so each flows from VDDA through the channel, and the channel power is VDDA times I(VDDA). Each sink needs its pin at least 0.3 V above VSS. The pins sit at least 0.354 V (IREF_CSA), 0.377 V (IREF_SH) and 0.604 V (IREF_FB) above VSS over -40 C to 85 C and 1.14 V to 1.26 V at every corner, all at ss, -40 C and 1.14 V. The supply-step figures hold with 1 pF from each reference line to VSS, as on the supply bench. More capacitance from a reference line to VSS raises the excursion, on IREF_CSA most, so a strip must not decouple these lines to VSS.
 
 Every bench loads OUT as the discriminator will: a 50 fF coupling capacitor into a 10 fF input node, which a 1 GOhm restorer holds at the 0.65 V baseline (60 us). The supply bench adds 1 pF from each IREF line to ground and feeds VCN and VCP through 20 kOhm, as a strip's bias lines would. The net `csa_out` (CSA output) is labelled in the layout, so you can probe `v(xdut.csa_out)` on either netlist.
 
@@ -42,7 +42,7 @@ Every mirror and core is built from equal unit devices, so the ratios hold at ev
 
 The header gates reach the mirror diodes through 1.5 MOhm and are held to VDDA by 206 fF, so a fast VDDA step carries the header gates with it and their V_SG stays constant. The same filter removes the diode's and the reference line's noise. The header units are 1.5/3, and each carries 0.33 uA (0.25 uA in the shaper), so that a diode's V_SG leaves its pin 0.354 V above VSS at ss, -40 C and 1.14 V. With the 1.5/4 units of the first layout it was 0.286 V, under the strip's 0.3 V.
 
-R_FED is the eight-device string, which acts as one device of 64 times the replica's length-to-width ratio. The replica's sources sit on rc, a self-biased copy of the CSA core, so its gate tracks the input's DC level and threshold, and R_FED follows U_T over I_FB/64 (232.5 MOhm at tt, tau_F 3.5 us). Positive charge pulls `csa_out` below IN, which makes `csa_out` the source of the feedback devices and raises their V_GS, so leakage into IN lowers R_FED rather than saturating it. The replica's gate, fbg, sits as little as 0.12 V below VDDA (at ss, -40 C and 1.14 V), which a current from the strip could not reach, so the strip sinks IREF_FB and a PMOS mirror turns it into the replica's current. The mirror works in weak inversion and delivers 1.36 nA to 1.71 nA over the corners (fbg 0.12 V from VDDA at the low end, and the diode's V_SD only 89 mV at ff and 85 C at the high end).
+R_FED is the eight-device string, which acts as one device of 64 times the replica's length-to-width ratio. The replica's sources sit on rc, a self-biased copy of the CSA core, so its gate tracks the input's DC level and threshold, and R_FED scales with U_T over I_FB/64 (232.5 MOhm at tt with 100 pA of leakage, tau_F 3.5 us). With less leakage R_FED rises, and with none it is several times larger, so tau_F is as many times longer. Positive charge pulls `csa_out` below IN, which makes `csa_out` the source of the feedback devices and raises their V_GS, so leakage into IN lowers R_FED rather than saturating it. The replica's gate, fbg, sits as little as 0.12 V below VDDA (at ss, -40 C and 1.14 V), which a current from the strip could not reach, so the strip sinks IREF_FB and a PMOS mirror turns it into the replica's current. The mirror works in weak inversion and delivers 1.36 nA to 1.71 nA over the corners (fbg 0.12 V from VDDA at the low end, and the diode's V_SD only 89 mV at ff and 85 C at the high end).
 
 The input PMOS and the VBP diode share their threshold, so each header's drain sits below VDDA by the difference of their overdrives, whatever the corner does to the threshold. The VBP sink is mirrored from header units, so the bias starts with IREF_CSA alone.
 
